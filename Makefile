@@ -1,0 +1,43 @@
+# ---------------------------------------------------------------------------
+# Makefile  main job, cells and tests of macro-conveyor
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+MACRO    := PYTHONPATH=src $(PYTHON) -m macro_conveyor
+VARIANTS := paper wide
+
+.PHONY: all cells schematic layout check-layout signoff check study-mismatch clean
+
+# Main job
+all: cells check-layout signoff
+
+# Schematic netlists and layouts of both variants
+cells: schematic layout
+
+schematic:
+	for variant in $(VARIANTS); do $(MACRO) schematic moccii --variant $$variant || exit 1; done
+
+layout:
+	for variant in $(VARIANTS); do $(MACRO) layout moccii --variant $$variant || exit 1; done
+
+check-layout: layout
+	for variant in $(VARIANTS); do $(MACRO) check-layout moccii --variant $$variant || exit 1; done
+
+# Sign-off of both variants; only a last line SIGNOFF PASS is signed off
+signoff: cells
+	for variant in $(VARIANTS); do signoff run signoff/moccii.toml -D variant=$$variant || exit 1; done
+
+# Tests
+check:
+	PYTHONPATH=src $(PYTHON) -m pytest -q
+
+# Mirror mismatch study of the second design review, case 1
+study-mismatch:
+	mkdir -p build/runs/mirror_mismatch
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' benches/study/mirror_mismatch.sp > build/runs/mirror_mismatch/deck.sp
+	cd build/runs/mirror_mismatch && ngspice -b deck.sp > run.log 2>&1
+	! grep -i error build/runs/mirror_mismatch/run.log
+	grep ' = ' build/runs/mirror_mismatch/run.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings, their fixes and covering tests
+.. ---------------------------------------------------------------------------
+
+======================
+Design review table
+======================
+
+1 Scope
+=======
+
+This table follows each finding of the design review record of the
+architecture, and each case of the second review of the plan, to the fix and
+to the test or run that covers it. A finding is closed only when its test or
+run exists and passes. Steps refer to the order of work in section 14 of the
+architecture.
+
+2 First review
+==============
+
+The findings of the design review record are listed below by their section
+number in that record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 2.1
+     - The single pMOS pair cannot reach VDD/2 + 0.3 V. At ss_1v62_m40C the
+       pair's top is 0.67 V or less against 0.81 V of bias and 1.11 V at the
+       top of the sweep.
+     - high
+     - The input-range inequality is a hard sizing check from the tables at
+       all nine corners. The wide variant adds an nMOS pair in a folded
+       cascode. The paper variant records three attempts on its misses.
+     - The dc bench prints the tail's V_SD at both ends of the sweep. A sizing
+       test shows an L = 1 um pair failing the check at ss_1v62_m40C.
+     - not built, steps 3 and 4
+   * - 2.2
+     - The paper's diode stacks carry nanoamperes at 1.8 V, so the 4·IBIAS
+       sink collapses.
+     - high
+     - Every bias comes from IBIAS through mirrors and current-fed diodes. The
+       supply equation names every branch and keeps 10 uA of margin.
+     - An operating point at ss_1v62_m40C and ff_1v98_125C prints the sink
+       current, the cascode gate voltages and every margin. dc.idd_ua at
+       ff_1v98_125C.
+     - not built, steps 3 and 4
+   * - 2.3
+     - Both variants were built into the same paths, so one variant's run
+       judged the other's circuit.
+     - high
+     - The variant is in every generated path, the configuration is named
+       moccii-$variant, pending rows are narrowed per variant, and
+       ``make cells`` rebuilds only netlists and layouts.
+     - tests/test_cells.py: after ``make cells`` in a copy of the project,
+       the two variants' netlists and layouts lie in separate paths, and the
+       paper variant's array holds no MC device, in its netlist and in the
+       devices extracted from its layout. Sign-off runs each variant into
+       its own folder, build/signoff/moccii-paper and moccii-wide.
+     - covered now
+   * - 2.4
+     - A probe at the X port measures Rx over the cell's X impedance, since
+       the loop closes inside the cell.
+     - high
+     - The loop bench copies the netlist, splits the OA input gates from X and
+       inserts a Tian probe, cross-checked once against T = H/(1 - H).
+     - A netlist without that gate fails. The split operating point equals
+       the unsplit one within 10 uV. The two-node case agrees within 2°.
+     - not built, step 4
+   * - 2.5
+     - The simple second-pole estimate gives 169 MHz where the full
+       expression gives 110 MHz, so a sizing aimed at 50° lands at 36°.
+     - medium
+     - The full two-pole expression with its right-half-plane zero, sized at
+       the slowest corner with high capacitance. The bandwidth prediction
+       includes the output zero.
+     - loop.pm_deg at ss_1v62_m40C and ss_1v98_m40C beside the prediction.
+     - not built, steps 3 and 4
+   * - 2.6
+     - g_ds of MN1 keeps the paper variant's ZP transconductance at 10.95 uS
+       or more even at L = 8 um, and long devices put the second pole near
+       7 MHz.
+     - medium
+     - The tables reach 8 um, and three real attempts are recorded. The
+       paper variant's rows and its mn3_half_width fault stand as pending
+       rows with this analysis. The wide variant must close them.
+     - The dc and ac benches of the paper variant at each attempt's length,
+       beside the prediction.
+     - not built, steps 2 to 4
+   * - 2.7
+     - The tables cover too few drain voltages, lengths and no body bias.
+     - medium
+     - VDS from 0.05 V to 1.98 V, VSB of 0 V to 0.6 V, L to 8 um, the
+       generator's finger widths, five process and temperature pairs. A
+       lookup outside the grid is an error.
+     - Lookups at VDS = 1.0 V, L = 8 um and VSB = 0.25 V agree with a direct
+       operating point within 2 %. A point just outside the grid fails.
+     - not built, step 2
+   * - 2.8
+     - At X = 0.51 V on every 1.62 V corner a cascoded MN1 runs out of
+       headroom.
+     - medium
+     - The headroom inequality, body effect included, is a hard sizing check
+       for every stacked device at both ends of the sweep. VC comes from a
+       replica stack.
+     - The dc bench prints the smallest V_DS - V_DS,sat of MN1, MC1, MNB1 and
+       MNB2 at the sweep bottom at ss_1v62_m40C and ff_1v62_125C.
+     - not built, steps 3 and 4
+   * - 2.9
+     - A prototype settled with X at VDD and MN1 off at several 125 °C
+       corners, and gave 1.5 % nonlinearity on ZP at ss 1.62 V, -40 °C.
+     - high
+     - A startup row and bench. The headroom equation of 2.8 governs the
+       1.62 V linearity.
+     - The startup bench at all nine corners, and the dc bench margins at the
+       1.62 V corners.
+     - not built, step 4
+
+3 Second review
+===============
+
+The cases of the second review were found by reading the plan. Each was
+checked by the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 1
+     - Mismatch is simulated for the offset only. Mismatch between MN1 and
+       MN2 scales the ZP transconductance, and the pair offsets of the wide
+       OA bend the transfer where control passes from one pair to the other.
+       No row sees either.
+     - high
+     - The dc bench also runs with the 40 fixed mismatch seeds, and its
+       transconductance and linearity figures must hold in every sample.
+       The sizing gets a matching equation for MN1 to MN4 and one for the
+       difference of the two pair offsets.
+     - ``make study-mismatch`` (benches/study/mirror_mismatch.sp, 40 pairs
+       of nfet_01v8 10/0.5 at 24.9 uA, tt with mismatch, 27 °C, seed 1)
+       gives a current ratio with σ = 3.28 % and 3σ = 9.85 %, so the case
+       holds. The hand figure 4.8 mV·um / √5 um² = 2.15 mV times the run's
+       gm/ID of 15.8 /V gives 3.4 %. The case assumed 0.9 % per mV, but
+       gm/ID at 25 uA is 15.8 /V, so the miss is larger than stated.
+     - not built, steps 3 and 4; carried in the pending rows of the
+       transconductance and linearity rows
+   * - 2
+     - The wide OA's gm about doubles where both pairs conduct inside
+       VDD/2 ± 0.3 V, while the loop bench measures the margin at VDD/2
+       only.
+     - high
+     - The loop bench steps Y across VDD/2 ± 0.3 V at every corner and prints
+       the smallest margin as pm_deg. CCOMP is sized for the largest combined
+       gm of the two pairs.
+     - The wide OA is not drawn yet, so no run shows the case.
+     - not built, steps 3 and 4; carried in the pending row of
+       phase_margin

@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# __main__.py  entry for python -m macro_conveyor
+# ---------------------------------------------------------------------------
+
+import sys
+
+from macro_conveyor.cli import main
+
+sys.exit(main())

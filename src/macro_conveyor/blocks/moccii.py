@@ -1,0 +1,223 @@
+# ---------------------------------------------------------------------------
+# moccii.py  topology and sizing file of the MOCCII
+# ---------------------------------------------------------------------------
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from macro_conveyor import kit
+
+VARIANTS = ("paper", "wide")
+CELLS = ("moccii_mn_array", "moccii_oa_pair")
+
+
+class SizingError(Exception):
+    """A sizing file is missing, unreadable or does not fit the topology."""
+
+
+# ---------------------------------------------------------------------------
+# Topology
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+@dataclass(frozen=True)
+class CellTopology:
+    name: str
+    polarity: str           # "n" for a p-tap ring, "p" for an n-well and n-tap ring
+    ring_net: str           # net of the guard ring, the bodies and every dummy
+    ports: tuple
+    devices: tuple
+
+
+def _current_amplifier(variant):
+    outputs = ("X", "ZP", "ZM1", "ZM2")
+    gates = ("G", "G", "VB", "VB")
+    devices = []
+    for index, (output, gate) in enumerate(zip(outputs, gates), start=1):
+        if variant == "paper":
+            devices.append(Device(f"MN{index}", output, gate, "S", "VSS"))
+        else:
+            inner = f"D{index}"
+            devices.append(Device(f"MN{index}", inner, gate, "S", "VSS"))
+            devices.append(Device(f"MC{index}", output, "VC", inner, "VSS"))
+    ports = ("X", "ZP", "ZM1", "ZM2", "G", "VB") + (("VC",) if variant == "wide" else ()) + ("S", "VSS")
+    return CellTopology("moccii_mn_array", "n", "VSS", ports, tuple(devices))
+
+
+def _oa_pair(variant):
+    devices = (
+        Device("MOA1", "MIRROR", "X", "TAIL", "TAIL"),
+        Device("MOA2", "G", "Y", "TAIL", "TAIL"),
+    )
+    return CellTopology("moccii_oa_pair", "p", "TAIL", ("X", "Y", "MIRROR", "G", "TAIL"), devices)
+
+
+def topology(cell, variant):
+    if variant not in VARIANTS:
+        raise SizingError(f"unknown variant {variant}; expected one of {', '.join(VARIANTS)}")
+    if cell == "moccii_mn_array":
+        return _current_amplifier(variant)
+    if cell == "moccii_oa_pair":
+        return _oa_pair(variant)
+    raise SizingError(f"unknown cell {cell}; expected one of {', '.join(CELLS)}")
+
+
+# ---------------------------------------------------------------------------
+# Sizing file
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DeviceSize:
+    type: str
+    finger_width: float
+    length: float
+    fingers: int
+
+    @property
+    def width(self):
+        return round(self.finger_width * self.fingers, 6)
+
+
+@dataclass
+class Placement:
+    rows: list              # one string a row, one letter a two-finger unit
+    devices: dict           # letter to device name
+    dummies: int            # dummy units at each end of every row
+
+
+@dataclass
+class Sizing:
+    path: Path
+    variant: str
+    devices: dict = field(default_factory=dict)
+    placements: dict = field(default_factory=dict)
+
+
+def sizing_path(root, variant):
+    return Path(root) / "sizing" / f"moccii-{variant}.toml"
+
+
+def _number(table, key, where, kind=float):
+    if key not in table:
+        raise SizingError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"{where}: {key} = {value!r} is not a number")
+    if kind is int and value != int(value):
+        raise SizingError(f"{where}: {key} = {value} is not a whole number")
+    return kind(value)
+
+
+def load_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: sizing file does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not readable TOML ({error})") from error
+
+    block = data.get("block", {})
+    if block.get("name") != "moccii":
+        raise SizingError(f"{path}: [block] name is not moccii")
+    variant = block.get("variant")
+    if variant not in VARIANTS:
+        raise SizingError(f"{path}: unknown variant {variant!r}")
+    sizing = Sizing(path, variant)
+
+    # Devices
+    for name, table in data.get("device", {}).items():
+        where = f"{path}: device {name}"
+        device_type = table.get("type")
+        if device_type not in kit.DEVICES:
+            raise SizingError(f"{where}: type {device_type!r} is not a device this flow uses")
+        size = DeviceSize(device_type,
+                          _number(table, "finger_width", where),
+                          _number(table, "length", where),
+                          _number(table, "fingers", where, int))
+        limits = kit.DEVICES[device_type]
+        if size.finger_width < limits["min_width"] or size.length < limits["min_length"]:
+            raise SizingError(f"{where}: below the kit's smallest width or length")
+        if size.fingers < 2 or size.fingers % 2:
+            raise SizingError(f"{where}: fingers = {size.fingers} is not an even count of 2 or more")
+        sizing.devices[name] = size
+
+    # Placements
+    for cell, table in data.get("layout", {}).items():
+        where = f"{path}: layout {cell}"
+        rows = table.get("rows")
+        letters = table.get("devices")
+        if not isinstance(rows, list) or not rows or not all(isinstance(r, str) and r for r in rows):
+            raise SizingError(f"{where}: rows must be a list of strings")
+        if not isinstance(letters, dict):
+            raise SizingError(f"{where}: devices must map letters to device names")
+        placement = Placement(rows, dict(letters), _number(table, "dummies", where, int))
+        for row in rows:
+            for letter in row:
+                if letter not in letters:
+                    raise SizingError(f"{where}: letter {letter} names no device")
+        sizing.placements[cell] = placement
+
+    _check_against_topology(sizing)
+    return sizing
+
+
+def _check_against_topology(sizing):
+    for cell in CELLS:
+        where = f"{sizing.path}: layout {cell}"
+        if cell not in sizing.placements:
+            raise SizingError(f"{where} is missing")
+        cell_topology = topology(cell, sizing.variant)
+        placement = sizing.placements[cell]
+        names = {device.name for device in cell_topology.devices}
+        placed = set(placement.devices.values())
+        if placed != names:
+            raise SizingError(f"{where}: places {sorted(placed)}, the topology has {sorted(names)}")
+        if placement.dummies < 1:
+            raise SizingError(f"{where}: needs at least one dummy at each end")
+        for name in names:
+            if name not in sizing.devices:
+                raise SizingError(f"{sizing.path}: device {name} has no size")
+            units = sum(row.count(letter) for row in placement.rows
+                        for letter, device in placement.devices.items() if device == name)
+            if units * 2 != sizing.devices[name].fingers:
+                raise SizingError(f"{where}: {name} has {units} units of two fingers, "
+                                  f"the sizing asks for {sizing.devices[name].fingers} fingers")
+        if not is_common_centroid(placement.rows):
+            raise SizingError(f"{where}: rows {placement.rows} are not common-centroid")
+        for row in placement.rows:
+            sizes = {sizing.devices[placement.devices[letter]] for letter in row}
+            if len(sizes) != 1:
+                raise SizingError(f"{where}: row {row} mixes device sizes")
+
+
+def is_common_centroid(rows):
+    """True when the units of each matched group share one centroid.
+
+    Letters that occupy the same set of rows form a matched group, so that a
+    row of cascodes above a row of mirror devices is judged row by row.
+    """
+    groups = {}
+    for letter in sorted(set("".join(rows))):
+        occupied = frozenset(index for index, row in enumerate(rows) if letter in row)
+        groups.setdefault(occupied, []).append(letter)
+    for occupied, letters in groups.items():
+        centroids = set()
+        for letter in letters:
+            points = [(column - (len(rows[index]) - 1) / 2, index)
+                      for index in occupied for column, item in enumerate(rows[index]) if item == letter]
+            x = sum(point[0] for point in points) / len(points)
+            y = sum(point[1] for point in points) / len(points)
+            centroids.add((round(x, 6), round(y, 6)))
+        if len(centroids) != 1:
+            return False
+    return True

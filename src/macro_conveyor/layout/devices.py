@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# devices.py  runs Magic's generators for the unit devices
+# ---------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from macro_conveyor import kit
+
+SCRIPT = Path(__file__).with_name("devices.tcl")
+UNIT_FINGERS = 2
+
+
+class DeviceError(Exception):
+    """Magic did not draw a unit device."""
+
+
+def unit_name(size):
+    width = f"{size.finger_width:.2f}".replace(".", "p")
+    length = f"{size.length:.2f}".replace(".", "p")
+    return f"unit_{size.type}_w{width}_l{length}"
+
+
+def draw_units(sizes, out_dir):
+    """Draws one two-finger unit for each distinct size; returns name to GDS path."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    units = {unit_name(size): size for size in sizes}
+    magic = shutil.which("magic")
+    if magic is None:
+        raise DeviceError("magic is not on PATH")
+
+    entries = " ".join(f"{{{name} {size.type} {size.finger_width} {size.length} {UNIT_FINGERS}}}"
+                       for name, size in sorted(units.items()))
+    driver = f"set out_dir {{{out_dir.resolve()}}}\nset devices {{{entries}}}\nsource {{{SCRIPT}}}\n"
+
+    # One Magic run draws every unit of the cell.
+    result = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc())],
+                            input=driver, capture_output=True, text=True, cwd=out_dir, timeout=600)
+    (out_dir / "magic.log").write_text(result.stdout + result.stderr)
+    paths = {}
+    for name in units:
+        path = out_dir / f"{name}.gds"
+        if f"drawn {name}" not in result.stdout or not path.is_file():
+            raise DeviceError(f"Magic did not draw {name}; see {out_dir / 'magic.log'}")
+        paths[name] = path
+    return paths

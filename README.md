@@ -1,0 +1,66 @@
+macro-conveyor
+==============
+
+1 Purpose
+---------
+
+macro-conveyor sizes SKY130 analog blocks from a written specification,
+using gm/ID tables of its own and each block's design equations, and proves
+every sizing in ngspice, in layout and after extraction. The first block is
+the multiple-output second-generation current conveyor (MOCCII), built in two
+variants, paper and wide.
+
+2 Commands
+----------
+
+Two commands set up and run everything on a fresh machine.
+
+| command | does |
+|---|---|
+| `make` | the main job: schematic netlists and layouts of both variants, the own layout check, and sign-off of both variants |
+| `make check` | the tests |
+
+The commands below are parts of the main job, run alone while working.
+
+| command | does |
+|---|---|
+| `make cells` | rebuilds the schematic netlists and layouts of both variants from the committed sizing files, and nothing else |
+| `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
+| `make study-mismatch` | runs the mirror mismatch study of the design review table |
+| `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and signs off both variants |
+
+The package installs the command `macro-conveyor` with `pip install -e .`.
+Without installing, `PYTHONPATH=src python3 -m macro_conveyor` is the same
+command.
+
+3 Tools the project needs
+-------------------------
+
+The flow uses the tools below, which are not installed by this project.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, specification runs and planted faults |
+| Magic 8.3 | the kit's device generators, in batch mode |
+| KLayout 0.30 | placement, wiring and the own layout check, through klayout.db |
+| ngspice 45 | simulation |
+| netgen | LVS, run by signoff |
+| sky130A under PDK_ROOT | the process kit |
+
+Sign-off is `signoff run signoff/moccii.toml -D variant=paper` and the same
+with `variant=wide`. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending.
+
+4 Layout
+--------
+
+| path | holds |
+|---|---|
+| src/macro_conveyor/ | the package: kit, blocks, netlist writer, layout generator and own layout check |
+| sizing/ | committed sizing files, one a variant |
+| cells/VARIANT/ | committed schematic netlists, written from the sizing |
+| signoff/ | sign-off configuration, the locked specification and the open items |
+| benches/ | ngspice decks |
+| doc/ | the design review table |
+| tests/ | pytest tests, own cases in tests/cases and planted faults in tests/faults |
+| build/ | everything generated and not committed, GDS included |
