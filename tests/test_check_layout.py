@@ -134,3 +134,38 @@ def test_command_line_passes_clean_cells(built, capsys):
     status = cli.main(["check-layout", "moccii", "--variant", "wide", "--root", str(built)])
     assert status == 0
     assert capsys.readouterr().out.count("PASS") == 2
+
+
+# ---------------------------------------------------------------------------
+# Naming from nets
+# ---------------------------------------------------------------------------
+
+def wide_fingers():
+    return [
+        check.Finger(0, 0, "G", ("$7", "S")),
+        check.Finger(1, 0, "G", ("$8", "S")),
+        check.Finger(0, 9, "VC", ("$7", "X")),
+        check.Finger(1, 9, "VC", ("$8", "ZP")),
+        check.Finger(2, 9, "VSS", ("VSS", "VSS")),
+    ]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["mirror_first", "cascode_first"])
+def test_unlabelled_nets_are_inferred_in_either_order(reverse):
+    topology = moccii.topology("moccii_mn_array", "wide")
+    fingers = wide_fingers()[::-1] if reverse else wide_fingers()
+    names = {(finger.x, finger.y): finger.name for finger in check.name_fingers(fingers, topology)}
+    assert names == {(0, 0): "MN1", (1, 0): "MN2", (0, 9): "MC1", (1, 9): "MC2", (2, 9): "dummy"}
+
+
+def test_mirror_without_its_cascode_stays_unnamed():
+    topology = moccii.topology("moccii_mn_array", "wide")
+    fingers = [finger for finger in wide_fingers() if finger.gate != "VC"]
+    names = [finger.name for finger in check.name_fingers(fingers, topology)]
+    assert names == ["", "", "dummy"]
+
+
+def test_dummy_with_its_gate_off_the_ring_is_no_dummy():
+    topology = moccii.topology("moccii_oa_pair", "paper")
+    fingers = check.name_fingers([check.Finger(0, 0, "$3", ("TAIL", "TAIL"))], topology)
+    assert fingers[0].name == ""

@@ -32,10 +32,8 @@ def run_schematic(arguments):
 def run_layout(arguments):
     sizing = _sizing(arguments)
     for cell in moccii.CELLS:
-        placement = sizing.placements[cell]
-        sizes = {sizing.devices[placement.devices[row[0]]] for row in placement.rows}
         unit_folder = Path(arguments.root) / "build" / sizing.variant / "units" / cell
-        units = devices.draw_units(sizes, unit_folder)
+        units = devices.draw_units(assemble.unit_sizes(sizing, cell), unit_folder)
         path = assemble.draw_cell(sizing, cell, units, _gds_path(arguments.root, sizing.variant, cell))
         print(f"wrote {path}")
     return 0

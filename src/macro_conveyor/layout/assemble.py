@@ -47,6 +47,12 @@ def plan_rows(sizing, cell):
     return topology, rows
 
 
+def unit_sizes(sizing, cell):
+    """The distinct unit sizes that CELL's rows need."""
+    placement = sizing.placements[cell]
+    return {sizing.devices[placement.devices[letters[0]]] for letters in placement.rows}
+
+
 # ---------------------------------------------------------------------------
 # Unit geometry
 # ---------------------------------------------------------------------------

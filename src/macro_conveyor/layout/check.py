@@ -23,7 +23,7 @@ class Finger:
     x: int
     y: int
     gate: str
-    channel: frozenset      # the two diffusion nets, source and drain unordered
+    channel: tuple          # the two diffusion nets, sorted, as source and drain are alike
     name: str = ""          # device name from the topology, or "dummy"
 
 
@@ -119,7 +119,7 @@ def extract(path):
         names = {key: net.expanded_name() if net is not None else "" for key, net in terminals.items()}
         centre = device.trans.disp
         fingers.append(Finger(int(round(centre.x / layout.dbu)), int(round(centre.y / layout.dbu)),
-                              names["G"], frozenset((names["S"], names["D"]))))
+                              names["G"], tuple(sorted((names["S"], names["D"])))))
     if not fingers:
         raise CheckError(f"{path}: no transistor found")
 
@@ -148,43 +148,36 @@ def name_fingers(fingers, topology):
             return bound[layout_net] == topology_net
         return topology_net in internal and topology_net not in bound.values()
 
-    def candidates(finger):
-        found = []
-        for device in topology.devices:
-            first, second = sorted(finger.channel) if len(finger.channel) == 2 else (next(iter(finger.channel)),) * 2
-            channel = (device.source, device.drain)
-            if fits(finger.gate, device.gate) and (
-                    (fits(first, channel[0]) and fits(second, channel[1])) or
-                    (fits(first, channel[1]) and fits(second, channel[0]))):
-                found.append(device)
-        return found
+    def pairing(finger, device):
+        """Layout net to topology net for each terminal, or None where they differ."""
+        first, second = finger.channel
+        for source, drain in ((first, second), (second, first)):
+            pairs = ((finger.gate, device.gate), (source, device.source), (drain, device.drain))
+            if all(fits(layout_net, topology_net) for layout_net, topology_net in pairs):
+                return pairs
+        return None
 
     ring = topology.ring_net
     for finger in fingers:
-        if finger.gate == ring and finger.channel == frozenset((ring,)):
+        if finger.gate == ring and finger.channel == (ring, ring):
             finger.name = "dummy"
 
-    # Bind unlabelled nets from fingers that fit one device only
+    # Name fingers that fit one device only, then bind their unlabelled nets
     changed = True
     while changed:
         changed = False
         for finger in fingers:
             if finger.name:
                 continue
-            found = candidates(finger)
+            found = [(device, pairs) for device in topology.devices
+                     if (pairs := pairing(finger, device)) is not None]
             if len(found) != 1:
                 continue
-            device = found[0]
+            device, pairs = found[0]
             finger.name = device.name
-            pairs = [(finger.gate, device.gate)]
-            channel = sorted(finger.channel)
-            if len(channel) == 2:
-                straight = fits(channel[0], device.source) and fits(channel[1], device.drain)
-                targets = (device.source, device.drain) if straight else (device.drain, device.source)
-                pairs += list(zip(channel, targets))
             for layout_net, topology_net in pairs:
-                if layout_net.startswith("$") and layout_net not in bound:
-                    bound[layout_net] = topology_net
+                if layout_net.startswith("$"):
+                    bound.setdefault(layout_net, topology_net)
             changed = True
     return fingers
 
