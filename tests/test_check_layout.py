@@ -92,6 +92,15 @@ def test_cut_ring_side_fails(built, tmp_path, cell, pair):
     assert any("no closed" in fault for fault in faults), faults
 
 
+def test_ring_without_its_label_fails(built, tmp_path):
+    def unlabel(layout, top):
+        top.shapes(layout.layer(*R.MET1_PIN)).clear()
+
+    path = damaged(gds(built, "paper", "moccii_mn_array"), tmp_path / "unlabelled.gds", unlabel)
+    faults = check.check_cell(path, sizing(built, "paper"), "moccii_mn_array")
+    assert "moccii_mn_array: the guard ring is not on net VSS" in faults
+
+
 def test_pair_order_abab_fails(built, tmp_path):
     planned = sizing(built, "paper")
     swapped = copy.deepcopy(planned)
