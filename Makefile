@@ -6,7 +6,7 @@ PYTHON   ?= python3
 MACRO    := PYTHONPATH=src $(PYTHON) -m macro_conveyor
 VARIANTS := paper wide
 
-.PHONY: all cells schematic layout check-layout signoff check study-mismatch clean
+.PHONY: all cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: cells check-layout signoff
@@ -26,6 +26,14 @@ check-layout: layout
 # Sign-off of both variants; only a last line SIGNOFF PASS is signed off
 signoff: cells
 	for variant in $(VARIANTS); do signoff run signoff/moccii.toml -D variant=$$variant || exit 1; done
+
+# gm/ID tables of both devices at every corner, with reports/gmid.md
+tables:
+	$(MACRO) tables
+
+# Slices of the built tables that the tests read
+tables-cut:
+	$(MACRO) tables --cut tests/cases/gmid
 
 # Tests
 check:

@@ -100,9 +100,13 @@ number in that record.
      - VDS from 0.05 V to 1.98 V, VSB of 0 V to 0.6 V, L to 8 um, the
        generator's finger widths, five process and temperature pairs. A
        lookup outside the grid is an error.
-     - Lookups at VDS = 1.0 V, L = 8 um and VSB = 0.25 V agree with a direct
-       operating point within 2 %. A point just outside the grid fails.
-     - not built, step 2
+     - tests/test_gmid.py: lookups at VDS = 1.0 V, L = 8 um and VSB = 0.25 V
+       (nfet_01v8, tt), and at two other points of pfet_01v8 at ss -40 °C
+       and nfet_01v8 at ff 125 °C, agree with a direct operating point of
+       the same device within 2 % on ID, gm and gds. A point just past each
+       edge of VDS, VSB, gm/ID and ID/W fails and names the axis and value,
+       and so do a length and a finger width off the grid.
+     - covered now
    * - 2.8
      - At X = 0.51 V on every 1.62 V corner a cascoded MN1 runs out of
        headroom.
@@ -168,3 +172,68 @@ checked by the shortest run that shows it, where the part exists.
      - The wide OA is not drawn yet, so no run shows the case.
      - not built, steps 3 and 4; carried in the pending row of
        phase_margin
+
+4 Findings of the table build
+=============================
+
+The table build of ``make tables`` showed the cases below. Each is either
+handled by the lookup or listed for the sizing that reads the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 1
+     - Without the ngspice option wnflag=1 the kit's bin is picked by the
+       total width of a multi-finger instance. An nfet_01v8 of W = 8 um and
+       nf = 4 then carried a different current a finger than one of
+       W = 2 um and nf = 1 at the same bias.
+     - high
+     - Every deck of the flow sets wnflag=1 through the kit module.
+     - tests/test_gmid.py: eight 2 um fingers at tt agree with the
+       single-finger table within 2 % on ID, gm and gds.
+     - covered now
+   * - 2
+     - The kit's ss and ff threshold shift depends on the instance's total
+       width, while every table device is a single finger. Eight 1 um
+       fingers of nfet_01v8 at ff 125 °C, L = 0.5 um and gm/ID = 15 /V
+       carry about 9 % less current than the table gives.
+     - medium
+     - The sizing adds the shift of the instance's total width at ss and
+       ff, or picks finger widths where it is small. Not built yet.
+     - tests/test_gmid.py, test_multi_finger_device_at_ff_agrees_with_the_table,
+       is a listed miss that records the difference.
+     - open, for the sizing
+   * - 3
+     - gm/ID of pfet_01v8 rises again by up to about 2 /V in weak
+       inversion, so one gm/ID has up to three values of VGS.
+     - medium
+     - A gm/ID lookup takes the crossing at the highest VGS, the one
+       nearest strong inversion.
+     - tests/test_gmid.py: two curves with a second hump, one below and one
+       above the asked gm/ID, each give the last crossing.
+     - covered now
+   * - 4
+     - A straight line in VSB between 0 V and 0.2 V put the pfet_01v8 lookup
+       at VSB = 0.1 V 1.9 % high on ID, because the body effect bends VGS
+       like a square root.
+     - low
+     - The lookup interpolates through three VSB points.
+     - tests/test_gmid.py: the three direct operating points, two of them
+       between VSB grid points.
+     - covered now
+   * - 5
+     - Short pMOS devices leak about 17 nA/um at V_SG = 0 at ff 125 °C, so a
+       wide L = 0.15 um pair device at 2 uA is nearly off its gate.
+     - medium
+     - The report prints the leakage, and the sizing of the OA pairs has to
+       keep the pair devices' width times their leakage small against the
+       tail current.
+     - reports/gmid.md, section 4.5.
+     - open, for the sizing

@@ -22,6 +22,11 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
         devices.draw_units([SIZE], tmp_path / "units")
 
 
+def test_finger_width_off_the_grid_fails(tmp_path):
+    with pytest.raises(devices.DeviceError, match="finger width 2.5 um is not one the generator draws"):
+        devices.draw_units([DeviceSize("nfet_01v8", 2.5, 0.5, 4)], tmp_path / "units")
+
+
 def test_unset_kit_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="not set"):

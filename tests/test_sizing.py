@@ -37,7 +37,7 @@ def test_variants_differ_in_a_device_size():
 
 def test_width_is_fingers_times_finger_width():
     sizing = moccii.load_sizing(moccii.sizing_path(ROOT, "paper"))
-    assert sizing.devices["MOA1"].width == pytest.approx(8 * 2.5)
+    assert sizing.devices["MOA1"].width == pytest.approx(8 * 2.0)
 
 
 # ---------------------------------------------------------------------------
@@ -75,6 +75,15 @@ def test_length_just_below_the_kit_minimum_fails(tmp_path):
 def test_length_at_the_kit_minimum_passes(tmp_path):
     text = sizing_text().replace("length       = 1.0", "length       = 0.15", 4)
     assert load_text(tmp_path, text).devices["MN4"].length == 0.15
+
+
+@pytest.mark.parametrize("line, wrong, message", [
+    ("finger_width = 2.0", "finger_width = 2.5", "finger width 2.5 um is not one the layout generator draws"),
+    ("length       = 1.0", "length       = 0.75", "L = 0.75 um is not a length of the gm/ID tables"),
+], ids=["finger_width", "length"])
+def test_size_off_the_grid_fails(tmp_path, line, wrong, message):
+    with pytest.raises(moccii.SizingError, match=message):
+        load_text(tmp_path, sizing_text().replace(line, wrong, 1))
 
 
 def test_device_type_outside_the_flow_fails(tmp_path):

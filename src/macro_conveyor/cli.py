@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import kit, netlist
+from macro_conveyor import gmid, gmid_report, kit, netlist
 from macro_conveyor.blocks import moccii
 from macro_conveyor.layout import assemble, check, devices
 
@@ -22,6 +22,25 @@ def _gds_path(root, variant, cell):
 # ---------------------------------------------------------------------------
 # Stages
 # ---------------------------------------------------------------------------
+
+def run_tables(arguments):
+    root = Path(arguments.root)
+    tables_root = Path(arguments.out) if arguments.out else root / gmid.DEFAULT_ROOT
+    if arguments.cut:
+        for path in gmid.cut(tables_root, Path(arguments.cut)):
+            print(f"wrote {path}")
+        return 0
+    if not arguments.report_only:
+        pairs = [kit.parse_pair(name) for name in arguments.pair] if arguments.pair else None
+        jobs = gmid.plan(arguments.device, pairs, arguments.length)
+        _, summary = gmid.build(jobs, tables_root, root / "build" / "runs", arguments.jobs)
+        if arguments.device or arguments.pair or arguments.length:
+            return 0
+        gmid.write_summary(tables_root, summary)
+    for path in gmid_report.write(gmid.Tables(tables_root), root / "reports"):
+        print(f"wrote {path}")
+    return 0
+
 
 def run_schematic(arguments):
     for path in netlist.write_cells(_sizing(arguments), arguments.root):
@@ -65,6 +84,19 @@ def parser():
     top = argparse.ArgumentParser(prog="macro-conveyor",
                                   description="Sizes SKY130 analog blocks and proves each sizing.")
     stages = top.add_subparsers(dest="stage", required=True)
+
+    tables = stages.add_parser("tables", help="builds the gm/ID tables and their report")
+    tables.add_argument("--device", action="append", choices=sorted(kit.DEVICES), help="one device only")
+    tables.add_argument("--pair", action="append", metavar="PAIR",
+                        help="one process and temperature pair only, as tt_27C or ss_m40C")
+    tables.add_argument("--length", action="append", type=float, metavar="UM", help="one length only")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once; one a core by default")
+    tables.add_argument("--out", help="folder of the tables; build/gmid by default")
+    tables.add_argument("--cut", metavar="FOLDER", help="writes the tests' slices of built tables")
+    tables.add_argument("--report-only", action="store_true", help="writes the report from built tables")
+    tables.add_argument("--root", default=".", help="project folder")
+    tables.set_defaults(handler=run_tables)
+
     for name, handler, text in (("schematic", run_schematic, "writes the cells' SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
                                 ("check-layout", run_check_layout, "checks dummies, order and rings")):
@@ -86,6 +118,7 @@ def main(argv=None):
         return 2
     try:
         return arguments.handler(arguments)
-    except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError) as error:
+    except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
+            gmid.TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,29 @@
 # ---------------------------------------------------------------------------
-# kit.py  sky130A paths, devices and their limits
+# kit.py  sky130A paths, devices, corners and simulator options
 # ---------------------------------------------------------------------------
 
 import os
 from pathlib import Path
 
 KIT_NAME = "sky130A"
+
+# Process and temperature pairs of the nine corners. Supply voltage changes
+# no device, so the tables need these five pairs only.
+PROCESS_TEMPERATURES = (
+    ("tt",   27),
+    ("ss",  -40),
+    ("ss",  125),
+    ("ff",  -40),
+    ("ff",  125),
+)
+
+# Every deck sets wnflag=1. Without it ngspice picks the model bin by the
+# total width while BSIM4 evaluates each finger at W/nf, so a multi-finger
+# device runs on a bin that was never fitted for its finger width.
+SIMULATOR_OPTIONS = ".option wnflag=1"
+
+# Lines of the run folder's .spiceinit, as the kit's spinit asks.
+SIMULATOR_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 # Devices a block may use, with the kit's smallest drawn sizes in um.
 DEVICES = {
@@ -39,3 +57,37 @@ def model_name(device_type):
     if device_type not in DEVICES:
         raise KitError(f"device {device_type} is not one this flow uses")
     return f"sky130_fd_pr__{device_type}"
+
+
+def check_kit(name):
+    """Fails unless NAME is the kit this flow uses and it is installed."""
+    if name != KIT_NAME:
+        raise KitError(f"kit {name} is not one this flow uses; expected {KIT_NAME}")
+    return pdk_root()
+
+
+def pair_name(process, temperature):
+    """Name of a process and temperature pair, as tt_27C or ss_m40C."""
+    if (process, temperature) not in PROCESS_TEMPERATURES:
+        raise KitError(f"no corner has process {process} at {temperature} C")
+    sign = "m" if temperature < 0 else ""
+    return f"{process}_{sign}{abs(temperature)}C"
+
+
+def parse_pair(name):
+    """Process and temperature of a pair name such as ss_m40C."""
+    for process, temperature in PROCESS_TEMPERATURES:
+        if pair_name(process, temperature) == name:
+            return process, temperature
+    known = ", ".join(pair_name(*pair) for pair in PROCESS_TEMPERATURES)
+    raise KitError(f"unknown process and temperature pair {name}; expected one of {known}")
+
+
+def model_library(process):
+    """The .lib line that loads the kit's models at PROCESS, without mismatch."""
+    if process not in {pair[0] for pair in PROCESS_TEMPERATURES}:
+        raise KitError(f"process {process} is not one of the corners")
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"{path} does not exist")
+    return f".lib {path} {process}"

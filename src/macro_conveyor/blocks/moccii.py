@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from macro_conveyor import kit
+from macro_conveyor.gmid import LENGTHS, TOLERANCE
+from macro_conveyor.layout.devices import FINGER_WIDTHS
 
 VARIANTS = ("paper", "wide")
 CELLS = ("moccii_mn_array", "moccii_oa_pair")
@@ -147,6 +149,12 @@ def load_sizing(path):
         limits = kit.DEVICES[device_type]
         if size.finger_width < limits["min_width"] or size.length < limits["min_length"]:
             raise SizingError(f"{where}: below the kit's smallest width or length")
+        if not any(abs(size.finger_width - width) < TOLERANCE for width in FINGER_WIDTHS):
+            raise SizingError(f"{where}: finger width {size.finger_width:g} um is not one the layout "
+                              f"generator draws ({', '.join(f'{width:g}' for width in FINGER_WIDTHS)} um)")
+        if not any(abs(size.length - length) < TOLERANCE for length in LENGTHS):
+            raise SizingError(f"{where}: L = {size.length:g} um is not a length of the gm/ID tables "
+                              f"({', '.join(f'{length:g}' for length in LENGTHS)} um)")
         if size.fingers < 2 or size.fingers % 2:
             raise SizingError(f"{where}: fingers = {size.fingers} is not an even count of 2 or more")
         sizing.devices[name] = size

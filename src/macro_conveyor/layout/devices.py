@@ -11,6 +11,9 @@ from macro_conveyor import kit
 SCRIPT = Path(__file__).with_name("devices.tcl")
 UNIT_FINGERS = 2
 
+# Finger widths in um that the generator draws; the gm/ID tables hold each.
+FINGER_WIDTHS = (0.5, 1.0, 2.0, 5.0)
+
 
 class DeviceError(Exception):
     """Magic did not draw a unit device."""
@@ -27,6 +30,10 @@ def draw_units(sizes, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     units = {unit_name(size): size for size in sizes}
+    for size in units.values():
+        if size.finger_width not in FINGER_WIDTHS:
+            raise DeviceError(f"finger width {size.finger_width:g} um is not one the generator draws "
+                              f"({', '.join(f'{width:g}' for width in FINGER_WIDTHS)})")
     magic = shutil.which("magic")
     if magic is None:
         raise DeviceError("magic is not on PATH")

@@ -24,6 +24,8 @@ The commands below are parts of the main job, run alone while working.
 
 | command | does |
 |---|---|
+| `make tables` | builds the gm/ID tables of both devices at every process and temperature pair into build/gmid, and writes reports/gmid.md |
+| `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make cells` | rebuilds the schematic netlists and layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
 | `make study-mismatch` | runs the mirror mismatch study of the design review table |
@@ -56,11 +58,12 @@ means that everything that failed is listed in signoff/pending.
 
 | path | holds |
 |---|---|
-| src/macro_conveyor/ | the package: kit, blocks, netlist writer, layout generator and own layout check |
+| src/macro_conveyor/ | the package: kit, ngspice runs, gm/ID tables, blocks, netlist writer, layout generator and own layout check |
 | sizing/ | committed sizing files, one a variant |
 | cells/VARIANT/ | committed schematic netlists, written from the sizing |
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | benches/ | ngspice decks |
 | doc/ | the design review table |
+| reports/ | short reports with their plots, written by the flow |
 | tests/ | pytest tests, own cases in tests/cases and planted faults in tests/faults |
 | build/ | everything generated and not committed, GDS included |
