@@ -5,11 +5,12 @@
 PYTHON   ?= python3
 MACRO    := PYTHONPATH=src $(PYTHON) -m macro_conveyor
 VARIANTS := paper wide
+TABLES   := build/gmid/build.json
 
-.PHONY: all cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all size predict cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
-all: cells check-layout signoff
+all: size cells check-layout signoff
 
 # Schematic netlists and layouts of both variants
 cells: schematic layout
@@ -31,12 +32,23 @@ signoff: cells
 tables:
 	$(MACRO) tables
 
+# The same tables without the report, for the steps that read them
+$(TABLES):
+	$(MACRO) tables --no-report
+
+# Sizing files and DC predictions of both variants
+size: $(TABLES)
+	for variant in $(VARIANTS); do $(MACRO) size moccii --variant $$variant || exit 1; done
+
+predict: $(TABLES)
+	for variant in $(VARIANTS); do $(MACRO) predict moccii --variant $$variant || exit 1; done
+
 # Slices of the built tables that the tests read
 tables-cut:
 	$(MACRO) tables --cut tests/cases/gmid
 
-# Tests
-check:
+# Tests; the sizing tests read the full tables
+check: $(TABLES)
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 # Mirror mismatch study of the second design review, case 1

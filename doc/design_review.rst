@@ -39,19 +39,23 @@ number in that record.
      - The input-range inequality is a hard sizing check from the tables at
        all nine corners. The wide variant adds an nMOS pair in a folded
        cascode. The paper variant records three attempts on its misses.
-     - The dc bench prints the tail's V_SD at both ends of the sweep. A sizing
-       test shows an L = 1 um pair failing the check at ss_1v62_m40C.
-     - not built, steps 3 and 4
+     - tests/test_moccii_size.py, test_paper_pair_of_one_micron_misses_the_input_range:
+       an L = 1 um pair fails the check at ss_1v62_m40C. ``make size``
+       predicts input_top_v at every corner. The dc bench, which prints the
+       tail's V_SD, is not built yet.
+     - sizing check covered now; dc bench not built, step 4
    * - 2.2
      - The paper's diode stacks carry nanoamperes at 1.8 V, so the 4·IBIAS
        sink collapses.
      - high
      - Every bias comes from IBIAS through mirrors and current-fed diodes. The
        supply equation names every branch and keeps 10 uA of margin.
-     - An operating point at ss_1v62_m40C and ff_1v98_125C prints the sink
-       current, the cascode gate voltages and every margin. dc.idd_ua at
-       ff_1v98_125C.
-     - not built, steps 3 and 4
+     - tests/test_moccii_size.py, test_diode_stack_across_the_supply_is_dead:
+       three 10/1 diodes across the supply carry under 1 % of IBIAS at
+       ss_1v62_m40C and at tt_1v80_27C. The sizing derives every bias from
+       IBIAS and predicts supply_ua by named branch. The operating point
+       bench and dc.idd_ua are not built yet.
+     - sizing covered now; benches not built, step 4
    * - 2.3
      - Both variants were built into the same paths, so one variant's run
        judged the other's circuit.
@@ -91,13 +95,15 @@ number in that record.
      - The tables reach 8 um, and three real attempts are recorded. The
        paper variant's rows and its mn3_half_width fault stand as pending
        rows with this analysis. The wide variant must close them.
-     - The dc and ac benches of the paper variant at each attempt's length,
-       beside the prediction.
-     - not built, steps 2 to 4
+     - tests/test_moccii_size.py, test_paper_variant_at_four_microns_is_above_the_zp_window:
+       the paper sizing at L = 4 um predicts gm_zp above 10.5 uS. The
+       first attempt is recorded in reports/paper-attempts.md. The dc and ac
+       benches are not built yet.
+     - prediction covered now; benches not built, step 4
    * - 2.7
      - The tables cover too few drain voltages, lengths and no body bias.
      - medium
-     - VDS from 0.05 V to 1.98 V, VSB of 0 V to 0.6 V, L to 8 um, the
+     - VDS from 0.05 V to 1.98 V, VSB of 0 V to 1.0 V, L to 8 um, the
        generator's finger widths, five process and temperature pairs. A
        lookup outside the grid is an error.
      - tests/test_gmid.py: lookups at VDS = 1.0 V, L = 8 um and VSB = 0.25 V
@@ -114,9 +120,12 @@ number in that record.
      - The headroom inequality, body effect included, is a hard sizing check
        for every stacked device at both ends of the sweep. VC comes from a
        replica stack.
-     - The dc bench prints the smallest V_DS - V_DS,sat of MN1, MC1, MNB1 and
-       MNB2 at the sweep bottom at ss_1v62_m40C and ff_1v62_125C.
-     - not built, steps 3 and 4
+     - tests/test_moccii_size.py, test_headroom_is_judged_with_x_at_0v51_at_every_1v62_corner:
+       the prediction judges MN1 (paper) and MC1 (wide) with X at 0.51 V at
+       all four 1.62 V corners. The wide sizing still misses this
+       inequality, as the pending row brief:sizing:wide-headroom states.
+       The dc bench is not built yet.
+     - prediction covered now, inequality open; dc bench not built, step 4
    * - 2.9
      - A prototype settled with X at VDD and MN1 off at several 125 °C
        corners, and gave 1.5 % nonlinearity on ZP at ss 1.62 V, -40 °C.
@@ -124,7 +133,8 @@ number in that record.
      - A startup row and bench. The headroom equation of 2.8 governs the
        1.62 V linearity.
      - The startup bench at all nine corners, and the dc bench margins at the
-       1.62 V corners.
+       1.62 V corners. The headroom equation of 2.8 is predicted by
+       ``make size`` at those corners.
      - not built, step 4
 
 3 Second review
@@ -237,3 +247,75 @@ handled by the lookup or listed for the sizing that reads the tables.
        tail current.
      - reports/gmid.md, section 4.5.
      - open, for the sizing
+   * - 6
+     - The wide OA's nMOS pair has its source up to about 0.84 V above the
+       substrate at the top of the 1.98 V sweep, past the 0.6 V of the
+       first grid.
+     - medium
+     - The tables reach VSB = 1.0 V.
+     - ``make size`` looks the nMOS pair up at its own source voltage at every
+       corner.
+     - covered now
+   * - 7
+     - Below L = 0.26 um Magic interleaves the gate contacts of a two-finger
+       unit, and the bottom contacts met the source and drain wires of the
+       layout generator: the oa_pair cell at L = 0.25 um failed DRC and LVS
+       in sign-off.
+     - high
+     - The tables add L = 0.3 um, the generator refuses shorter units, and
+       the sizing refuses a central-cell group under 0.26 um.
+     - tests/test_devices.py and tests/test_moccii_size.py refuse L = 0.25 um
+       for a unit and for a central-cell group. Sign-off of both variants
+       with the pMOS pair at L = 0.3 um is clean in DRC and LVS.
+     - covered now
+
+5 Review of revision 3
+======================
+
+The findings of the review of revision 3 in the design review record are
+listed below by their number in that record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 4.1
+     - The smallest input pairs that the offset allows put 61 fF to 81 fF
+       on X, and gm_a·gm1 spreads by 2.36, so one CCOMP at G gives 24 MHz at
+       ss_1v62_125C.
+     - high
+     - C_loop and C_out from the tables, both placements predicted over the
+       whole spread.
+     - The compensation and bandwidth predictions are not built yet.
+     - not built, step 3b
+   * - 4.2
+     - Each pair alone cannot cover the sweep, and long narrow pairs open a
+       dead band at the bottom of the sweep.
+     - high
+     - The wide check is a union: the pMOS pair covers VDD/2 - 0.3 V, the
+       nMOS pair VDD/2 + 0.3 V, and the pMOS top lies above the nMOS bottom
+       by the overlap of the [choices].
+     - tests/test_moccii_size.py, test_wide_union_fails_with_long_narrow_pairs_and_holds_with_short_wide_ones:
+       5/8 pairs leave no overlap at ss_1v62_m40C, and short wide pairs do.
+       ``make size`` predicts pair_overlap_mv at every corner.
+     - covered now
+   * - 4.3
+     - The compensation row mixed rad/s and Hz.
+     - medium
+     - Every frequency of the equations is in Hz.
+     - The compensation equations and their test are not built yet.
+     - not built, step 3b
+   * - 4.4
+     - The X resistance row held two expressions that differ by r_X/Rx.
+     - medium
+     - (Rx ∥ r_X)/(1 + T0), with Rx connected as in the zout bench.
+     - tests/test_moccii_size.py, test_x_resistance_of_the_review_case:
+       49 Ohm for r_X = 10 MOhm, A_OA = 100 and gm1 = 410 uS. The zout bench
+       is not built yet.
+     - equation covered now; bench not built, step 4

@@ -59,3 +59,38 @@ def ac_capacitances(tmp_path, device, process, temperature, length, width, vgs, 
             ".endc", ".end", ""])
         values.update(spice.parse_values(spice.run(deck, tmp_path / f"ac_{driven}")))
     return {"cgg": values["gate_gate"], "cgd": -values["gate_drain"], "cdd": values["drain_drain"]}
+
+
+def mismatch_pairs(tmp_path, size, vgs, vds, copies=40, seed=1):
+    """Currents of COPIES matched pairs of one size, each pair drawing its own mismatch.
+
+    Both devices of a pair share gate, source and drain voltages, given as
+    magnitudes; the well or body sits at the source. Returns (first, second)
+    current magnitudes of every pair.
+    """
+    sign = -1 if kit.DEVICES[size.type]["polarity"] == "p" else 1
+    model = kit.model_name(size.type)
+    device = f"{model} W={size.width:g} L={size.length:g} nf={size.fingers}"
+    lines = [
+        f"* {copies} mismatched pairs of {size.type} {size.width:g}/{size.length:g}",
+        kit.model_library("tt", mismatch=True),
+        kit.SIMULATOR_OPTIONS,
+        f".option seed={seed}",
+        ".subckt pair gate drain",
+        "Vfirst drain first 0",
+        "Vother drain other 0",
+        f"X1 first gate 0 0 {device}",
+        f"X2 other gate 0 0 {device}",
+        ".ends pair",
+        f"Vgate gate 0 {sign * vgs:.6f}",
+        f"Vdrain drain 0 {sign * vds:.6f}",
+    ]
+    lines += [f"Xpair{index} gate drain pair" for index in range(1, copies + 1)]
+    lines += [".control", "op"]
+    for index in range(1, copies + 1):
+        lines += [f"let first{index} = abs(i(v.xpair{index}.vfirst))",
+                  f"let second{index} = abs(i(v.xpair{index}.vother))",
+                  f"print first{index} second{index}"]
+    lines += [".endc", ".end", ""]
+    values = spice.parse_values(spice.run("\n".join(lines), tmp_path / f"mismatch_{size.type}"))
+    return [(values[f"first{index}"], values[f"second{index}"]) for index in range(1, copies + 1)]

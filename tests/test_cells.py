@@ -33,7 +33,9 @@ def test_netlist_widths_and_ports():
     found = devices_of(text)
     assert found["XMC1"][:5] == ["XMC1", "X", "VC", "D1", "VSS"]
     assert found["XMN1"][:5] == ["XMN1", "D1", "G", "S", "VSS"]
-    assert "W=8" in found["XMN1"] and "L=0.5" in found["XMN1"] and "nf=4" in found["XMN1"]
+    size = sizing.devices["MN1"]
+    assert f"W={size.width:g}" in found["XMN1"] and f"L={size.length:g}" in found["XMN1"]
+    assert f"nf={size.fingers}" in found["XMN1"]
 
 
 def test_netlist_has_no_multiplier_and_says_it_is_generated():

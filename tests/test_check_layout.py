@@ -104,14 +104,20 @@ def test_ring_without_its_label_fails(built, tmp_path):
 def test_pair_order_abab_fails(built, tmp_path):
     planned = sizing(built, "paper")
     swapped = copy.deepcopy(planned)
-    swapped.placements["moccii_oa_pair"].rows = ["ABAB", "BAAB"]
+    rows = planned.placements["moccii_oa_pair"].rows
+    assert rows[0].startswith("ABBA")
+    swapped.placements["moccii_oa_pair"].rows = ["ABAB" + rows[0][4:]] + rows[1:]
     size = planned.devices["MOA1"]
     name = devices.unit_name(size)
     units = {name: built / "build" / "paper" / "units" / "moccii_oa_pair" / f"{name}.gds"}
     path = assemble.draw_cell(swapped, "moccii_oa_pair", units, tmp_path / "moccii_oa_pair.gds")
     faults = check.check_cell(path, planned, "moccii_oa_pair")
-    assert faults == ["moccii_oa_pair: row 1 order MOA1 MOA1 MOA2 MOA2 MOA1 MOA1 MOA2 MOA2, "
-                      "planned MOA1 MOA1 MOA2 MOA2 MOA2 MOA2 MOA1 MOA1"]
+
+    def order(row):
+        names = {"A": "MOA1", "B": "MOA2"}
+        return " ".join(names[letter] for letter in row for _ in range(2))
+
+    assert faults == [f"moccii_oa_pair: row 1 order {order('ABAB' + rows[0][4:])}, planned {order(rows[0])}"]
 
 
 # ---------------------------------------------------------------------------

@@ -27,6 +27,11 @@ def test_finger_width_off_the_grid_fails(tmp_path):
         devices.draw_units([DeviceSize("nfet_01v8", 2.5, 0.5, 4)], tmp_path / "units")
 
 
+def test_unit_shorter_than_the_generator_limit_fails(tmp_path):
+    with pytest.raises(devices.DeviceError, match="L = 0.25 um is under the 0.26 um"):
+        devices.draw_units([DeviceSize("pfet_01v8", 5.0, 0.25, 4)], tmp_path / "units")
+
+
 def test_unset_kit_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError, match="not set"):

@@ -179,7 +179,7 @@ def test_finger_width_off_the_grid_fails(tables):
 
 
 def test_lookup_with_both_keys_fails(tables):
-    with pytest.raises(gmid.TableError, match="exactly one"):
+    with pytest.raises(gmid.TableError, match="exactly one of gm_id, id_w and vgs"):
         tables.lookup(*NFET_TT, 2.0, 1.0, 0.3, gm_id=10.0, id_w=1e-6)
 
 
@@ -251,7 +251,7 @@ def test_empty_table_fails(tmp_path):
 
 def test_plan_covers_every_device_pair_and_length():
     jobs = gmid.plan()
-    assert len(jobs) == len(kit.DEVICES) * len(kit.PROCESS_TEMPERATURES) * len(gmid.LENGTHS) == 70
+    assert len(jobs) == len(kit.DEVICES) * len(kit.PROCESS_TEMPERATURES) * len(gmid.LENGTHS) == 80
     assert len(set(job.name for job in jobs)) == len(jobs)
 
 
@@ -274,8 +274,10 @@ def test_table_command_rebuilds_a_slice_of_the_cut(tmp_path):
                                  "PDK_ROOT": str(kit.pdk_root().parent), "HOME": str(tmp_path)})
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert sum(line.startswith("swept nfet_01v8 tt_27C L = 8 um") for line in lines) == 4
-    assert lines[-1].startswith("built 1 tables: 1 ngspice runs, 4 sweeps, 36800 points")
+    sweeps = len(gmid.BODY_VOLTAGES)
+    points = sweeps * len(gmid.FINGER_WIDTHS) * len(gmid.DRAIN_VOLTAGES) * len(gmid.GATE_VOLTAGES)
+    assert sum(line.startswith("swept nfet_01v8 tt_27C L = 8 um") for line in lines) == sweeps
+    assert lines[-1].startswith(f"built 1 tables: 1 ngspice runs, {sweeps} sweeps, {points} points")
 
     built = pd.read_csv(gmid.table_path(tmp_path / "gmid", *NFET_TT), comment="#")
     cut = pd.read_csv(cut_path(*NFET_TT), comment="#")

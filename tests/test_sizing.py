@@ -8,8 +8,11 @@ from conftest import ROOT
 from macro_conveyor.blocks import moccii
 
 
-def sizing_text(variant="paper"):
-    return moccii.sizing_path(ROOT, variant).read_text()
+CASE = ROOT / "tests" / "cases" / "sizing" / "moccii-paper.toml"
+
+
+def sizing_text():
+    return CASE.read_text()
 
 
 def load_text(tmp_path, text):
@@ -36,7 +39,7 @@ def test_variants_differ_in_a_device_size():
 
 
 def test_width_is_fingers_times_finger_width():
-    sizing = moccii.load_sizing(moccii.sizing_path(ROOT, "paper"))
+    sizing = moccii.load_sizing(CASE)
     assert sizing.devices["MOA1"].width == pytest.approx(8 * 2.0)
 
 

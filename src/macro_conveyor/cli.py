@@ -6,8 +6,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import gmid, gmid_report, kit, netlist
-from macro_conveyor.blocks import moccii
+from macro_conveyor import gmid, gmid_report, kit, netlist, spec
+from macro_conveyor.blocks import moccii, moccii_predict, moccii_size
 from macro_conveyor.layout import assemble, check, devices
 
 
@@ -37,8 +37,66 @@ def run_tables(arguments):
         if arguments.device or arguments.pair or arguments.length:
             return 0
         gmid.write_summary(tables_root, summary)
+        if arguments.no_report:
+            return 0
     for path in gmid_report.write(gmid.Tables(tables_root), root / "reports"):
         print(f"wrote {path}")
+    return 0
+
+
+SPEC_PATH = Path("signoff") / "moccii.limits.toml"
+
+
+def _typical(specification):
+    for corner in specification.corners:
+        if corner.process == "tt":
+            return corner
+    raise spec.SpecError(f"{specification.path}: no corner of process tt")
+
+
+def _design_inputs(arguments):
+    root = Path(arguments.root)
+    specification = spec.load(root / SPEC_PATH)
+    tables = gmid.Tables(Path(arguments.tables) if arguments.tables else root / gmid.DEFAULT_ROOT,
+                         specification.kit_name)
+    path = moccii.sizing_path(root, arguments.variant)
+    conditions, choices = moccii_size.load_choices(path, arguments.variant)
+    return root, specification, tables, path, conditions, choices
+
+
+def run_size(arguments):
+    root, specification, tables, path, conditions, choices = _design_inputs(arguments)
+    design = moccii_size.size(arguments.variant, conditions, choices, tables, _typical(specification).vdd)
+    generator = f"macro-conveyor size moccii --variant {arguments.variant}"
+    moccii_size.write_sizing(path, arguments.variant, conditions, choices, design, generator)
+    print(f"wrote {path}: {len(design.devices)} devices from {tables.lookups} table lookups, "
+          "no simulation")
+    return _predict(root, specification, tables, path, conditions, choices, arguments.variant)
+
+
+def run_predict(arguments):
+    root, specification, tables, path, conditions, choices = _design_inputs(arguments)
+    return _predict(root, specification, tables, path, conditions, choices, arguments.variant)
+
+
+def _predict(root, specification, tables, path, conditions, choices, variant):
+    sizing = moccii.load_sizing(path)
+    before = tables.lookups
+    figures, branches, clamped = moccii_predict.predict(sizing, specification, conditions, choices, tables)
+    out = moccii_predict.write_csv(figures, root / "build" / variant / "predicted.csv")
+    typical = _typical(specification)
+    print(moccii_predict.summary(figures, variant, typical.name))
+    print("")
+    print(f"Operating point at {typical.name}, Y = VDD/2, from the tables")
+    model = moccii_predict.CornerModel(tables, sizing, typical, moccii_predict.load_resistance(specification))
+    currents = moccii_predict.branch_currents(sizing, conditions, variant)
+    op = moccii_predict.operating_point(model, variant, conditions, currents, typical.vdd, typical.vdd / 2)
+    print(moccii_predict.operating_table(op))
+    print("")
+    print("Supply current by branch, uA: " +
+          ", ".join(f"{name} {current * 1e6:.2f}" for name, current in branches))
+    print(f"wrote {out}: {len(figures)} figures from {tables.lookups - before} table lookups, "
+          f"{clamped} of them at a bound of the grid, no simulation")
     return 0
 
 
@@ -94,8 +152,18 @@ def parser():
     tables.add_argument("--out", help="folder of the tables; build/gmid by default")
     tables.add_argument("--cut", metavar="FOLDER", help="writes the tests' slices of built tables")
     tables.add_argument("--report-only", action="store_true", help="writes the report from built tables")
+    tables.add_argument("--no-report", action="store_true", help="builds every table and writes no report")
     tables.add_argument("--root", default=".", help="project folder")
     tables.set_defaults(handler=run_tables)
+
+    for name, handler, text in (("size", run_size, "sizes every device and predicts the DC figures"),
+                                ("predict", run_predict, "predicts the DC figures of the sizing")):
+        stage = stages.add_parser(name, help=text)
+        stage.add_argument("block", choices=["moccii"])
+        stage.add_argument("--variant", required=True, choices=moccii.VARIANTS)
+        stage.add_argument("--root", default=".", help="project folder")
+        stage.add_argument("--tables", help="folder of the gm/ID tables; build/gmid by default")
+        stage.set_defaults(handler=handler)
 
     for name, handler, text in (("schematic", run_schematic, "writes the cells' SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
@@ -119,6 +187,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
-            gmid.TableError) as error:
+            gmid.TableError, spec.SpecError, moccii_predict.PredictError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -22,12 +22,14 @@ from macro_conveyor.layout.devices import FINGER_WIDTHS
 # Grid
 # ---------------------------------------------------------------------------
 
-# Lengths in um. They sit on the kit's L bin edges and are never interpolated.
-LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
+# Lengths in um, each simulated and never interpolated, since the kit's
+# models are binned in L. 0.3 um is the shortest length at which the
+# layout generator's two-finger units keep both gate contacts on one side.
+LENGTHS = (0.15, 0.25, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0)
 
 # Source to body, drain to source and gate to source, all in V as
 # magnitudes, so that a pMOS table reads like an nMOS one.
-BODY_VOLTAGES  = (0.0, 0.2, 0.4, 0.6)
+BODY_VOLTAGES  = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 DRAIN_VOLTAGES = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90,
                   1.00, 1.10, 1.20, 1.30, 1.40, 1.50, 1.60, 1.70, 1.80, 1.90, 1.98)
 GATE_STEP      = 0.02
@@ -273,12 +275,14 @@ class Table:
     gate_voltages: np.ndarray
     values: dict            # quantity to an array [width, vsb, vds, vgs]
 
-    def lookup(self, finger_width, vds, vsb, gm_id=None, id_w=None):
-        """Every quantity at a gm/ID or an ID/W, with VGS among them."""
-        if (gm_id is None) == (id_w is None):
-            raise TableError("a lookup takes exactly one of gm_id and id_w")
-        key, target = ("gm_id", gm_id) if gm_id is not None else ("id_w", id_w)
-        if not isinstance(target, (int, float)) or not math.isfinite(target) or target <= 0:
+    def lookup(self, finger_width, vds, vsb, gm_id=None, id_w=None, vgs=None):
+        """Every quantity at a gm/ID, an ID/W or a VGS, with VGS among them."""
+        given = [(name, value) for name, value in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs))
+                 if value is not None]
+        if len(given) != 1:
+            raise TableError("a lookup takes exactly one of gm_id, id_w and vgs")
+        key, target = given[0]
+        if not isinstance(target, (int, float)) or not math.isfinite(target) or (key != "vgs" and target <= 0):
             raise TableError(f"{key} = {target!r} is not a positive number")
         width = self._width_index(finger_width)
         where = f"{self.device} {kit.pair_name(self.process, self.temperature)} L = {self.length:g} um"
@@ -309,6 +313,15 @@ class Table:
 
     def _solve(self, width, body, drain, key, target, where, vds, vsb):
         """Quantities of one VGS sweep where KEY equals TARGET."""
+        if key == "vgs":
+            gate = self.gate_voltages
+            if not gate[0] - TOLERANCE <= target <= gate[-1] + TOLERANCE:
+                raise TableError(f"VGS = {target:g} V is outside the table's grid "
+                                 f"({gate[0]:g} V to {gate[-1]:g} V) of {where}")
+            below = min(max(int(np.searchsorted(gate, target, side="right")) - 1, 0), len(gate) - 2)
+            fraction = (target - gate[below]) / (gate[below + 1] - gate[below])
+            return self._point(width, body, drain, below, fraction)
+
         curve = self.values[key][width, body, drain]
         if key == "gm_id":
             # The pMOS curves rise again by about 2 /V in weak inversion, so
@@ -450,6 +463,7 @@ class Tables:
         kit.check_kit(kit_name)
         self.root = Path(root)
         self.kit_name = kit_name
+        self.lookups = 0
         self._tables = {}
 
     def table(self, device, process, temperature, length):
@@ -462,9 +476,11 @@ class Tables:
             self._tables[key] = load_table(path, device, process, temperature, length, self.kit_name)
         return self._tables[key]
 
-    def lookup(self, device, process, temperature, length, finger_width, vds, vsb, gm_id=None, id_w=None):
+    def lookup(self, device, process, temperature, length, finger_width, vds, vsb,
+               gm_id=None, id_w=None, vgs=None):
+        self.lookups += 1
         table = self.table(device, process, temperature, length)
-        return table.lookup(finger_width, vds, vsb, gm_id=gm_id, id_w=id_w)
+        return table.lookup(finger_width, vds, vsb, gm_id=gm_id, id_w=id_w, vgs=vgs)
 
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
 
 KIT_NAME = "sky130A"
@@ -83,11 +84,33 @@ def parse_pair(name):
     raise KitError(f"unknown process and temperature pair {name}; expected one of {known}")
 
 
-def model_library(process):
-    """The .lib line that loads the kit's models at PROCESS, without mismatch."""
+def model_library(process, mismatch=False):
+    """The .lib line that loads the kit's models at PROCESS.
+
+    With MISMATCH the typical models draw each device's own threshold shift.
+    """
     if process not in {pair[0] for pair in PROCESS_TEMPERATURES}:
         raise KitError(f"process {process} is not one of the corners")
+    if mismatch and process != "tt":
+        raise KitError("the kit draws mismatch on its typical models only")
     path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise KitError(f"{path} does not exist")
-    return f".lib {path} {process}"
+    return f".lib {path} {process}{'_mm' if mismatch else ''}"
+
+
+def mismatch_vth(device_type):
+    """The kit's threshold matching constant of one device, in V·um.
+
+    The kit draws each device's threshold shift with σ = constant / sqrt(W·L),
+    W and L in um, so a pair's difference has √2 times that.
+    """
+    name = model_name(device_type)
+    path = pdk_root() / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise KitError(f"{path} does not exist")
+    pattern = re.compile(rf"sw_mm_vth0_{re.escape(name)}\s*=\s*([0-9.eE+-]+)")
+    match = pattern.search(path.read_text())
+    if not match:
+        raise KitError(f"{path} gives no threshold matching constant of {name}")
+    return float(match.group(1))

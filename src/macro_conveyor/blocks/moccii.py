@@ -2,6 +2,7 @@
 # moccii.py  topology and sizing file of the MOCCII
 # ---------------------------------------------------------------------------
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -74,6 +75,121 @@ def topology(cell, variant):
 
 
 # ---------------------------------------------------------------------------
+# Full circuit
+# ---------------------------------------------------------------------------
+
+PORTS = ("VDD", "VSS", "IBIAS", "Y", "X", "ZP", "ZM1", "ZM2")
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    type: str
+    group: str              # devices of one group share gm/ID, L and finger width
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+def _nfet(name, group, drain, gate, source, body="VSS"):
+    return Transistor(name, "nfet_01v8", group, drain, gate, source, body)
+
+
+def _pfet(name, group, drain, gate, source, body="VDD"):
+    return Transistor(name, "pfet_01v8", group, drain, gate, source, body)
+
+
+def _bias():
+    """IBIAS reference, the 4·IBIAS sink, the four sources and the bias diodes."""
+    devices = [
+        # nMOS reference and the 4·IBIAS sink, low-voltage cascodes
+        _nfet("MNB3",  "sink",         "NR",    "IBIAS", "VSS"),
+        _nfet("MNB4",  "sink_cascode", "IBIAS", "VCN",   "NR"),
+        _nfet("MNB1",  "sink",         "SN",    "IBIAS", "VSS"),
+        _nfet("MNB2",  "sink_cascode", "S",     "VCN",   "SN"),
+
+        # pMOS reference, fed by an nMOS mirror
+        _nfet("MNB6",  "sink",         "NP",    "IBIAS", "VSS"),
+        _nfet("MNB7",  "sink_cascode", "PB",    "VCN",   "NP"),
+        _pfet("MPB9",  "source",       "PR",    "PB",    "VDD"),
+        _pfet("MPB10", "source_cascode", "PB",  "VCP",   "PR"),
+
+        # Cascode gate diodes, each fed by a mirror
+        _pfet("MPB12", "source",       "VCN",   "PB",    "VDD"),
+        _nfet("MNB5",  "diode_vcn",    "VCN",   "VCN",   "VSS"),
+        _nfet("MNB8",  "sink",         "VCP",   "IBIAS", "VSS"),
+        _pfet("MPB11", "diode_vcp",    "VCP",   "VCP",   "VDD"),
+        _pfet("MPB13", "source",       "VB",    "PB",    "VDD"),
+        _nfet("MNB9",  "diode_vb",     "VB",    "VB",    "VSS"),
+    ]
+
+    # Four IBIAS sources into X, ZP, ZM1 and ZM2
+    for index, output in enumerate(("X", "ZP", "ZM1", "ZM2")):
+        inner = f"P{index + 1}"
+        devices.append(_pfet(f"MPB{2 * index + 1}", "source", inner, "PB", "VDD"))
+        devices.append(_pfet(f"MPB{2 * index + 2}", "source_cascode", output, "VCP", inner))
+    return devices
+
+
+def _oa(variant):
+    if variant == "paper":
+        return [
+            _pfet("MOA1", "pair_p", "MIRROR", "X",      "TAIL", "TAIL"),
+            _pfet("MOA2", "pair_p", "G",      "Y",      "TAIL", "TAIL"),
+            _nfet("MOA3", "load",   "MIRROR", "MIRROR", "VSS"),
+            _nfet("MOA4", "load",   "G",      "MIRROR", "VSS"),
+            _pfet("MOA5", "source", "TAIL",   "PB",     "VDD"),
+        ]
+
+    # Both pairs fold into one cascode branch a side. The X device of each
+    # pair sits on the diode side, so that G rises with X.
+    return [
+        _pfet("MOA1",  "pair_p",         "FN1",    "X",      "TAILP", "TAILP"),
+        _pfet("MOA2",  "pair_p",         "FN2",    "Y",      "TAILP", "TAILP"),
+        _pfet("MOA5",  "source",         "TAILP",  "PB",     "VDD"),
+        _nfet("MOA6",  "pair_n",         "FP1",    "X",      "TAILN"),
+        _nfet("MOA7",  "pair_n",         "FP2",    "Y",      "TAILN"),
+        _nfet("MOA8",  "sink",           "TAILN",  "IBIAS",  "VSS"),
+        _pfet("MOA9",  "oa_source",      "FP1",    "PBO",    "VDD"),
+        _pfet("MOA10", "oa_source",      "FP2",    "PBO",    "VDD"),
+        _pfet("MOA11", "source_cascode", "MIRROR", "VCP",    "FP1"),
+        _pfet("MOA12", "source_cascode", "G",      "VCP",    "FP2"),
+        _nfet("MOA13", "sink_cascode",   "MIRROR", "VCN",    "FN1"),
+        _nfet("MOA14", "sink_cascode",   "G",      "VCN",    "FN2"),
+        _nfet("MOA3",  "oa_sink",        "FN1",    "MIRROR", "VSS"),
+        _nfet("MOA4",  "oa_sink",        "FN2",    "MIRROR", "VSS"),
+    ]
+
+
+def _wide_bias():
+    """VC of the MC cascodes, and the gate of the OA's folded-cascode sources."""
+    return [
+        # A diode of reduced W/L from VC to node S keeps MN's drains a
+        # fixed step above S over the corners.
+        _pfet("MPB14", "source",    "VC",  "PB",  "VDD"),
+        _nfet("MNB10", "diode_vc",  "VC",  "VC",  "S"),
+
+        # The OA sources run at their own length, so they get a reference of it.
+        _nfet("MNB12", "sink",      "PBO", "IBIAS", "VSS"),
+        _pfet("MPB15", "oa_source", "PBO", "PBO", "VDD"),
+    ]
+
+
+def circuit(variant):
+    """Every transistor of the conveyor, by name."""
+    if variant not in VARIANTS:
+        raise SizingError(f"unknown variant {variant}; expected one of {', '.join(VARIANTS)}")
+    devices = [Transistor(device.name, "nfet_01v8", "mc" if device.name.startswith("MC") else "mn",
+                          device.drain, device.gate, device.source, device.body)
+               for device in _current_amplifier(variant).devices]
+    devices += _oa(variant) + _bias()
+    if variant == "wide":
+        devices += _wide_bias()
+    return {device.name: device for device in devices}
+
+
+# ---------------------------------------------------------------------------
 # Sizing file
 # ---------------------------------------------------------------------------
 
@@ -108,25 +224,33 @@ def sizing_path(root, variant):
     return Path(root) / "sizing" / f"moccii-{variant}.toml"
 
 
-def _number(table, key, where, kind=float):
+def number(table, key, where, kind=float, positive=False):
+    """TABLE[KEY] as a finite number; a missing or garbled value fails."""
     if key not in table:
         raise SizingError(f"{where}: {key} is missing")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{where}: {key} = {value!r} is not a number")
     if kind is int and value != int(value):
         raise SizingError(f"{where}: {key} = {value} is not a whole number")
+    if positive and value <= 0:
+        raise SizingError(f"{where}: {key} = {value} is not positive")
     return kind(value)
 
 
-def load_sizing(path):
+def read_toml(path):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: sizing file does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not readable TOML ({error})") from error
+
+
+def load_sizing(path):
+    path = Path(path)
+    data = read_toml(path)
 
     block = data.get("block", {})
     if block.get("name") != "moccii":
@@ -143,9 +267,9 @@ def load_sizing(path):
         if device_type not in kit.DEVICES:
             raise SizingError(f"{where}: type {device_type!r} is not a device this flow uses")
         size = DeviceSize(device_type,
-                          _number(table, "finger_width", where),
-                          _number(table, "length", where),
-                          _number(table, "fingers", where, int))
+                          number(table, "finger_width", where),
+                          number(table, "length", where),
+                          number(table, "fingers", where, int))
         limits = kit.DEVICES[device_type]
         if size.finger_width < limits["min_width"] or size.length < limits["min_length"]:
             raise SizingError(f"{where}: below the kit's smallest width or length")
@@ -168,7 +292,7 @@ def load_sizing(path):
             raise SizingError(f"{where}: rows must be a list of strings")
         if not isinstance(letters, dict):
             raise SizingError(f"{where}: devices must map letters to device names")
-        placement = Placement(rows, dict(letters), _number(table, "dummies", where, int))
+        placement = Placement(rows, dict(letters), number(table, "dummies", where, int))
         for row in rows:
             for letter in row:
                 if letter not in letters:

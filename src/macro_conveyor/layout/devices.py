@@ -14,6 +14,10 @@ UNIT_FINGERS = 2
 # Finger widths in um that the generator draws; the gm/ID tables hold each.
 FINGER_WIDTHS = (0.5, 1.0, 2.0, 5.0)
 
+# Below this length Magic interleaves the gate contacts of a two-finger unit,
+# top and bottom, and the bottom ones would meet the source and drain wires.
+SHORTEST_LENGTH = 0.26
+
 
 class DeviceError(Exception):
     """Magic did not draw a unit device."""
@@ -31,6 +35,9 @@ def draw_units(sizes, out_dir):
     out_dir.mkdir(parents=True, exist_ok=True)
     units = {unit_name(size): size for size in sizes}
     for size in units.values():
+        if size.length < SHORTEST_LENGTH:
+            raise DeviceError(f"L = {size.length:g} um is under the {SHORTEST_LENGTH:g} um at which the "
+                              "generator's units keep their gate contacts on top")
         if size.finger_width not in FINGER_WIDTHS:
             raise DeviceError(f"finger width {size.finger_width:g} um is not one the generator draws "
                               f"({', '.join(f'{width:g}' for width in FINGER_WIDTHS)})")

@@ -1,0 +1,693 @@
+# ---------------------------------------------------------------------------
+# moccii_predict.py  DC predictions of the MOCCII at every corner
+# ---------------------------------------------------------------------------
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from macro_conveyor import gmid, kit
+
+# V_DS - V_DS,sat that every stacked device keeps (architecture, section 6.2).
+HEADROOM = 0.05
+
+# Node voltages are solved by repeated substitution; this many passes
+# settle them to well under a millivolt.
+PASSES = 6
+
+# Bounds of a lookup's drain and body voltages. A device driven past them
+# is looked up at the bound; its headroom figure is then a miss anyway.
+DRAIN_BOUNDS = (gmid.DRAIN_VOLTAGES[0], gmid.DRAIN_VOLTAGES[-1])
+BODY_BOUNDS  = (gmid.BODY_VOLTAGES[0], gmid.BODY_VOLTAGES[-1])
+
+
+class PredictError(Exception):
+    """A prediction cannot be made from the sizing and the tables."""
+
+
+# ---------------------------------------------------------------------------
+# Limits and figures
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Limit:
+    low: float | None
+    high: float | None
+
+    def holds(self, value):
+        return bool((self.low is None or value >= self.low) and
+                    (self.high is None or value <= self.high))
+
+    def margin(self, value):
+        """Distance inside the limit; negative outside."""
+        sides = []
+        if self.low is not None:
+            sides.append(value - self.low)
+        if self.high is not None:
+            sides.append(self.high - value)
+        return min(sides) if sides else math.inf
+
+    def text(self):
+        if self.low is not None and self.high is not None:
+            return f"{self.low:g} to {self.high:g}"
+        if self.low is not None:
+            return f">= {self.low:g}"
+        if self.high is not None:
+            return f"<= {self.high:g}"
+        return ""
+
+
+NO_LIMIT = Limit(None, None)
+
+
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    corner: str
+    value: float
+    limit: Limit
+    note: str = ""
+
+    @property
+    def holds(self):
+        return None if self.limit == NO_LIMIT else self.limit.holds(self.value)
+
+
+def worst(figures):
+    """The figure with the least margin to its limit; the first of equals."""
+    if not figures:
+        raise PredictError("no figure to pick the worst of")
+    return min(figures, key=lambda figure: figure.limit.margin(figure.value))
+
+
+# ---------------------------------------------------------------------------
+# Currents
+# ---------------------------------------------------------------------------
+
+def branch_currents(sizing, conditions, variant):
+    """Current of every device from the mirror ratios of the sizing, in A."""
+    devices = sizing.devices
+    bias = conditions.bias_current
+
+    def ratio(name, reference):
+        return devices[name].width / devices[reference].width
+
+    reference_p = bias * ratio("MNB6", "MNB3")
+    sink = {name: bias * ratio(name, "MNB3") for name in ("MNB1", "MNB3", "MNB6", "MNB8")}
+    source = {name: reference_p * ratio(name, "MPB9")
+              for name in ("MPB1", "MPB3", "MPB5", "MPB7", "MPB9", "MPB12", "MPB13", "MOA5")}
+    currents = dict(sink)
+    currents.update(source)
+    currents.update({
+        "MNB4": bias, "MNB2": sink["MNB1"], "MNB7": reference_p, "MPB10": reference_p,
+        "MNB5": source["MPB12"], "MPB11": sink["MNB8"], "MNB9": source["MPB13"],
+    })
+    for index in range(1, 5):
+        currents[f"MPB{2 * index}"] = source[f"MPB{2 * index - 1}"]
+    if variant == "wide":
+        for name in ("MOA8", "MNB12"):
+            currents[name] = bias * ratio(name, "MNB3")
+        currents["MPB14"] = reference_p * ratio("MPB14", "MPB9")
+        currents["MNB10"] = currents["MPB14"]
+        currents["MPB15"] = currents["MNB12"]
+        for name in ("MOA9", "MOA10"):
+            currents[name] = currents["MPB15"] * ratio(name, "MPB15")
+    return currents
+
+
+def supply_branches(currents, conditions, variant):
+    """Current from VDD by named branch, IBIAS included, in A."""
+    branches = [
+        ("IBIAS input",    conditions.bias_current),
+        ("X source",       currents["MPB1"]),
+        ("ZP source",      currents["MPB3"]),
+        ("ZM1 source",     currents["MPB5"]),
+        ("ZM2 source",     currents["MPB7"]),
+        ("pMOS reference", currents["MPB9"]),
+        ("VCN branch",     currents["MPB12"]),
+        ("VCP branch",     currents["MPB11"]),
+        ("VB branch",      currents["MPB13"]),
+    ]
+    if variant == "paper":
+        branches.append(("OA", currents["MOA5"]))
+    else:
+        branches.append(("VC branch", currents["MPB14"]))
+        branches.append(("OA source reference", currents["MPB15"]))
+        branches.append(("OA", currents["MOA5"] + currents["MOA9"] + currents["MOA10"]))
+    return branches
+
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+def _clamp(value, bounds):
+    return min(max(value, bounds[0]), bounds[1])
+
+
+class CornerModel:
+    """Table lookups of the sized devices at one corner."""
+
+    def __init__(self, tables, sizing, corner, rx):
+        self.tables = tables
+        self.sizing = sizing
+        self.corner = corner
+        self.rx = rx
+        self.clamped = 0
+
+    def point(self, name, current, vds, vsb):
+        size = self.sizing.devices[name]
+        drain, body = _clamp(vds, DRAIN_BOUNDS), _clamp(vsb, BODY_BOUNDS)
+        if abs(drain - vds) > 1e-9 or abs(body - vsb) > 1e-9:
+            self.clamped += 1
+        point = self.tables.lookup(size.type, self.corner.process, self.corner.temperature, size.length,
+                                   size.finger_width, drain, body, id_w=current / size.width)
+        point = dict(point)
+        point["id"] = current
+        point["gm"] = point["gm_id"] * current
+        point["gds"] = point["gm"] / point["gm_gds"]
+        point["gmb"] = point["gmb_gm"] * point["gm"]
+        point["vds"] = vds
+        return point
+
+    def diode(self, name, current, vsb=0.0):
+        """Gate voltage of a diode-connected device, drain at gate."""
+        voltage = 0.6
+        for _ in range(PASSES):
+            voltage = self.point(name, current, voltage, vsb)["vgs"]
+        return voltage
+
+
+def operating_point(model, variant, conditions, currents, vdd, y):
+    """Node voltages and device points with Y at the given voltage."""
+    middle = vdd / 2
+    out = conditions.output
+    rx = model.rx
+    i_x = (y - middle) / rx
+    nodes = {"Y": y, "X": y, "VDD": vdd}
+    points = {}
+
+    # Currents of the current amplifier
+    source_x = currents["MPB1"]
+    first = source_x - i_x
+    sink = currents["MNB1"]
+    into_s = currents["MNB10"] if variant == "wide" else 0.0
+    third = (sink - into_s - 2 * first) / 2
+    amplifier = {"MN1": first, "MN2": first, "MN3": third, "MN4": third}
+
+    # nMOS reference and sink
+    vcn = model.diode("MNB5", currents["MNB5"])
+    nr, node_s, sn = 0.2, 0.3, 0.2
+    for _ in range(PASSES):
+        v_ibias = model.point("MNB3", currents["MNB3"], nr, 0.0)["vgs"]
+        nr = vcn - model.point("MNB4", currents["MNB4"], v_ibias - nr, nr)["vgs"]
+    nodes.update(VCN=vcn, NR=nr, IBIAS=v_ibias)
+
+    # Bias of MN3, MN4 and the cascodes
+    vb = model.diode("MNB9", currents["MNB9"])
+    vcp = vdd - model.diode("MPB11", currents["MPB11"])
+    nodes.update(VB=vb, VCP=vcp)
+    # Node S, VC, the MN drains and G
+    drains = {"MN1": y, "MN2": out, "MN3": out, "MN4": out}
+    vc = node_s + 0.9
+    for _ in range(PASSES):
+        if variant == "wide":
+            vc = node_s + model.diode("MNB10", currents["MNB10"], node_s)
+            for index, name in enumerate(("MN1", "MN2", "MN3", "MN4"), start=1):
+                top = y if index == 1 else out
+                cascode = f"MC{index}"
+                drains[name] = vc - model.point(cascode, amplifier[name], top - drains[name], drains[name])["vgs"]
+        node_s = vb - model.point("MN3", third, drains["MN3"] - node_s, node_s)["vgs"]
+        sn = vcn - model.point("MNB2", sink, node_s - sn, sn)["vgs"]
+    gate = node_s + model.point("MN1", first, drains["MN1"] - node_s, node_s)["vgs"]
+    nodes.update(S=node_s, SN=sn, G=gate)
+    if variant == "wide":
+        nodes["VC"] = vc
+        pbo = vdd - model.diode("MPB15", currents["MPB15"])
+        nodes["PBO"] = pbo
+        points["MNB12"] = model.point("MNB12", currents["MNB12"], pbo, 0.0)
+    for index, name in enumerate(("MN1", "MN2", "MN3", "MN4"), start=1):
+        nodes[f"D{index}"] = drains[name]
+        points[name] = model.point(name, amplifier[name], drains[name] - node_s, node_s)
+        if variant == "wide":
+            top = y if index == 1 else out
+            points[f"MC{index}"] = model.point(f"MC{index}", amplifier[name], top - drains[name], drains[name])
+    points["MNB1"] = model.point("MNB1", sink, sn, 0.0)
+    points["MNB2"] = model.point("MNB2", sink, node_s - sn, sn)
+    points["MNB3"] = model.point("MNB3", currents["MNB3"], nr, 0.0)
+    points["MNB4"] = model.point("MNB4", currents["MNB4"], v_ibias - nr, nr)
+
+    # pMOS reference and the four sources
+    pr, pb = vdd - 0.3, vdd - 1.0
+    for _ in range(PASSES):
+        pb = vdd - model.point("MPB9", currents["MPB9"], vdd - pr, 0.0)["vgs"]
+        pr = vcp + model.point("MPB10", currents["MPB10"], pr - pb, vdd - pr)["vgs"]
+    nodes.update(PB=pb, PR=pr)
+    points["MPB9"] = model.point("MPB9", currents["MPB9"], vdd - pr, 0.0)
+    points["MPB10"] = model.point("MPB10", currents["MPB10"], pr - pb, vdd - pr)
+    np_node = 0.2
+    for _ in range(PASSES):
+        np_node = vcn - model.point("MNB7", currents["MNB7"], pb - np_node, np_node)["vgs"]
+    points["MNB6"] = model.point("MNB6", currents["MNB6"], np_node, 0.0)
+    points["MNB7"] = model.point("MNB7", currents["MNB7"], pb - np_node, np_node)
+    nodes["NP"] = np_node
+    for index, output in enumerate(("X", "ZP", "ZM1", "ZM2"), start=1):
+        bottom, cascode = f"MPB{2 * index - 1}", f"MPB{2 * index}"
+        level = y if output == "X" else out
+        inner = vdd - 0.3
+        for _ in range(PASSES):
+            inner = vcp + model.point(cascode, currents[cascode], inner - level, vdd - inner)["vgs"]
+        nodes[f"P{index}"] = inner
+        points[bottom] = model.point(bottom, currents[bottom], vdd - inner, 0.0)
+        points[cascode] = model.point(cascode, currents[cascode], inner - level, vdd - inner)
+
+    # OA
+    oa = _oa_point(model, variant, currents, nodes, vdd, y)
+    points.update(oa["points"])
+    nodes.update(oa["nodes"])
+    return {"nodes": nodes, "points": points, "oa": oa, "currents": dict(currents, **amplifier)}
+
+
+def _oa_point(model, variant, currents, nodes, vdd, y):
+    gate = nodes["G"]
+    points, found = {}, {}
+    tail = currents["MOA5"]
+    if variant == "paper":
+        half = tail / 2
+        mirror = model.diode("MOA3", half)
+        top = y + 0.7
+        for _ in range(PASSES):
+            top = y + model.point("MOA2", half, top - gate, 0.0)["vgs"]
+        points["MOA1"] = model.point("MOA1", half, top - mirror, 0.0)
+        points["MOA2"] = model.point("MOA2", half, top - gate, 0.0)
+        points["MOA3"] = model.point("MOA3", half, mirror, 0.0)
+        points["MOA4"] = model.point("MOA4", half, gate, 0.0)
+        points["MOA5"] = model.point("MOA5", tail, vdd - top, 0.0)
+        found = {"MIRROR": mirror, "TAIL": top}
+        return {"points": points, "nodes": found, "pmos": True, "nmos": False}
+
+    # Wide: which pairs conduct at this Y
+    limits = input_limits(model, variant, currents, nodes, vdd)
+    pmos = y <= limits["pmos_top"]
+    nmos = y >= limits["nmos_bottom"]
+    tail_n = currents["MOA8"]
+    into_bottom = tail / 2 if pmos else 0.0
+    from_top = tail_n / 2 if nmos else 0.0
+    cascode = currents["MOA9"] - from_top
+    bottom = cascode + into_bottom
+    if cascode <= 0:
+        raise PredictError(f"the OA's folded cascode runs dry: MOA9 gives {currents['MOA9'] * 1e6:.3g} uA "
+                           f"and the nMOS pair takes {from_top * 1e6:.3g} uA of it")
+    fp = {1: vdd - 0.3, 2: vdd - 0.3}
+    fn = {1: 0.2, 2: 0.2}
+    mirror = 0.6
+    for _ in range(PASSES):
+        mirror = model.point("MOA3", bottom, fn[1], 0.0)["vgs"]
+        for side, drain in ((1, mirror), (2, gate)):
+            fp[side] = nodes["VCP"] + model.point(f"MOA{10 + side}", cascode, fp[side] - drain, vdd - fp[side])["vgs"]
+            fn[side] = nodes["VCN"] - model.point(f"MOA{12 + side}", cascode, drain - fn[side], fn[side])["vgs"]
+    for side, drain in ((1, mirror), (2, gate)):
+        points[f"MOA{8 + side}"] = model.point(f"MOA{8 + side}", currents["MOA9"], vdd - fp[side], 0.0)
+        points[f"MOA{10 + side}"] = model.point(f"MOA{10 + side}", cascode, fp[side] - drain, vdd - fp[side])
+        points[f"MOA{12 + side}"] = model.point(f"MOA{12 + side}", cascode, drain - fn[side], fn[side])
+        points[f"MOA{2 + side}"] = model.point(f"MOA{2 + side}", bottom, fn[side], 0.0)
+        found[f"FP{side}"], found[f"FN{side}"] = fp[side], fn[side]
+    found["MIRROR"] = mirror
+    if pmos:
+        top = y + model.point("MOA2", tail / 2, 0.5, 0.0)["vgs"]
+        points["MOA1"] = model.point("MOA1", tail / 2, top - fn[1], 0.0)
+        points["MOA2"] = model.point("MOA2", tail / 2, top - fn[2], 0.0)
+        points["MOA5"] = model.point("MOA5", tail, vdd - top, 0.0)
+        found["TAILP"] = top
+    if nmos:
+        low = y - 0.5
+        for _ in range(PASSES):
+            low = y - model.point("MOA7", tail_n / 2, fp[2] - low, max(low, 0.0))["vgs"]
+        points["MOA6"] = model.point("MOA6", tail_n / 2, fp[1] - low, max(low, 0.0))
+        points["MOA7"] = model.point("MOA7", tail_n / 2, fp[2] - low, max(low, 0.0))
+        points["MOA8"] = model.point("MOA8", tail_n, low, 0.0)
+        found["TAILN"] = low
+    return {"points": points, "nodes": found, "pmos": pmos, "nmos": nmos, "limits": limits}
+
+
+def input_limits(model, variant, currents, nodes, vdd):
+    """Highest and lowest Y at which each input pair keeps its tail and itself saturated."""
+    tail = currents["MOA5"]
+    pair_p = model.point("MOA2", tail / 2, 0.5, 0.0)
+    tail_p = model.point("MOA5", tail, 0.3, 0.0)
+    limits = {"pmos_top": vdd - pair_p["vgs"] - tail_p["vdsat"]}
+    if variant == "paper":
+        return limits
+    tail_n = currents["MOA8"]
+    sink = model.point("MOA8", tail_n, 0.3, 0.0)
+    bottom = sink["vdsat"]
+    pair_n = model.point("MOA7", tail_n / 2, 0.5, bottom)
+    limits["nmos_bottom"] = bottom + pair_n["vgs"]
+    return limits
+
+
+# ---------------------------------------------------------------------------
+# Figures of one corner
+# ---------------------------------------------------------------------------
+
+def mismatch_sigma(device_type, size):
+    """σ of one device's threshold in V, from the kit's matching constant."""
+    return kit.mismatch_vth(device_type) / math.sqrt(size.width * size.length)
+
+
+def _gms(point):
+    return point["gm"] + point["gmb"]
+
+
+def parallel(first, second):
+    return 1 / (1 / first + 1 / second)
+
+
+def loop_gain(gain_oa, gm_loop, load):
+    """T0 of the X loop: OA gain, MN1's share of gm, and the load at X."""
+    return gain_oa * gm_loop * load
+
+
+def x_resistance(load, t0):
+    """Resistance into X with Rx connected, as the zout bench measures it."""
+    return load / (1 + t0)
+
+
+def small_signal(op, variant, rx):
+    """Loop gain, X resistance and the three transconductances at one Y."""
+    points = op["points"]
+    mn1, mn3 = points["MN1"], points["MN3"]
+    gm_loop = mn1["gm"] * _gms(mn3) / (_gms(mn1) + _gms(mn3))
+    node_s = 1 / (_gms(points["MN2"]) + _gms(mn3) + _gms(points["MN4"]))
+    r_mn = 1 / mn1["gds"] + node_s * (1 + _gms(mn1) / mn1["gds"])
+    if variant == "paper":
+        g_stack = mn1["gds"]
+        r_down = r_mn
+    else:
+        mc1 = points["MC1"]
+        g_stack = mn1["gds"] * mc1["gds"] / (_gms(mc1) + mc1["gds"] + mn1["gds"])
+        r_down = r_mn + (1 + _gms(mc1) * r_mn) / mc1["gds"]
+    bottom, cascode = points["MPB1"], points["MPB2"]
+    r_source = 1 / bottom["gds"] + (1 + _gms(cascode) / bottom["gds"]) / cascode["gds"]
+    r_x = parallel(r_down, r_source)
+    load = parallel(rx, r_x)
+
+    oa = op["oa"]
+    if variant == "paper":
+        pair, mirror = points["MOA2"], points["MOA4"]
+        gm_a = pair["gm"]
+        gain_oa = gm_a / (pair["gds"] + mirror["gds"])
+    else:
+        gm_a = (points["MOA2"]["gm"] if oa["pmos"] else 0.0) + (points["MOA7"]["gm"] if oa["nmos"] else 0.0)
+        below_up = points["MOA10"]["gds"] + (points["MOA7"]["gds"] if oa["nmos"] else 0.0)
+        below_down = points["MOA4"]["gds"] + (points["MOA2"]["gds"] if oa["pmos"] else 0.0)
+        up = (1 + _gms(points["MOA12"]) / below_up) / points["MOA12"]["gds"] + 1 / below_up
+        down = (1 + _gms(points["MOA14"]) / below_down) / points["MOA14"]["gds"] + 1 / below_down
+        gain_oa = gm_a / (1 / up + 1 / down)
+
+    loop = loop_gain(gain_oa, gm_loop, load)
+    closed = loop / (1 + loop)
+    conductance = 1 / rx + 1 / r_source
+    return {
+        "gm_a": gm_a, "gain_oa": gain_oa, "gm_loop": gm_loop, "r_x": r_x, "load": load,
+        "t0": loop, "gain_yx": closed, "rx_ohm": x_resistance(load, loop), "g_stack": g_stack,
+        "r_source": r_source,
+        "gm_zp": closed * (conductance + g_stack),
+        "gm_zm": -closed * (conductance + g_stack / 2),
+    }
+
+
+def offsets(op, variant, sizing):
+    """σ of the OA's input offset and of the two pairs' offset difference, in V."""
+    devices, points, oa = sizing.devices, op["points"], op["oa"]
+
+    def pair(name):
+        return 2 * mismatch_sigma(devices[name].type, devices[name]) ** 2
+
+    if variant == "paper":
+        gm_a = points["MOA2"]["gm"]
+        variance = pair("MOA1") + (points["MOA4"]["gm"] / gm_a) ** 2 * pair("MOA3")
+        return math.sqrt(variance), None
+    gm_p = points["MOA2"]["gm"] if oa["pmos"] else 0.0
+    gm_n = points["MOA7"]["gm"] if oa["nmos"] else 0.0
+    gm_a = gm_p + gm_n
+    variance = (gm_p ** 2 * pair("MOA1") + gm_n ** 2 * pair("MOA6") +
+                points["MOA10"]["gm"] ** 2 * pair("MOA9") + points["MOA4"]["gm"] ** 2 * pair("MOA3")) / gm_a ** 2
+    crossover = math.sqrt(pair("MOA1") + pair("MOA6"))
+    return math.sqrt(variance), crossover
+
+
+def systematic_offset(op, variant, signal):
+    """V(X) - V(Y) without mismatch, from the OA load's unequal drains."""
+    points, nodes = op["points"], op["nodes"]
+    if variant == "paper":
+        unbalance = points["MOA4"]["gds"] * (nodes["G"] - nodes["MIRROR"])
+        return unbalance / signal["gm_a"]
+    return (nodes["G"] - nodes["MIRROR"]) / signal["gain_oa"]
+
+
+def matching(op, sizing, signal, rx):
+    """Mirror matching of ZP and ZM, 3σ plus the systematic error, as fractions."""
+    devices, points = sizing.devices, op["points"]
+
+    def ratio_sigma(name):
+        size = devices[name]
+        return points[name]["gm_id"] * math.sqrt(2) * mismatch_sigma(size.type, size)
+
+    first, third = ratio_sigma("MN1"), ratio_sigma("MN3")
+    zp = 3 * first + abs(signal["gm_zp"] * rx - 1)
+    zm = 3 * math.sqrt(first ** 2 + third ** 2) / 2 + abs(signal["gm_zm"] * rx + 1)
+    return zp, zm, first
+
+
+# Diodes keep V_DS = V_GS and need no check. In the wide OA each pair and
+# its tail are checked only at the end of the sweep that the pair covers.
+DIODES = ("MNB5", "MNB9", "MPB11", "MNB10", "MPB15")
+PAIR_ENDS = {"MOA1": "bottom", "MOA2": "bottom", "MOA5": "bottom",
+             "MOA6": "top", "MOA7": "top", "MOA8": "top"}
+
+
+def headrooms(op, end, variant):
+    """V_DS - V_DS,sat of every device with a drain to check, by name."""
+    result = {}
+    for name, point in op["points"].items():
+        if name in DIODES:
+            continue
+        if variant == "wide" and PAIR_ENDS.get(name, end) != end:
+            continue
+        result[f"{name}.{end}"] = point["vds"] - point["vdsat"]
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Every corner
+# ---------------------------------------------------------------------------
+
+def load_resistance(spec):
+    """Rx of the test conditions: the inverse of the middle of the ZP window."""
+    window = spec.row("gm_zp")
+    if window.minimum is None or window.maximum is None:
+        raise PredictError(f"{spec.path}: row gm_zp needs both a min and a max")
+    return 1 / ((window.minimum + window.maximum) / 2 * 1e-6)
+
+
+def predict(sizing, spec, conditions, choices, tables):
+    """Every DC figure at every corner of the specification."""
+    variant = sizing.variant
+    window = spec.row("gm_zp")
+    rx = load_resistance(spec)
+    gain_min = spec.limit("gain_yx", "minimum")
+    currents = branch_currents(sizing, conditions, variant)
+    branches = supply_branches(currents, conditions, variant)
+    supply = sum(current for _, current in branches)
+    highest_vdd = max(corner.vdd for corner in spec.corners)
+    half_window = (window.maximum - window.minimum) / (window.maximum + window.minimum)
+
+    figures = []
+    clamped = 0
+    for corner in spec.corners:
+        model = CornerModel(tables, sizing, corner, rx)
+        middle = corner.vdd / 2
+        ends = {"bottom": middle - conditions.sweep, "top": middle + conditions.sweep}
+        centre_op = operating_point(model, variant, conditions, currents, corner.vdd, middle)
+        signal = small_signal(centre_op, variant, rx)
+        name = corner.name
+
+        def add(figure, value, limit=NO_LIMIT, note=""):
+            figures.append(Figure(figure, name, value, limit, note))
+
+        add("t0", signal["t0"], Limit(gain_min / (1 - gain_min), None))
+        add("gain_yx", signal["gain_yx"], Limit(gain_min, None))
+        row = spec.row("rx")
+        add("rx_ohm", signal["rx_ohm"], Limit(None, row.maximum))
+        for figure, key, row_name in (("gm_zp_us", "gm_zp", "gm_zp"), ("gm_zm1_us", "gm_zm", "gm_zm1"),
+                                      ("gm_zm2_us", "gm_zm", "gm_zm2")):
+            row = spec.row(row_name)
+            add(figure, signal[key] * 1e6, Limit(row.minimum, row.maximum))
+        add("node_s_v", centre_op["nodes"]["S"])
+
+        # Input range
+        limits = input_limits(model, variant, currents, centre_op["nodes"], corner.vdd)
+        if variant == "paper":
+            top = limits["pmos_top"]
+            bottom = _pair_bottom(model, variant, currents, centre_op)
+        else:
+            top = max(limits["pmos_top"], _nmos_top(centre_op))
+            bottom = min(_pair_bottom(model, variant, currents, centre_op), limits["nmos_bottom"])
+            add("pair_overlap_mv", (limits["pmos_top"] - limits["nmos_bottom"]) * 1e3,
+                Limit(choices.overlap * 1e3, None))
+        add("input_top_v", top, Limit(ends["top"], None))
+        add("input_bottom_v", bottom, Limit(None, ends["bottom"]))
+
+        # Headroom at both ends of the sweep
+        rooms = {}
+        for end, y in ends.items():
+            op = operating_point(model, variant, conditions, currents, corner.vdd, y)
+            rooms.update(headrooms(op, end, variant))
+        for key, value in rooms.items():
+            add(f"headroom_mv.{key}", value * 1e3, Limit(HEADROOM * 1e3, None))
+        least = min(rooms, key=rooms.get)
+        add("headroom_mv", rooms[least] * 1e3, Limit(HEADROOM * 1e3, None), least)
+
+        # Offsets and matching
+        sigma, crossover = offsets(centre_op, variant, sizing)
+        add("offset_3sigma_mv", 3 * sigma * 1e3, Limit(None, spec.limit("offset", "maximum")))
+        row = spec.row("offset_systematic")
+        add("offset_systematic_mv", systematic_offset(centre_op, variant, signal) * 1e3,
+            Limit(row.minimum, row.maximum))
+        zp, zm, _ = matching(centre_op, sizing, signal, rx)
+        add("match_zp_pct", zp * 100, Limit(None, half_window * 100))
+        add("match_zm_pct", zm * 100, Limit(None, half_window * 100))
+        if crossover is not None:
+            allowed = spec.limit("nonlin_zp", "maximum") / 100 * conditions.sweep
+            add("crossover_3sigma_mv", 3 * crossover * 1e3, Limit(None, allowed * 1e3))
+
+        # Supply
+        ceiling = spec.limit("supply_current", "maximum")
+        if corner.vdd >= highest_vdd:
+            ceiling -= choices.supply_margin * 1e6
+        add("supply_ua", supply * 1e6, Limit(None, ceiling))
+        clamped += model.clamped
+    return figures, branches, clamped
+
+
+def _pair_bottom(model, variant, currents, op):
+    """Lowest Y at which the pMOS pair stays saturated."""
+    points, nodes = op["points"], op["nodes"]
+    tail = currents["MOA5"]
+    pair = model.point("MOA2", tail / 2, 0.5, 0.0)
+    drains = (nodes["MIRROR"], nodes["G"]) if variant == "paper" else (nodes["FN1"], nodes["FN2"])
+    return max(drains) + pair["vdsat"] - pair["vgs"]
+
+
+def _nmos_top(op):
+    """Highest Y at which the nMOS pair stays saturated."""
+    nodes, points = op["nodes"], op["points"]
+    if "MOA7" not in points:
+        return -math.inf
+    pair = points["MOA7"]
+    return min(nodes["FP1"], nodes["FP2"]) - pair["vdsat"] + pair["vgs"]
+
+
+# ---------------------------------------------------------------------------
+# Diode stack across the supply
+# ---------------------------------------------------------------------------
+
+
+def stack_current(tables, corner, stack, vdd):
+    """Current of diodes stacked across VDD, each a (type, W, L, finger width).
+
+    The stack's voltage rises with its current, so the current is found by
+    bisection in its logarithm. Body effect is left out, which only lowers
+    the current further. A stack that needs more than VDD even at the
+    table's lowest current carries less than that current, which is then
+    returned with the second value True.
+    """
+    def voltage(current):
+        total = 0.0
+        for device_type, width, length, finger_width in stack:
+            table = tables.table(device_type, corner.process, corner.temperature, length)
+            gate = 0.6
+            for _ in range(PASSES):
+                point = table.lookup(finger_width, _clamp(gate, DRAIN_BOUNDS), 0.0, id_w=current / width)
+                gate = point["vgs"]
+            total += gate
+        return total
+
+    floors, ceilings = [], []
+    for device_type, width, length, finger_width in stack:
+        table = tables.table(device_type, corner.process, corner.temperature, length)
+        index = table._width_index(finger_width)
+        floors.append(float(table.values["id_w"][index, 0, :, 0].max()) * width)
+        ceilings.append(float(table.values["id_w"][index, 0, :, -1].min()) * width)
+    low, high = max(floors) * 1.01, min(ceilings) * 0.99
+    if voltage(low) > vdd:
+        return low, True
+    if voltage(high) < vdd:
+        raise PredictError(f"the stack carries more than the tables reach, {high * 1e3:.3g} mA")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if voltage(middle) > vdd:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high), False
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+COLUMNS = ("figure", "corner", "predicted", "limit", "holds")
+
+
+def write_csv(figures, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for figure in figures:
+            holds = "" if figure.holds is None else ("yes" if figure.holds else "no")
+            writer.writerow([figure.name, figure.corner, f"{figure.value:.6g}", figure.limit.text(), holds])
+    return path
+
+
+def summary(figures, variant, typical):
+    """Text table of one variant: typical value, worst corner, misses."""
+    names = []
+    for figure in figures:
+        if figure.name not in names and not figure.name.startswith("headroom_mv."):
+            names.append(figure.name)
+    lines = [f"Predicted DC figures of the {variant} variant", ""]
+    header = f"{'figure':<22} {'limit':>14} {typical:>14} {'worst corner':>14} {'worst':>10}  misses"
+    lines += [header, "-" * len(header)]
+    for name in names:
+        rows = [figure for figure in figures if figure.name == name]
+        at_typical = next(figure for figure in rows if figure.corner == typical)
+        if rows[0].limit == NO_LIMIT:
+            lines.append(f"{name:<22} {'':>14} {at_typical.value:>14.4g} {'':>14} {'':>10}")
+            continue
+        bad = worst(rows)
+        misses = sum(1 for figure in rows if figure.holds is False)
+        lines.append(f"{name:<22} {rows[0].limit.text():>14} {at_typical.value:>14.4g} "
+                     f"{bad.corner:>14} {bad.value:>10.4g}  {misses}")
+    missed = [figure for figure in figures if figure.holds is False]
+    lines += ["", f"{len(missed)} predicted misses" + (":" if missed else ".")]
+    for figure in missed:
+        note = f" ({figure.note})" if figure.note else ""
+        lines.append(f"  {figure.corner:<14} {figure.name:<34} {figure.value:.4g} against {figure.limit.text()}{note}")
+    return "\n".join(lines)
+
+
+def operating_table(op):
+    """Text table of every device's point, as the hand calculations read it."""
+    header = (f"{'device':<7} {'ID uA':>8} {'VGS V':>7} {'VDS V':>7} {'VDSAT V':>8} {'gm uS':>9} "
+              f"{'gds uS':>10} {'gmb uS':>9} {'gm/ID':>6}")
+    lines = [header, "-" * len(header)]
+    for name, point in op["points"].items():
+        lines.append(f"{name:<7} {point['id'] * 1e6:>8.3f} {point['vgs']:>7.3f} {point['vds']:>7.3f} "
+                     f"{point['vdsat']:>8.3f} {point['gm'] * 1e6:>9.3f} {point['gds'] * 1e6:>10.5f} "
+                     f"{point['gmb'] * 1e6:>9.3f} {point['gm_id']:>6.2f}")
+    return "\n".join(lines)

@@ -1,0 +1,462 @@
+# ---------------------------------------------------------------------------
+# moccii_size.py  devices of the MOCCII from the gm/ID tables
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from macro_conveyor import gmid
+from macro_conveyor.blocks import moccii
+from macro_conveyor.blocks.moccii import DeviceSize, Placement, SizingError
+from macro_conveyor.layout.devices import FINGER_WIDTHS, SHORTEST_LENGTH
+
+# ---------------------------------------------------------------------------
+# Choices
+# ---------------------------------------------------------------------------
+
+# Groups sized by gm/ID, and diodes sized by the voltage they must give.
+GM_ID_GROUPS = {
+    "paper": ("mn", "pair_p", "load", "sink", "sink_cascode", "source", "source_cascode"),
+    "wide":  ("mn", "mc", "pair_p", "pair_n", "oa_source", "oa_sink", "sink", "sink_cascode", "source",
+              "source_cascode"),
+}
+DIODE_GROUPS = {
+    "paper": ("diode_vcn", "diode_vcp", "diode_vb"),
+    "wide":  ("diode_vcn", "diode_vcp", "diode_vb", "diode_vc"),
+}
+
+# Drain and body voltages, in V, at which a group's width is found. The
+# predictions look every device up again at its own node voltages.
+GROUP_BIAS = {
+    "mn":             (0.30, 0.30),
+    "mc":             (0.40, 0.50),
+    "pair_p":         (0.50, 0.00),
+    "pair_n":         (0.50, 0.30),
+    "load":           (0.50, 0.00),
+    "oa_source":      (0.25, 0.00),
+    "oa_sink":        (0.20, 0.00),
+    "sink":           (0.20, 0.00),
+    "sink_cascode":   (0.20, 0.20),
+    "source":         (0.25, 0.00),
+    "source_cascode": (0.30, 0.25),
+}
+
+NOMINAL = ("tt", 27)
+
+
+@dataclass(frozen=True)
+class Group:
+    gm_id: float | None
+    length: float
+    finger_width: float
+
+
+@dataclass(frozen=True)
+class Conditions:
+    bias_current: float     # A, into IBIAS
+    sweep: float            # V, half the Y sweep around VDD/2
+    output: float           # V, at ZP, ZM1 and ZM2
+
+
+@dataclass(frozen=True)
+class Choices:
+    groups: dict
+    tail_current: float     # A, each OA pair
+    fold_current: float     # A, each folded-cascode source (wide)
+    bias_fraction: float    # of IBIAS, in each bias branch
+    margin: float           # V, VDS - VDSsat aimed for at tt on MN, MC and the sink cascode
+    bias_margin: float      # V, the same on the bottom device of each low-voltage cascode
+    overlap: float          # V, least overlap of the two pairs (wide)
+    ccomp: float            # F
+    placement: str          # "miller" (G to X) or "ground" (G to VSS)
+    wiring: float           # F, wiring allowance at X
+    supply_margin: float    # A, kept under the supply row at the highest VDD
+
+
+def _number(table, key, where, positive=True):
+    return moccii.number(table, key, where, float, positive)
+
+
+def load_choices(path, variant):
+    """Conditions and choices of a sizing file; a missing or garbled key fails."""
+    if variant not in moccii.VARIANTS:
+        raise SizingError(f"unknown variant {variant}; expected one of {', '.join(moccii.VARIANTS)}")
+    data = moccii.read_toml(path)
+    if data.get("block", {}).get("variant") != variant:
+        raise SizingError(f"{path}: [block] variant is not {variant}")
+
+    where = f"{path}: [conditions]"
+    table = data.get("conditions")
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} is missing")
+    conditions = Conditions(_number(table, "bias_current_ua", where) * 1e-6,
+                            _number(table, "sweep_v", where),
+                            _number(table, "output_v", where))
+
+    where = f"{path}: [choices]"
+    table = data.get("choices")
+    if not isinstance(table, dict):
+        raise SizingError(f"{where} is missing")
+    groups = {}
+    for name in GM_ID_GROUPS[variant] + DIODE_GROUPS[variant]:
+        group_where = f"{path}: [choices.{name}]"
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise SizingError(f"{group_where} is missing")
+        gm_id = _number(entry, "gm_id", group_where) if name in GM_ID_GROUPS[variant] else None
+        length = _number(entry, "length", group_where)
+        finger_width = _number(entry, "finger_width", group_where)
+        try:
+            gmid.check_length(length)
+        except gmid.TableError as error:
+            raise SizingError(f"{group_where}: {error}") from error
+        if not any(abs(finger_width - width) < gmid.TOLERANCE for width in FINGER_WIDTHS):
+            raise SizingError(f"{group_where}: finger width {finger_width:g} um is not one the layout "
+                              f"generator draws ({', '.join(f'{width:g}' for width in FINGER_WIDTHS)} um)")
+        if name in FINGER_STEP and length < SHORTEST_LENGTH:
+            raise SizingError(f"{group_where}: L = {length:g} um is under the {SHORTEST_LENGTH:g} um that the "
+                              "layout generator draws for a central cell")
+        groups[name] = Group(gm_id, length, finger_width)
+
+    placement = table.get("ccomp_placement")
+    if placement not in ("miller", "ground"):
+        raise SizingError(f"{where}: ccomp_placement = {placement!r} is not miller or ground")
+    if variant == "paper" and placement != "miller":
+        raise SizingError(f"{where}: the paper variant keeps the paper's Miller placement")
+    wide = variant == "wide"
+    choices = Choices(
+        groups        = groups,
+        tail_current  = _number(table, "tail_current_ua", where) * 1e-6,
+        fold_current  = _number(table, "fold_current_ua", where) * 1e-6 if wide else 0.0,
+        bias_fraction = _number(table, "bias_fraction", where),
+        margin        = _number(table, "margin_v", where),
+        bias_margin   = _number(table, "bias_margin_v", where),
+        overlap       = _number(table, "overlap_v", where, positive=False) if wide else 0.0,
+        ccomp         = _number(table, "ccomp_ff", where) * 1e-15,
+        placement     = placement,
+        wiring        = _number(table, "x_wiring_ff", where, positive=False) * 1e-15,
+        supply_margin = _number(table, "supply_margin_ua", where, positive=False) * 1e-6,
+    )
+    if abs(1 / choices.bias_fraction - round(1 / choices.bias_fraction)) > 1e-9 or choices.bias_fraction >= 1:
+        raise SizingError(f"{where}: bias_fraction = {choices.bias_fraction} is not one over a whole number")
+    if wide and choices.fold_current <= choices.tail_current / 2:
+        raise SizingError(f"{where}: fold_current_ua must exceed half the tail current, "
+                          "or a folded cascode runs dry")
+    return conditions, choices
+
+
+# ---------------------------------------------------------------------------
+# Design currents
+# ---------------------------------------------------------------------------
+
+def design_currents(variant, conditions, choices):
+    """The current each device is sized for, in A."""
+    bias = conditions.bias_current
+    branch = choices.bias_fraction * bias
+    tail = choices.tail_current
+    currents = {}
+    for device in moccii.circuit(variant).values():
+        if device.group in ("mn", "mc"):
+            currents[device.name] = bias
+    currents.update({
+        "MNB3": bias, "MNB4": bias, "MNB1": 4 * bias, "MNB2": 4 * bias,
+        "MNB6": branch, "MNB7": branch, "MPB9": branch, "MPB10": branch,
+        "MPB12": branch, "MNB5": branch, "MNB8": branch, "MPB11": branch,
+        "MPB13": branch, "MNB9": branch,
+    })
+    for index in range(1, 9):
+        currents[f"MPB{index}"] = bias
+    if variant == "paper":
+        currents.update({"MOA1": tail / 2, "MOA2": tail / 2, "MOA3": tail / 2, "MOA4": tail / 2,
+                         "MOA5": tail})
+    else:
+        fold = choices.fold_current
+        currents["MNB1"] = currents["MNB2"] = 4 * bias + branch
+        currents.update({
+            "MOA1": tail / 2, "MOA2": tail / 2, "MOA5": tail,
+            "MOA6": tail / 2, "MOA7": tail / 2, "MOA8": tail,
+            "MOA9": fold, "MOA10": fold, "MOA11": fold - tail / 2, "MOA12": fold - tail / 2,
+            "MOA13": fold - tail / 2, "MOA14": fold - tail / 2, "MOA3": fold, "MOA4": fold,
+            "MPB14": branch, "MNB10": branch, "MNB12": branch, "MPB15": branch,
+        })
+    return currents
+
+
+# Groups whose devices are mirrored from one reference.
+MIRROR_FAMILIES = ("sink", "sink_cascode", "source", "source_cascode")
+
+# A mirror family takes the widest finger, up to its chosen one, at which
+# every member's current comes within this fraction of its design current.
+RATIO_ERROR = 0.1
+
+# Fingers of a central-cell device come in these steps, so that the rows
+# of the placement repeat whole.
+FINGER_STEP = {"mn": 4, "mc": 4, "pair_p": 8}
+
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Design:
+    variant: str
+    devices: dict           # name to DeviceSize
+    placements: dict        # cell to Placement
+    targets: dict           # bias voltage name to its target at tt, V
+
+
+def _finger_widths(name, group):
+    """Finger widths to try for a group, the chosen one first."""
+    if name not in MIRROR_FAMILIES and name != "oa_source":
+        return [group.finger_width]
+    return sorted((width for width in FINGER_WIDTHS if width <= group.finger_width + 1e-9), reverse=True)
+
+
+def _even(value, step=2):
+    return max(step, step * int(round(value / step)))
+
+
+def _fit(width, preferred):
+    """Finger width and even finger count closest to a total WIDTH in um."""
+    best = None
+    for finger_width in sorted(FINGER_WIDTHS, key=lambda candidate: candidate != preferred):
+        fingers = _even(width / finger_width)
+        error = abs(finger_width * fingers - width) / width
+        if best is None or error < best[0] - 1e-9:
+            best = (error, finger_width, fingers)
+    return best[1], best[2]
+
+
+def _diode(tables, device_type, group, current, voltage):
+    """Size of a diode that gives VOLTAGE at CURRENT at tt."""
+    point = tables.lookup(device_type, *NOMINAL, group.length, group.finger_width, voltage, 0.0, vgs=voltage)
+    width = current / point["id_w"]
+    smallest = 2 * min(FINGER_WIDTHS)
+    if width < smallest:
+        raise SizingError(f"a {device_type} diode of L = {group.length:g} um needs W = {width:.3g} um for "
+                          f"{voltage:.3f} V at {current * 1e6:.3g} uA, under the smallest {smallest:g} um; "
+                          "choose a longer L")
+    finger_width, fingers = _fit(width, group.finger_width)
+    return DeviceSize(device_type, finger_width, group.length, fingers)
+
+
+def _operating(tables, size, current, vds, vsb):
+    """Table point of a sized device at tt."""
+    return tables.lookup(size.type, *NOMINAL, size.length, size.finger_width, vds, vsb,
+                         id_w=current / size.width)
+
+
+def size(variant, conditions, choices, tables, vdd):
+    """Every device of the conveyor, its placements and its bias targets.
+
+    VDD is the supply of the typical corner, to which VCP is referred.
+    """
+    circuit = moccii.circuit(variant)
+    currents = design_currents(variant, conditions, choices)
+    groups = choices.groups
+    devices = {}
+
+    # Groups sized by gm/ID
+    for name in GM_ID_GROUPS[variant]:
+        group = groups[name]
+        members = [device for device in circuit.values() if device.group == name]
+        step = FINGER_STEP.get(name, 2)
+        for finger_width in _finger_widths(name, group):
+            drain, body = GROUP_BIAS[name]
+            point = tables.lookup(members[0].type, *NOMINAL, group.length, finger_width, drain, body,
+                                  gm_id=group.gm_id)
+            per_finger = point["id_w"] * finger_width
+            if name in MIRROR_FAMILIES or name == "oa_source":
+                # The bias branch sets the unit, so that IBIAS and 4·IBIAS
+                # are whole multiples of it and those ratios come out exact.
+                branch = choices.bias_fraction * conditions.bias_current
+                per_ampere = _even(branch / per_finger, step) / branch
+            else:
+                per_ampere = 1 / per_finger
+            fingers = {device.name: _even(currents[device.name] * per_ampere, step) for device in members}
+            error = max(abs(fingers[device.name] / per_ampere / currents[device.name] - 1) for device in members)
+            if error <= RATIO_ERROR:
+                break
+        for device in members:
+            devices[device.name] = DeviceSize(device.type, finger_width, group.length, fingers[device.name])
+
+    # The cascode row repeats the mirror row, so MC takes MN's finger count
+    # and the finger width that comes closest to its own gm/ID.
+    if variant == "wide":
+        fingers = devices["MN1"].fingers
+        for device in circuit.values():
+            if device.group == "mc":
+                wanted = devices[device.name].width
+                finger_width = min(FINGER_WIDTHS, key=lambda width: abs(width * fingers - wanted))
+                devices[device.name] = DeviceSize(device.type, finger_width, groups["mc"].length, fingers)
+
+    # Bias targets at tt
+    margin = choices.margin
+    bias = conditions.bias_current
+    branch = choices.bias_fraction * bias
+    targets = {}
+    sink = _operating(tables, devices["MNB3"], bias, 0.2, 0.0)
+    targets["NR"] = sink["vdsat"] + choices.bias_margin
+    cascode = _operating(tables, devices["MNB4"], bias, 0.4, targets["NR"])
+    targets["VCN"] = targets["NR"] + cascode["vgs"]
+
+    source = _operating(tables, devices["MPB1"], bias, 0.25, 0.0)
+    drop = source["vdsat"] + choices.bias_margin
+    source_cascode = _operating(tables, devices["MPB2"], bias, 0.3, drop)
+    targets["VCP_BELOW_VDD"] = drop + source_cascode["vgs"]
+
+    tail = _operating(tables, devices["MNB2"], 4 * bias, 0.2, targets["NR"])
+    targets["S"] = targets["NR"] + tail["vdsat"] + margin
+    mirror = _operating(tables, devices["MN3"], bias, conditions.output - targets["S"], targets["S"])
+    targets["VB"] = targets["S"] + mirror["vgs"]
+
+    devices["MNB5"] = _diode(tables, "nfet_01v8", groups["diode_vcn"], branch, targets["VCN"])
+    devices["MPB11"] = _diode(tables, "pfet_01v8", groups["diode_vcp"], branch, targets["VCP_BELOW_VDD"])
+    devices["MNB9"] = _diode(tables, "nfet_01v8", groups["diode_vb"], branch, targets["VB"])
+
+    if variant == "wide":
+        # VC sits a diode's VGS above S: MN1's VDS target plus MC1's VGS.
+        stack = _operating(tables, devices["MN1"], bias, 0.2, targets["S"])
+        drain = targets["S"] + stack["vdsat"] + margin
+        cascode = _operating(tables, devices["MC1"], bias, 0.4, drain)
+        targets["VC"] = drain + cascode["vgs"]
+        group = groups["diode_vc"]
+        point = tables.lookup("nfet_01v8", *NOMINAL, group.length, group.finger_width,
+                              targets["VC"] - targets["S"], targets["S"], vgs=targets["VC"] - targets["S"])
+        width = branch / point["id_w"]
+        if width < 2 * min(FINGER_WIDTHS):
+            raise SizingError(f"the VC diode of L = {group.length:g} um needs W = {width:.3g} um; "
+                              "choose a longer L")
+        finger_width, fingers = _fit(width, group.finger_width)
+        devices["MNB10"] = DeviceSize("nfet_01v8", finger_width, group.length, fingers)
+    targets["VCP"] = vdd - targets.pop("VCP_BELOW_VDD")
+
+    missing = sorted(set(circuit) - set(devices))
+    if missing:
+        raise SizingError(f"no size for {', '.join(missing)}")
+    return Design(variant, devices, placements(variant, devices), targets)
+
+
+def placements(variant, devices):
+    """Common-centroid rows of the two central cells for the sized devices."""
+    repeats = devices["MN1"].fingers // 4
+    mirror_row = "ABCDDCBA" * repeats
+    if variant == "paper":
+        array = Placement([mirror_row], {"A": "MN1", "B": "MN2", "C": "MN3", "D": "MN4"}, 1)
+    else:
+        array = Placement(["EFGHHGFE" * repeats, mirror_row],
+                          {"A": "MN1", "B": "MN2", "C": "MN3", "D": "MN4",
+                           "E": "MC1", "F": "MC2", "G": "MC3", "H": "MC4"}, 1)
+    repeats = devices["MOA1"].fingers // 8
+    pair = Placement(["ABBA" * repeats, "BAAB" * repeats], {"A": "MOA1", "B": "MOA2"}, 2)
+    return {"moccii_mn_array": array, "moccii_oa_pair": pair}
+
+
+# ---------------------------------------------------------------------------
+# Sizing file
+# ---------------------------------------------------------------------------
+
+CONDITION_NOTES = {
+    "bias_current_ua": "IBIAS of the specification's test conditions",
+    "sweep_v":         "half the Y sweep around VDD/2",
+    "output_v":        "voltage of the ZP, ZM1 and ZM2 sources",
+}
+
+CHOICE_NOTES = {
+    "tail_current_ua": "tail of each OA input pair",
+    "fold_current_ua": "each folded-cascode source of the OA",
+    "bias_fraction":   "current of each bias branch, of IBIAS",
+    "margin_v":        "VDS - VDSsat aimed for at tt on MN, MC and the sink cascode",
+    "bias_margin_v":   "the same on the bottom device of each low-voltage cascode",
+    "overlap_v":       "least overlap of the two input pairs",
+    "ccomp_ff":        "compensation capacitor, until the compensation is sized",
+    "ccomp_placement": "miller (G to X) or ground (G to VSS)",
+    "x_wiring_ff":     "wiring allowance at X, until extraction replaces it",
+    "supply_margin_ua": "kept under the supply row at the highest VDD",
+}
+
+
+def _line(key, value, note=None, width=16):
+    text = f'"{value}"' if isinstance(value, str) else f"{value:g}"
+    line = f"{key:<{width}} = {text}"
+    return f"{line:<36} # {note}" if note else line
+
+
+def sizing_text(path, variant, conditions, choices, design, generator):
+    rule = "# " + "-" * 75
+    wide = variant == "wide"
+    lines = [
+        rule,
+        f"# {Path(path).name}  sizing of the MOCCII, {variant} variant",
+        rule,
+        f"# Generated by '{generator}' from the [conditions] and",
+        "# [choices] below, the gm/ID tables and the specification. Edit the choices",
+        "# and rerun; every other table is rewritten.",
+        "",
+        "[block]",
+        'name    = "moccii"',
+        f'variant = "{variant}"',
+        'origin  = "size"',
+        "",
+        "[conditions]",
+        _line("bias_current_ua", conditions.bias_current * 1e6, CONDITION_NOTES["bias_current_ua"]),
+        _line("sweep_v", conditions.sweep, CONDITION_NOTES["sweep_v"]),
+        _line("output_v", conditions.output, CONDITION_NOTES["output_v"]),
+        "",
+        "[choices]",
+        _line("tail_current_ua", round(choices.tail_current * 1e6, 6), CHOICE_NOTES["tail_current_ua"]),
+    ]
+    if wide:
+        lines.append(_line("fold_current_ua", round(choices.fold_current * 1e6, 6), CHOICE_NOTES["fold_current_ua"]))
+    lines += [
+        _line("bias_fraction", choices.bias_fraction, CHOICE_NOTES["bias_fraction"]),
+        _line("margin_v", choices.margin, CHOICE_NOTES["margin_v"]),
+        _line("bias_margin_v", choices.bias_margin, CHOICE_NOTES["bias_margin_v"]),
+    ]
+    if wide:
+        lines.append(_line("overlap_v", choices.overlap, CHOICE_NOTES["overlap_v"]))
+    lines += [
+        _line("ccomp_ff", round(choices.ccomp * 1e15, 6), CHOICE_NOTES["ccomp_ff"]),
+        _line("ccomp_placement", choices.placement, CHOICE_NOTES["ccomp_placement"]),
+        _line("x_wiring_ff", round(choices.wiring * 1e15, 6), CHOICE_NOTES["x_wiring_ff"]),
+        _line("supply_margin_ua", round(choices.supply_margin * 1e6, 6), CHOICE_NOTES["supply_margin_ua"]),
+    ]
+    for name in GM_ID_GROUPS[variant] + DIODE_GROUPS[variant]:
+        group = choices.groups[name]
+        lines += ["", f"[choices.{name}]"]
+        if group.gm_id is not None:
+            lines.append(_line("gm_id", group.gm_id, width=12))
+        lines += [_line("length", group.length, width=12), _line("finger_width", group.finger_width, width=12)]
+
+    lines += ["", "# Bias voltages aimed for at tt_1v80_27C, in V.", "", "[targets]"]
+    lines += [_line(name, round(value, 4), width=6) for name, value in design.targets.items()]
+
+    lines += ["", "# Devices. Width is per finger in um; every unit of a row has two fingers."]
+    circuit = moccii.circuit(variant)
+    for name, device in circuit.items():
+        size = design.devices[name]
+        lines += [
+            "",
+            f"[device.{name}]",
+            f'type         = "{size.type}"',
+            f'group        = "{device.group}"',
+            f"finger_width = {size.finger_width:g}",
+            f"length       = {size.length:g}",
+            f"fingers      = {size.fingers}",
+        ]
+
+    lines += ["", "# Placement plans. Each letter is one two-finger unit of the named device."]
+    for cell, placement in design.placements.items():
+        rows = ", ".join(f'"{row}"' for row in placement.rows)
+        letters = ", ".join(f'{letter} = "{name}"' for letter, name in placement.devices.items())
+        lines += ["", f"[layout.{cell}]", f"rows    = [{rows}]", f"devices = {{ {letters} }}",
+                  f"dummies = {placement.dummies}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_sizing(path, variant, conditions, choices, design, generator):
+    text = sizing_text(path, variant, conditions, choices, design, generator)
+    Path(path).write_text(text)
+    moccii.load_sizing(path)
+    return Path(path)

@@ -17,14 +17,16 @@ Two commands set up and run everything on a fresh machine.
 
 | command | does |
 |---|---|
-| `make` | the main job: schematic netlists and layouts of both variants, the own layout check, and sign-off of both variants |
-| `make check` | the tests |
+| `make` | the main job: gm/ID tables, sizing and DC predictions, schematic netlists and layouts of both variants, the own layout check, and sign-off of both variants |
+| `make check` | the tests; it builds the gm/ID tables first when build/gmid holds none |
 
 The commands below are parts of the main job, run alone while working.
 
 | command | does |
 |---|---|
 | `make tables` | builds the gm/ID tables of both devices at every process and temperature pair into build/gmid, and writes reports/gmid.md |
+| `make size` | sizes every device of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files and predicts the DC figures at all nine corners into build/VARIANT/predicted.csv |
+| `make predict` | predicts the DC figures of the committed sizing files without rewriting them |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make cells` | rebuilds the schematic netlists and layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
@@ -58,12 +60,12 @@ means that everything that failed is listed in signoff/pending.
 
 | path | holds |
 |---|---|
-| src/macro_conveyor/ | the package: kit, ngspice runs, gm/ID tables, blocks, netlist writer, layout generator and own layout check |
-| sizing/ | committed sizing files, one a variant |
+| src/macro_conveyor/ | the package: kit, specification, ngspice runs, gm/ID tables, blocks with their sizing and DC predictions, netlist writer, layout generator and own layout check |
+| sizing/ | committed sizing files, one a variant, written by `make size` from their [choices] |
 | cells/VARIANT/ | committed schematic netlists, written from the sizing |
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | benches/ | ngspice decks |
 | doc/ | the design review table |
-| reports/ | short reports with their plots, written by the flow |
+| reports/ | short reports with their plots: the gm/ID report written by `make tables`, and the recorded attempts on the paper variant |
 | tests/ | pytest tests, own cases in tests/cases and planted faults in tests/faults |
 | build/ | everything generated and not committed, GDS included |
