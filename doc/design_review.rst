@@ -85,8 +85,11 @@ number in that record.
      - The full two-pole expression with its right-half-plane zero, sized at
        the slowest corner with high capacitance. The bandwidth prediction
        includes the output zero.
-     - loop.pm_deg at ss_1v62_m40C and ss_1v98_m40C beside the prediction.
-     - not built, steps 3 and 4
+     - tests/test_moccii_loop.py, test_full_second_pole_is_110_mhz_where_the_simple_one_says_169,
+       and the numerical model against an ngspice AC run of the same linear
+       elements. ``make size`` sizes CCOMP for the margin at every corner and
+       Y. loop.pm_deg beside the prediction waits for the loop bench.
+     - equations covered now; loop bench not built, step 4
    * - 2.6
      - g_ds of MN1 keeps the paper variant's ZP transconductance at 10.95 uS
        or more even at L = 8 um, and long devices put the second pole near
@@ -292,8 +295,13 @@ listed below by their number in that record.
      - high
      - C_loop and C_out from the tables, both placements predicted over the
        whole spread.
-     - The compensation and bandwidth predictions are not built yet.
-     - not built, step 3b
+     - tests/test_moccii_loop.py, test_pair_capacitance_at_x_against_an_ac_run:
+       the predicted share of both pairs in C_loop is within 20 % of an AC
+       run of the real pairs driven at X with Y held. ``make size`` predicts
+       both placements at every corner and three values of Y. The wide
+       variant still misses bandwidth and peaking, as brief:sizing:moccii
+       states.
+     - prediction covered now, rows open
    * - 4.2
      - Each pair alone cannot cover the sweep, and long narrow pairs open a
        dead band at the bottom of the sweep.
@@ -309,8 +317,10 @@ listed below by their number in that record.
      - The compensation row mixed rad/s and Hz.
      - medium
      - Every frequency of the equations is in Hz.
-     - The compensation equations and their test are not built yet.
-     - not built, step 3b
+     - tests/test_moccii_loop.py, test_equation_without_its_two_pi_fails_its_test:
+       the planted patch tests/faults/compensation_two_pi.patch removes the
+       2π of the Miller unity-gain frequency and the equation test fails.
+     - covered now
    * - 4.4
      - The X resistance row held two expressions that differ by r_X/Rx.
      - medium

@@ -88,6 +88,7 @@ def test_committed_sizing_is_what_size_writes(tables, specification):
     for variant in moccii.VARIANTS:
         path, conditions, choices = inputs(variant)
         design = moccii_size.size(variant, conditions, choices, tables, corner(specification, "tt_1v80_27C").vdd)
+        moccii_size.compensate(design, path, specification, conditions, choices, tables)
         text = moccii_size.sizing_text(path, variant, conditions, choices, design,
                                        f"macro-conveyor size moccii --variant {variant}")
         assert text == path.read_text(), f"{path.name} differs from what 'make size' writes"
@@ -168,7 +169,7 @@ def test_central_cell_length_under_the_generator_limit_fails(tmp_path):
 
 
 def test_paper_variant_keeps_the_miller_placement(tmp_path):
-    path = edited(tmp_path, "paper", 'ccomp_placement  = "miller"', 'ccomp_placement  = "ground"')
+    path = edited(tmp_path, "paper", 'ccomp_placement  = "miller" ', 'ccomp_placement  = "ground" ')
     with pytest.raises(SizingError, match="keeps the paper's Miller placement"):
         moccii_size.load_choices(path, "paper")
 

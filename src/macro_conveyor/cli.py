@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from macro_conveyor import gmid, gmid_report, kit, netlist, spec
-from macro_conveyor.blocks import moccii, moccii_predict, moccii_size
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.layout import assemble, check, devices
 
 
@@ -67,6 +67,7 @@ def _design_inputs(arguments):
 def run_size(arguments):
     root, specification, tables, path, conditions, choices = _design_inputs(arguments)
     design = moccii_size.size(arguments.variant, conditions, choices, tables, _typical(specification).vdd)
+    moccii_size.compensate(design, path, specification, conditions, choices, tables)
     generator = f"macro-conveyor size moccii --variant {arguments.variant}"
     moccii_size.write_sizing(path, arguments.variant, conditions, choices, design, generator)
     print(f"wrote {path}: {len(design.devices)} devices from {tables.lookups} table lookups, "
@@ -83,6 +84,12 @@ def _predict(root, specification, tables, path, conditions, choices, variant):
     sizing = moccii.load_sizing(path)
     before = tables.lookups
     figures, branches, clamped = moccii_predict.predict(sizing, specification, conditions, choices, tables)
+    if sizing.compensation:
+        points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
+        chosen = sizing.compensation["placement"]
+        for placement, side in sizing.compensation["sides"].items():
+            prefix = "" if placement == chosen else f"{placement}/"
+            figures += moccii_loop.loop_figures(points, side, placement, specification, prefix)
     out = moccii_predict.write_csv(figures, root / "build" / variant / "predicted.csv")
     typical = _typical(specification)
     print(moccii_predict.summary(figures, variant, typical.name))

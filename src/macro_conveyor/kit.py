@@ -114,3 +114,29 @@ def mismatch_vth(device_type):
     if not match:
         raise KitError(f"{path} gives no threshold matching constant of {name}")
     return float(match.group(1))
+
+
+# Rescap files of the kit by the capacitance corner of the specification.
+CAP_CORNERS = {"typical": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+
+
+def _parameter(path, name):
+    if not path.is_file():
+        raise KitError(f"{path} does not exist")
+    match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)(u?)", path.read_text())
+    if not match:
+        raise KitError(f"{path} gives no {name}")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+
+
+def mim_capacitance(side, cap="typical"):
+    """Capacitance in F of a square cap_mim_m3_1 of SIDE um at a capacitance corner."""
+    if cap not in CAP_CORNERS:
+        raise KitError(f"capacitance corner {cap} is not one of {', '.join(CAP_CORNERS)}")
+    rescap = pdk_root() / "libs.tech" / "combined" / "rescap"
+    area = _parameter(rescap / f"{CAP_CORNERS[cap]}__lin.spice", "camimc")
+    perimeter = _parameter(rescap / f"{CAP_CORNERS[cap]}__lin.spice", "cpmimc")
+    shrink = (_parameter(pdk_root() / "libs.tech" / "combined" / "continuous" / "models_resistors.spice", "m3_dw") +
+              _parameter(rescap / f"{CAP_CORNERS[cap]}.spice", "tol_m3")) * 1e6
+    drawn = side + shrink
+    return area * drawn * drawn + perimeter * 4 * drawn

@@ -23,6 +23,7 @@ class Corner:
     process: str
     vdd: float
     temperature: int
+    cap: str = "typical"
 
 
 @dataclass(frozen=True)
@@ -86,7 +87,8 @@ def load(path):
         if not isinstance(table.get("name"), str) or not isinstance(table.get("process"), str):
             raise SpecError(f"{where}: name or process is missing")
         temperature = _number(table, "temp", where)
-        corner = Corner(table["name"], table["process"], _number(table, "vdd", where), int(temperature))
+        corner = Corner(table["name"], table["process"], _number(table, "vdd", where), int(temperature),
+                        str(table.get("cap", "typical")))
         kit.pair_name(corner.process, corner.temperature)
         corners.append(corner)
     if not corners:

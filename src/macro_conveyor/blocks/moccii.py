@@ -218,6 +218,7 @@ class Sizing:
     variant: str
     devices: dict = field(default_factory=dict)
     placements: dict = field(default_factory=dict)
+    compensation: dict = field(default_factory=dict)     # placement to CCOMP side in um, and the chosen one
 
 
 def sizing_path(root, variant):
@@ -298,6 +299,17 @@ def load_sizing(path):
                 if letter not in letters:
                     raise SizingError(f"{where}: letter {letter} names no device")
         sizing.placements[cell] = placement
+
+    # Compensation
+    table = data.get("compensation")
+    if table is not None:
+        where = f"{path}: [compensation]"
+        placement = table.get("placement")
+        sides = {name[:-len("_side_um")]: number(table, name, where, positive=True)
+                 for name in table if name.endswith("_side_um")}
+        if placement not in sides:
+            raise SizingError(f"{where}: placement {placement!r} has no side")
+        sizing.compensation = {"placement": placement, "sides": sides}
 
     _check_against_topology(sizing)
     return sizing

@@ -75,10 +75,18 @@ class Figure:
 
 
 def worst(figures):
-    """The figure with the least margin to its limit; the first of equals."""
+    """The figure with the least margin to its limit; the first of equals.
+
+    A figure that could not be found (NaN) is the worst of all.
+    """
     if not figures:
         raise PredictError("no figure to pick the worst of")
-    return min(figures, key=lambda figure: figure.limit.margin(figure.value))
+
+    def margin(figure):
+        value = figure.limit.margin(figure.value)
+        return -math.inf if math.isnan(value) else value
+
+    return min(figures, key=margin)
 
 
 # ---------------------------------------------------------------------------
@@ -656,11 +664,12 @@ def write_csv(figures, path):
 
 def summary(figures, variant, typical):
     """Text table of one variant: typical value, worst corner, misses."""
+    # Rows of one point of the Y sweep or of one device stay in the CSV.
     names = []
     for figure in figures:
-        if figure.name not in names and not figure.name.startswith("headroom_mv."):
+        if figure.name not in names and "." not in figure.name:
             names.append(figure.name)
-    lines = [f"Predicted DC figures of the {variant} variant", ""]
+    lines = [f"Predicted figures of the {variant} variant", ""]
     header = f"{'figure':<22} {'limit':>14} {typical:>14} {'worst corner':>14} {'worst':>10}  misses"
     lines += [header, "-" * len(header)]
     for name in names:
@@ -673,8 +682,8 @@ def summary(figures, variant, typical):
         misses = sum(1 for figure in rows if figure.holds is False)
         lines.append(f"{name:<22} {rows[0].limit.text():>14} {at_typical.value:>14.4g} "
                      f"{bad.corner:>14} {bad.value:>10.4g}  {misses}")
-    missed = [figure for figure in figures if figure.holds is False]
-    lines += ["", f"{len(missed)} predicted misses" + (":" if missed else ".")]
+    missed = [figure for figure in figures if figure.holds is False and "." not in figure.name]
+    lines += ["", f"{len(missed)} predicted misses, each the worst of its corner" + (":" if missed else ".")]
     for figure in missed:
         note = f" ({figure.note})" if figure.note else ""
         lines.append(f"  {figure.corner:<14} {figure.name:<34} {figure.value:.4g} against {figure.limit.text()}{note}")

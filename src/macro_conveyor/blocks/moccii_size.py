@@ -2,17 +2,20 @@
 # moccii_size.py  devices of the MOCCII from the gm/ID tables
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from macro_conveyor import gmid
-from macro_conveyor.blocks import moccii
+from macro_conveyor import gmid, kit
+from macro_conveyor.blocks import moccii, moccii_loop
 from macro_conveyor.blocks.moccii import DeviceSize, Placement, SizingError
 from macro_conveyor.layout.devices import FINGER_WIDTHS, SHORTEST_LENGTH
 
 # ---------------------------------------------------------------------------
 # Choices
 # ---------------------------------------------------------------------------
+
+# Placements of CCOMP that a sizing file may ask for.
+PLACEMENTS = ("miller", "ground", "either")
 
 # Groups sized by gm/ID, and diodes sized by the voltage they must give.
 GM_ID_GROUPS = {
@@ -67,8 +70,8 @@ class Choices:
     margin: float           # V, VDS - VDSsat aimed for at tt on MN, MC and the sink cascode
     bias_margin: float      # V, the same on the bottom device of each low-voltage cascode
     overlap: float          # V, least overlap of the two pairs (wide)
-    ccomp: float            # F
-    placement: str          # "miller" (G to X) or "ground" (G to VSS)
+    phase_margin: float     # degrees, aimed for at every corner and Y
+    placement: str          # "miller" (G to X), "ground" (G to VSS) or "either"
     wiring: float           # F, wiring allowance at X
     supply_margin: float    # A, kept under the supply row at the highest VDD
 
@@ -119,8 +122,8 @@ def load_choices(path, variant):
         groups[name] = Group(gm_id, length, finger_width)
 
     placement = table.get("ccomp_placement")
-    if placement not in ("miller", "ground"):
-        raise SizingError(f"{where}: ccomp_placement = {placement!r} is not miller or ground")
+    if placement not in PLACEMENTS:
+        raise SizingError(f"{where}: ccomp_placement = {placement!r} is not one of {', '.join(PLACEMENTS)}")
     if variant == "paper" and placement != "miller":
         raise SizingError(f"{where}: the paper variant keeps the paper's Miller placement")
     wide = variant == "wide"
@@ -132,7 +135,7 @@ def load_choices(path, variant):
         margin        = _number(table, "margin_v", where),
         bias_margin   = _number(table, "bias_margin_v", where),
         overlap       = _number(table, "overlap_v", where, positive=False) if wide else 0.0,
-        ccomp         = _number(table, "ccomp_ff", where) * 1e-15,
+        phase_margin  = _number(table, "phase_margin_deg", where),
         placement     = placement,
         wiring        = _number(table, "x_wiring_ff", where, positive=False) * 1e-15,
         supply_margin = _number(table, "supply_margin_ua", where, positive=False) * 1e-6,
@@ -204,6 +207,7 @@ class Design:
     devices: dict           # name to DeviceSize
     placements: dict        # cell to Placement
     targets: dict           # bias voltage name to its target at tt, V
+    compensation: dict = field(default_factory=dict)
 
 
 def _finger_widths(name, group):
@@ -338,6 +342,16 @@ def size(variant, conditions, choices, tables, vdd):
     return Design(variant, devices, placements(variant, devices), targets)
 
 
+def compensate(design, path, specification, conditions, choices, tables):
+    """CCOMP of each allowed placement, and the placement the predictions favour."""
+    sizing = moccii.Sizing(Path(path), design.variant, dict(design.devices), dict(design.placements))
+    points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
+    allowed = ("miller", "ground") if choices.placement == "either" else (choices.placement,)
+    chosen, sides = moccii_loop.choose_placement(points, allowed, choices.phase_margin, specification)
+    design.compensation = {"placement": chosen, "sides": sides}
+    return design
+
+
 def placements(variant, devices):
     """Common-centroid rows of the two central cells for the sized devices."""
     repeats = devices["MN1"].fingers // 4
@@ -370,8 +384,8 @@ CHOICE_NOTES = {
     "margin_v":        "VDS - VDSsat aimed for at tt on MN, MC and the sink cascode",
     "bias_margin_v":   "the same on the bottom device of each low-voltage cascode",
     "overlap_v":       "least overlap of the two input pairs",
-    "ccomp_ff":        "compensation capacitor, until the compensation is sized",
-    "ccomp_placement": "miller (G to X) or ground (G to VSS)",
+    "phase_margin_deg": "aimed for at every corner and Y when CCOMP is sized",
+    "ccomp_placement": "miller (G to X), ground (G to VSS) or either",
     "x_wiring_ff":     "wiring allowance at X, until extraction replaces it",
     "supply_margin_ua": "kept under the supply row at the highest VDD",
 }
@@ -417,7 +431,7 @@ def sizing_text(path, variant, conditions, choices, design, generator):
     if wide:
         lines.append(_line("overlap_v", choices.overlap, CHOICE_NOTES["overlap_v"]))
     lines += [
-        _line("ccomp_ff", round(choices.ccomp * 1e15, 6), CHOICE_NOTES["ccomp_ff"]),
+        _line("phase_margin_deg", choices.phase_margin, CHOICE_NOTES["phase_margin_deg"]),
         _line("ccomp_placement", choices.placement, CHOICE_NOTES["ccomp_placement"]),
         _line("x_wiring_ff", round(choices.wiring * 1e15, 6), CHOICE_NOTES["x_wiring_ff"]),
         _line("supply_margin_ua", round(choices.supply_margin * 1e6, 6), CHOICE_NOTES["supply_margin_ua"]),
@@ -431,6 +445,16 @@ def sizing_text(path, variant, conditions, choices, design, generator):
 
     lines += ["", "# Bias voltages aimed for at tt_1v80_27C, in V.", "", "[targets]"]
     lines += [_line(name, round(value, 4), width=6) for name, value in design.targets.items()]
+
+    if design.compensation:
+        chosen = design.compensation["placement"]
+        sides = design.compensation["sides"]
+        lines += ["", "# CCOMP, a square cap_mim_m3_1, sized for each allowed placement.", "",
+                  "[compensation]",
+                  _line("placement", chosen, width=10),
+                  _line("ccomp_ff", round(kit.mim_capacitance(sides[chosen]) * 1e15, 2),
+                        "at the typical capacitance corner", width=10)]
+        lines += [_line(f"{placement}_side_um", side, width=10) for placement, side in sides.items()]
 
     lines += ["", "# Devices. Width is per finger in um; every unit of a row has two fingers."]
     circuit = moccii.circuit(variant)

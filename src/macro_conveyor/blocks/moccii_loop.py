@@ -1,0 +1,431 @@
+# ---------------------------------------------------------------------------
+# moccii_loop.py  X loop, compensation and output bandwidth of the MOCCII
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from macro_conveyor import kit
+from macro_conveyor.blocks import moccii_predict
+from macro_conveyor.blocks.moccii_predict import NO_LIMIT, Figure, Limit, PredictError
+
+TWO_PI = 2 * math.pi
+
+# Frequencies of the numerical solution, as the ac bench sweeps them.
+START_HZ   = 1e3
+STOP_HZ    = 10e9
+PER_DECADE = 200
+
+
+# ---------------------------------------------------------------------------
+# Hand equations, all in Hz
+# ---------------------------------------------------------------------------
+
+def miller_unity(gm_a, ccomp):
+    """Unity-gain frequency with CCOMP from G to X."""
+    return gm_a / (TWO_PI * ccomp)
+
+
+def miller_second_pole(gm2, ccomp, c_g, c_loop):
+    """Second pole with CCOMP from G to X, the full two-pole expression."""
+    return gm2 * ccomp / (TWO_PI * (c_g * c_loop + ccomp * (c_g + c_loop)))
+
+
+def miller_simple_pole(gm2, c_g, c_loop):
+    """Second pole of the simple estimate, gm over the sum of both nodes."""
+    return gm2 / (TWO_PI * (c_g + c_loop))
+
+
+def miller_zero(gm2, ccomp):
+    """Right-half-plane zero with CCOMP from G to X."""
+    return gm2 / (TWO_PI * ccomp)
+
+
+def ground_unity(gm_a, gm2, load, c_g, ccomp):
+    """Unity-gain frequency with CCOMP from G to VSS."""
+    return gm_a * gm2 * load / (TWO_PI * (c_g + ccomp))
+
+
+def ground_second_pole(load, c_loop):
+    """Second pole with CCOMP from G to VSS: the load at X."""
+    return 1 / (TWO_PI * load * c_loop)
+
+
+def two_pole_margin(unity, second, zero=math.inf):
+    """Phase margin in degrees of a dominant pole, a second pole and a right-half-plane zero."""
+    return 90 - math.degrees(math.atan(unity / second)) - math.degrees(math.atan(unity / zero))
+
+
+# ---------------------------------------------------------------------------
+# Small-signal model
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LoopModel:
+    """Nodes G, X and S of the conveyor with Y as the input."""
+    gm_a: float             # OA transconductance, into G as X rises
+    g_oa: float             # OA output conductance at G
+    gm1: float              # MN1 and MN2 gate transconductance
+    gms1: float             # MN1 and MN2 source transconductance, gm + gmb
+    g_stack: float          # drain conductance of MN1 and of MN2, cascode included
+    gms3: float             # MN3 and MN4 source transconductance, gm + gmb + gds
+    g_x: float              # conductance to ground at X: Rx and the X source
+    c_g: float              # G to ground, CCOMP excluded
+    c_gx: float             # G to X, CCOMP excluded
+    c_out: float            # X to ground
+    c_tail: float           # X to Y: the input pairs' gate capacitance to their tails, halved
+    c_s: float              # S to ground
+    ccomp: float = 0.0
+    placement: str = "ground"
+
+    @property
+    def c_loop(self):
+        return self.c_out + self.c_tail
+
+
+def frequencies(start=START_HZ, stop=STOP_HZ, per_decade=PER_DECADE):
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def _solve(model, freqs, control=None):
+    """Node voltages G, X, S over FREQS, for Y = 1 V or for the OA driven by CONTROL with Y at 0."""
+    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
+    count = len(s)
+    c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
+    c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
+    matrix = np.zeros((count, 3, 3), dtype=complex)
+    source = np.zeros((count, 3), dtype=complex)
+    g, x, n = 0, 1, 2
+    y = 0.0 if control is not None else 1.0
+
+    # G: OA output, its load, and the capacitances
+    matrix[:, g, g] = model.g_oa + s * (c_g + c_gx)
+    matrix[:, g, x] = -s * c_gx
+    if control is None:
+        matrix[:, g, x] -= model.gm_a
+        source[:, g] -= model.gm_a * y
+    else:
+        source[:, g] += model.gm_a * control
+
+    # X: Rx and the source, capacitances, and MN1 down to S
+    matrix[:, x, x] = model.g_x + s * (model.c_out + model.c_tail + c_gx) + model.g_stack
+    matrix[:, x, g] = -s * c_gx + model.gm1
+    matrix[:, x, n] = -model.gms1 - model.g_stack
+    source[:, x] += s * model.c_tail * y
+
+    # S: MN1 to MN4 in, the sink's capacitance out
+    matrix[:, n, n] = 2 * (model.gms1 + model.g_stack) + 2 * model.gms3 + s * model.c_s
+    matrix[:, n, g] = -2 * model.gm1
+    matrix[:, n, x] = -model.g_stack
+    return np.linalg.solve(matrix, source[:, :, None])[:, :, 0]
+
+
+def loop_gain(model, freqs):
+    """T(f) of the X loop broken at the OA's input, positive at low frequency."""
+    return -_solve(model, freqs, control=1.0)[:, 1]
+
+
+def outputs(model, freqs):
+    """Transconductances from Y to ZP and to ZM1 over FREQS."""
+    nodes = _solve(model, freqs)
+    v_g, v_s = nodes[:, 0], nodes[:, 2]
+    zp = -(model.gm1 * v_g - (model.gms1 + model.g_stack) * v_s)
+    zm = model.gms3 * v_s
+    return zp, zm
+
+
+# ---------------------------------------------------------------------------
+# Figures of a response
+# ---------------------------------------------------------------------------
+
+def margin(freqs, gain):
+    """Unity-gain frequency and phase margin of a loop gain."""
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if magnitude[0] <= 1 or not below.size:
+        raise PredictError("the loop gain does not cross unity inside the frequency range")
+    index = int(below[0])
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    unity = math.exp(math.log(freqs[index - 1]) + fraction * (math.log(freqs[index]) - math.log(freqs[index - 1])))
+    phase = np.unwrap(np.angle(gain))
+    crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return unity, 180 + math.degrees(crossing)
+
+
+def bandwidth(freqs, response, name="response"):
+    """The lowest frequency, after any peak, at which |response| is 3 dB under its 1 kHz value.
+
+    Returns the bandwidth and the peaking in dB above the 1 kHz value.
+    """
+    magnitude = np.abs(response)
+    reference = float(np.interp(math.log10(START_HZ), np.log10(freqs), magnitude))
+    if not reference > 0:
+        raise PredictError(f"{name} has no magnitude at 1 kHz")
+    peak_index = int(np.argmax(magnitude))
+    peaking = 20 * math.log10(magnitude[peak_index] / reference)
+    threshold = reference / math.sqrt(2)
+    after = np.nonzero(magnitude[peak_index:] < threshold)[0]
+    if not after.size:
+        raise PredictError(f"{name} never falls 3 dB below its 1 kHz value inside "
+                           f"{freqs[0]:.3g} Hz to {freqs[-1]:.3g} Hz")
+    index = peak_index + int(after[0])
+    fraction = (magnitude[index - 1] - threshold) / (magnitude[index - 1] - magnitude[index])
+    corner = math.exp(math.log(freqs[index - 1]) + fraction * (math.log(freqs[index]) - math.log(freqs[index - 1])))
+    return corner, max(peaking, 0.0)
+
+
+def response_figures(model, freqs=None):
+    """Margin, unity-gain frequency, output bandwidths and peaking of one model.
+
+    A figure that the response does not give is NaN, with the reason in
+    the returned notes, so that it is judged a miss and never a pass.
+    """
+    freqs = frequencies() if freqs is None else freqs
+    found, notes = {}, {}
+    try:
+        found["ugf"], found["pm"] = margin(freqs, loop_gain(model, freqs))
+    except PredictError as error:
+        found["ugf"] = found["pm"] = math.nan
+        notes["ugf"] = notes["pm"] = str(error)
+    zp, zm = outputs(model, freqs)
+    peaks = []
+    for key, response, name in (("bw_zp", zp, "the ZP transconductance"), ("bw_zm", zm, "the ZM transconductance")):
+        try:
+            found[key], peak = bandwidth(freqs, response, name)
+            peaks.append(peak)
+        except PredictError as error:
+            found[key] = math.nan
+            notes[key] = str(error)
+            peaks.append(20 * math.log10(np.abs(response).max() / np.abs(response[0])))
+    found["peak"] = max(peaks)
+    found["notes"] = notes
+    return found
+
+
+def with_ccomp(model, ccomp, placement):
+    return replace(model, ccomp=ccomp, placement=placement)
+
+
+# ---------------------------------------------------------------------------
+# Model of a sized conveyor at one corner and one Y
+# ---------------------------------------------------------------------------
+
+def _capacitance(point, size, name):
+    return point[name] * size.width
+
+
+def build_model(op, signal, sizing, variant, rx, wiring):
+    """Loop model from the table points of one operating point."""
+    devices, points, oa = sizing.devices, op["points"], op["oa"]
+
+    def cap(device, name):
+        return _capacitance(points[device], devices[device], name)
+
+    mn1, mn3 = points["MN1"], points["MN3"]
+
+    # The X device of each conducting pair: its gate to drain goes to ground,
+    # its gate to tail sees half of X, since the tail follows both gates.
+    pair_devices = ["MOA1"] if oa["pmos"] else []
+    if variant == "wide" and oa["nmos"]:
+        pair_devices.append("MOA6")
+    pair_drain = sum(cap(name, "cgd_w") for name in pair_devices)
+    pair_tail = sum(cap(name, "cgg_w") - cap(name, "cgd_w") for name in pair_devices) / 2
+
+    source_drain = cap("MPB2", "cdd_w")
+    if variant == "paper":
+        c_gx = cap("MN1", "cgd_w")
+        drain = cap("MN1", "cdd_w") - c_gx
+        outputs_g = cap("MOA2", "cdd_w") + cap("MOA4", "cdd_w")
+    else:
+        c_gx = 0.0
+        drain = cap("MC1", "cdd_w")
+        outputs_g = cap("MOA12", "cdd_w") + cap("MOA14", "cdd_w")
+    c_g = cap("MN1", "cgg_w") + cap("MN2", "cgg_w") - c_gx + outputs_g
+
+    # Node S: the sources of MN1 to MN4, taken as their drains' junction and
+    # overlap, and the sink cascode's drain.
+    c_s = sum(cap(name, "cjd_w") + cap(name, "cgd_w") for name in ("MN1", "MN2", "MN3", "MN4"))
+    c_s += cap("MNB2", "cdd_w")
+
+    return LoopModel(
+        gm_a    = signal["gm_a"],
+        g_oa    = signal["gm_a"] / signal["gain_oa"],
+        gm1     = mn1["gm"],
+        gms1    = mn1["gm"] + mn1["gmb"],
+        g_stack = signal["g_stack"],
+        gms3    = mn3["gm"] + mn3["gmb"] + mn3["gds"],
+        g_x     = 1 / rx + 1 / signal["r_source"],
+        c_g     = c_g,
+        c_gx    = c_gx,
+        c_out   = drain + source_drain + pair_drain + wiring,
+        c_tail  = pair_tail,
+        c_s     = c_s,
+    )
+
+
+def hand_figures(model, load):
+    """Hand equations of architecture 6.2 for the model's placement, in Hz and degrees."""
+    gm2 = model.gm1 / 2
+    if model.placement == "miller":
+        ccomp = model.ccomp + model.c_gx
+        unity = miller_unity(model.gm_a, ccomp)
+        second = miller_second_pole(gm2, ccomp, model.c_g, model.c_loop)
+        zero = miller_zero(gm2, ccomp)
+    else:
+        unity = ground_unity(model.gm_a, gm2, load, model.c_g, model.ccomp)
+        second = ground_second_pole(load, model.c_loop)
+        zero = math.inf
+    return {"ugf": unity, "p2": second, "zero": zero, "pm": two_pole_margin(unity, second, zero)}
+
+
+# ---------------------------------------------------------------------------
+# Every corner and every Y
+# ---------------------------------------------------------------------------
+
+# Sides of a square cap_mim_m3_1 that the sizing may pick, in um.
+CAP_SIDES = tuple(round(2.0 + 0.5 * step, 1) for step in range(77))
+
+Y_POINTS = ("bottom", "middle", "top")
+
+
+@dataclass
+class LoopPoint:
+    corner: object
+    label: str              # bottom, middle or top of the Y sweep
+    model: LoopModel
+    load: float             # Rx in parallel with r_X
+
+
+def loop_points(sizing, specification, conditions, choices, tables):
+    """Loop models of a sizing at every corner and at three values of Y."""
+    variant = sizing.variant
+    rx = moccii_predict.load_resistance(specification)
+    currents = moccii_predict.branch_currents(sizing, conditions, variant)
+    points = []
+    for corner in specification.corners:
+        model = moccii_predict.CornerModel(tables, sizing, corner, rx)
+        middle = corner.vdd / 2
+        levels = {"bottom": middle - conditions.sweep, "middle": middle, "top": middle + conditions.sweep}
+        for label in Y_POINTS:
+            op = moccii_predict.operating_point(model, variant, conditions, currents, corner.vdd, levels[label])
+            signal = moccii_predict.small_signal(op, variant, rx)
+            points.append(LoopPoint(corner, label, build_model(op, signal, sizing, variant, rx, choices.wiring),
+                                    signal["load"]))
+    return points
+
+
+def _ccomp(side, corner):
+    return kit.mim_capacitance(side, getattr(corner, "cap", "typical"))
+
+
+def least_margin(points, side, placement, freqs):
+    """The smallest phase margin over every point for a CCOMP of SIDE um.
+
+    A point whose loop gain is under 1 even at 1 kHz has no margin to size
+    for: its loop is open there, which its own figures report as a miss.
+    A loop gain that never falls under 1 counts as no margin at all.
+    """
+    least = math.inf
+    for point in points:
+        model = with_ccomp(point.model, _ccomp(side, point.corner), placement)
+        gain = loop_gain(model, freqs)
+        if abs(gain[0]) <= 1:
+            continue
+        try:
+            least = min(least, margin(freqs, gain)[1])
+        except PredictError:
+            return -math.inf
+    return least
+
+
+def size_ccomp(points, placement, target):
+    """The smallest CCOMP side on the grid that keeps TARGET degrees at every point.
+
+    The margin rises with CCOMP in both placements, so the side is found by
+    bisection over the grid. No side on the grid reaching TARGET gives the
+    largest side, and its margin is then a predicted miss.
+    """
+    freqs = frequencies()
+    low, high = 0, len(CAP_SIDES) - 1
+    if least_margin(points, CAP_SIDES[high], placement, freqs) < target:
+        return CAP_SIDES[high]
+    if least_margin(points, CAP_SIDES[low], placement, freqs) >= target:
+        return CAP_SIDES[low]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if least_margin(points, CAP_SIDES[middle], placement, freqs) >= target:
+            high = middle
+        else:
+            low = middle
+    return CAP_SIDES[high]
+
+
+def loop_figures(points, side, placement, specification, prefix=""):
+    """Margin, bandwidth and peaking at every point, and the worst of each corner."""
+    freqs = frequencies()
+    pm_row = specification.row("phase_margin")
+    limits = {
+        "pm_deg":     Limit(pm_row.minimum, None),
+        "bw_zp_mhz":  Limit(specification.row("bw_zp").minimum, None),
+        "bw_zm1_mhz": Limit(specification.row("bw_zm1").minimum, None),
+        "bw_zm2_mhz": Limit(specification.row("bw_zm2").minimum, None),
+        "peak_db":    Limit(None, specification.row("peaking").maximum),
+    }
+    figures = []
+    by_corner = {}
+    for point in points:
+        ccomp = _ccomp(side, point.corner)
+        model = with_ccomp(point.model, ccomp, placement)
+        found = response_figures(model, freqs)
+        hand = hand_figures(model, point.load)
+        values = {
+            "pm_deg": found["pm"], "bw_zp_mhz": found["bw_zp"] / 1e6, "bw_zm1_mhz": found["bw_zm"] / 1e6,
+            "bw_zm2_mhz": found["bw_zm"] / 1e6, "peak_db": found["peak"],
+        }
+        sources = {"pm_deg": "pm", "bw_zp_mhz": "bw_zp", "bw_zm1_mhz": "bw_zm", "bw_zm2_mhz": "bw_zm",
+                   "peak_db": "peak"}
+        name = point.corner.name
+        for key, value in values.items():
+            note = found["notes"].get(sources[key], "")
+            figures.append(Figure(f"{prefix}{key}.{point.label}", name, value, limits[key], note))
+            by_corner.setdefault((key, name), []).append(
+                Figure(key, name, value, limits[key], f"{point.label} {note}".strip()))
+        figures.append(Figure(f"{prefix}ugf_mhz.{point.label}", name, found["ugf"] / 1e6, NO_LIMIT,
+                              found["notes"].get("ugf", "")))
+        figures.append(Figure(f"{prefix}hand_ugf_mhz.{point.label}", name, hand["ugf"] / 1e6, NO_LIMIT))
+        figures.append(Figure(f"{prefix}hand_p2_mhz.{point.label}", name, hand["p2"] / 1e6, NO_LIMIT))
+        if placement == "miller":
+            figures.append(Figure(f"{prefix}hand_zero_mhz.{point.label}", name, hand["zero"] / 1e6, NO_LIMIT))
+        figures.append(Figure(f"{prefix}c_loop_ff.{point.label}", name, model.c_loop * 1e15, NO_LIMIT))
+        figures.append(Figure(f"{prefix}c_out_ff.{point.label}", name, model.c_out * 1e15, NO_LIMIT))
+        figures.append(Figure(f"{prefix}c_g_ff.{point.label}", name, model.c_g * 1e15, NO_LIMIT))
+    for (key, name), rows in by_corner.items():
+        least = moccii_predict.worst(rows)
+        figures.append(Figure(f"{prefix}{key}", name, least.value, least.limit, least.note))
+    return figures
+
+
+def binding_misses(figures):
+    """Predicted misses of the worst-of-corner margin and bandwidth rows."""
+    return sum(1 for figure in figures
+               if figure.holds is False and figure.name in ("pm_deg", "bw_zp_mhz", "bw_zm1_mhz", "bw_zm2_mhz"))
+
+
+def choose_placement(points, placements, target, specification):
+    """CCOMP side of each allowed placement, and the placement with fewer predicted misses.
+
+    Equal counts go to the placement whose slowest output is faster.
+    """
+    sides, scores = {}, {}
+    for placement in placements:
+        sides[placement] = size_ccomp(points, placement, target)
+        figures = loop_figures(points, sides[placement], placement, specification)
+        slowest = min((figure.value for figure in figures if figure.name == "bw_zp_mhz"),
+                      key=lambda value: -math.inf if math.isnan(value) else value)
+        slowest = -math.inf if math.isnan(slowest) else slowest
+        scores[placement] = (binding_misses(figures), -slowest)
+    chosen = min(placements, key=lambda placement: scores[placement])
+    return chosen, sides

@@ -1,0 +1,290 @@
+# ---------------------------------------------------------------------------
+# test_moccii_loop.py  compensation, X node and output bandwidth
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from macro_conveyor import gmid, kit, spec, spice
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
+from macro_conveyor.blocks.moccii_loop import LoopModel
+from macro_conveyor.blocks.moccii_predict import Figure, Limit, PredictError
+
+ROOT      = Path(__file__).resolve().parents[1]
+SPEC_PATH = ROOT / "signoff" / "moccii.limits.toml"
+TABLES    = ROOT / gmid.DEFAULT_ROOT
+TWO_PI    = 2 * math.pi
+
+
+def architecture_model(**changes):
+    """The two-node model of architecture 2.6: OA gm 20 uS, gm1 375 uS, C_X 40 fF, Rx 100 kOhm."""
+    model = LoopModel(gm_a=20e-6, g_oa=20e-6 / 1000, gm1=375e-6, gms1=375e-6, g_stack=0.0, gms3=375e-6,
+                      g_x=1e-5, c_g=20e-15, c_gx=0.0, c_out=40e-15, c_tail=0.0, c_s=1e-18)
+    return replace(model, **changes)
+
+
+# ---------------------------------------------------------------------------
+# Hand equations
+# ---------------------------------------------------------------------------
+
+def equation_cases_hold(module):
+    """The hand equations of design review findings 2.5 and 4.3, in Hz."""
+    full = module.miller_second_pole(181e-6, 51e-15, 35e-15, 135e-15)
+    simple = module.miller_simple_pole(181e-6, 35e-15, 135e-15)
+    unity = module.miller_unity(20e-6, 100e-15)
+    zero = module.miller_zero(181e-6, 51e-15)
+    return (abs(full - 110e6) < 2e6 and abs(simple - 169e6) < 2e6 and
+            abs(unity - 20e-6 / (TWO_PI * 100e-15)) < 1e3 and abs(zero - 181e-6 / (TWO_PI * 51e-15)) < 1e3)
+
+
+def test_full_second_pole_is_110_mhz_where_the_simple_one_says_169():
+    assert moccii_loop.miller_second_pole(181e-6, 51e-15, 35e-15, 135e-15) == pytest.approx(110e6, rel=0.01)
+    assert moccii_loop.miller_simple_pole(181e-6, 35e-15, 135e-15) == pytest.approx(169e6, rel=0.01)
+    assert equation_cases_hold(moccii_loop)
+
+
+def test_equation_without_its_two_pi_fails_its_test(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "compensation_two_pi.patch"
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    path = copy / "src" / "macro_conveyor" / "blocks" / "moccii_loop.py"
+    module_spec = importlib.util.spec_from_file_location("patched_moccii_loop", path)
+    patched = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(patched)
+    assert not equation_cases_hold(patched)
+
+
+def test_ground_placement_margin_by_hand():
+    assert moccii_loop.two_pole_margin(1.0, 1.0) == pytest.approx(45.0)
+    assert moccii_loop.two_pole_margin(1.0, 2.4) == pytest.approx(90 - math.degrees(math.atan(1 / 2.4)))
+
+
+# ---------------------------------------------------------------------------
+# Output bandwidth of the model
+# ---------------------------------------------------------------------------
+
+def test_miller_capacitor_of_100_ff_peaks_more_than_3_db():
+    # Design review finding 2.6, with the model of architecture 2.6
+    figures = moccii_loop.response_figures(moccii_loop.with_ccomp(architecture_model(), 100e-15, "miller"))
+    assert figures["peak"] > 3
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.0, 1.8), (1 / 2.4, 0.73)], ids=["unity_at_p2", "unity_at_p2_over_2.4"])
+def test_ground_placement_bandwidth_against_the_second_pole(ratio, expected):
+    model = architecture_model()
+    load = 1 / model.g_x
+    second = moccii_loop.ground_second_pole(load, model.c_loop)
+    gm2 = model.gm1 / 2
+
+    # CCOMP that puts the hand unity-gain frequency at RATIO times p2
+    ccomp = model.gm_a * gm2 * load / (TWO_PI * ratio * second) - model.c_g
+    assert moccii_loop.ground_unity(model.gm_a, gm2, load, model.c_g, ccomp) == pytest.approx(ratio * second)
+    figures = moccii_loop.response_figures(moccii_loop.with_ccomp(model, ccomp, "ground"))
+    assert figures["bw_zp"] == pytest.approx(expected * second, rel=0.05)
+
+
+def single_pole(corner):
+    freqs = moccii_loop.frequencies()
+    return freqs, 1 / (1 + 1j * freqs / corner)
+
+
+@pytest.mark.parametrize("corner, holds", [(50.5e6, True), (49.5e6, False)], ids=["just_over", "just_under"])
+def test_bandwidth_just_past_and_just_under_50_mhz(corner, holds):
+    freqs, response = single_pole(corner)
+    found, peaking = moccii_loop.bandwidth(freqs, response)
+    assert found == pytest.approx(corner, rel=0.002)
+    assert peaking == pytest.approx(0.0, abs=1e-6)
+    assert Limit(50, None).holds(found / 1e6) is holds
+
+
+def test_bandwidth_is_taken_after_the_peak():
+    freqs = moccii_loop.frequencies()
+    second_order = 1 / (1 - (freqs / 20e6) ** 2 + 1j * freqs / 20e6 / 5)
+    found, peaking = moccii_loop.bandwidth(freqs, second_order)
+    assert peaking > 10
+    assert found > 20e6
+
+
+def test_response_that_never_falls_3_db_fails_by_name():
+    freqs = moccii_loop.frequencies()
+    with pytest.raises(PredictError, match="the ZP transconductance never falls 3 dB"):
+        moccii_loop.bandwidth(freqs, np.ones(len(freqs)), "the ZP transconductance")
+
+
+def test_loop_that_never_reaches_unity_fails():
+    freqs = moccii_loop.frequencies()
+    with pytest.raises(PredictError, match="does not cross unity"):
+        moccii_loop.margin(freqs, np.full(len(freqs), 10.0 + 0j))
+
+
+def test_slower_output_is_the_worst_in_either_order():
+    limit = Limit(50, None)
+    zp = Figure("bw", "zp", 80.0, limit)
+    zm = Figure("bw", "zm", 60.0, limit)
+    assert moccii_predict.worst([zp, zm]).corner == "zm"
+    assert moccii_predict.worst([zm, zp]).corner == "zm"
+
+
+def test_output_that_gave_no_bandwidth_is_the_worst():
+    limit = Limit(50, None)
+    found = Figure("bw", "found", 20.0, limit)
+    missing = Figure("bw", "missing", math.nan, limit)
+    assert moccii_predict.worst([found, missing]).corner == "missing"
+    assert moccii_predict.worst([missing, found]).corner == "missing"
+    assert missing.holds is False
+
+
+# ---------------------------------------------------------------------------
+# Second simulations
+# ---------------------------------------------------------------------------
+
+def linear_deck(model, analysis):
+    """ngspice deck of the loop model from linear elements."""
+    c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
+    c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
+    lines = ["* loop model from linear elements"]
+    if analysis == "loop":
+        lines += ["Vc c 0 dc 0 ac 1", "Vy y 0 0", "Ga 0 g c 0 {:.6g}".format(model.gm_a)]
+    else:
+        lines += ["Vy y 0 dc 0 ac 1", "Ga 0 g x y {:.6g}".format(model.gm_a)]
+    lines += [
+        f"Roa g 0 {1 / model.g_oa:.6g}",
+        f"Cg g 0 {c_g:.6g}",
+        f"Cgx g x {c_gx if c_gx > 0 else 1e-21:.6g}",
+        f"Rx x 0 {1 / model.g_x:.6g}",
+        f"Cout x 0 {model.c_out:.6g}",
+        f"Ctail x y {model.c_tail if model.c_tail > 0 else 1e-21:.6g}",
+        # MN1: gm1 from G, source and drain terms to S
+        f"G1 x s g 0 {model.gm1:.6g}",
+        f"G1s x s 0 s {model.gms1:.6g}",
+        f"R1 x s {1 / model.g_stack if model.g_stack > 0 else 1e15:.6g}",
+        # MN2 into a 0 V output source, MN3 and MN4 from S
+        "Vzp zp 0 0",
+        f"G2 zp s g 0 {model.gm1:.6g}",
+        f"G2s zp s 0 s {model.gms1:.6g}",
+        f"R2 zp s {1 / model.g_stack if model.g_stack > 0 else 1e15:.6g}",
+        "Vzm zm 0 0",
+        f"G3 zm s 0 s {2 * model.gms3:.6g}",
+        f"Cs s 0 {model.c_s:.6g}",
+        ".control",
+        f"ac dec {moccii_loop.PER_DECADE} {moccii_loop.START_HZ:g} {moccii_loop.STOP_HZ:g}",
+        "wrdata result.txt v(x) i(vzp) i(vzm)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(model, analysis, folder):
+    spice.run(linear_deck(model, analysis), folder)
+    rows = np.loadtxt(folder / "result.txt")
+    freqs = rows[:, 0]
+    vx = rows[:, 1] + 1j * rows[:, 2]
+    zp = rows[:, 4] + 1j * rows[:, 5]
+    zm = rows[:, 7] + 1j * rows[:, 8]
+    return freqs, vx, zp, zm
+
+
+@pytest.fixture(scope="module")
+def wide_model():
+    if not (TABLES / gmid.SUMMARY_NAME).is_file():
+        pytest.fail("the loop tests read the full gm/ID tables; 'make check' builds them first")
+    specification = spec.load(SPEC_PATH)
+    path = moccii.sizing_path(ROOT, "wide")
+    conditions, choices = moccii_size.load_choices(path, "wide")
+    sizing = moccii.load_sizing(path)
+    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    point = next(item for item in points if item.corner.name == "tt_1v80_27C" and item.label == "middle")
+    return point, sizing, conditions
+
+
+@pytest.mark.parametrize("placement", ["ground", "miller"])
+def test_model_against_an_ac_run_of_linear_elements(wide_model, tmp_path, placement):
+    point, sizing, _ = wide_model
+    side = sizing.compensation["sides"][placement]
+    model = moccii_loop.with_ccomp(point.model, kit.mim_capacitance(side), placement)
+    freqs, vx, _, _ = simulate(model, "loop", tmp_path / "loop")
+    unity, phase = moccii_loop.margin(freqs, -vx)
+    found = moccii_loop.response_figures(model, freqs)
+    assert found["pm"] == pytest.approx(phase, abs=2)
+    assert found["ugf"] == pytest.approx(unity, rel=0.05)
+
+    freqs, _, zp, zm = simulate(model, "closed", tmp_path / "closed")
+    zm_found = moccii_loop.bandwidth(freqs, zm)[0]
+    assert found["bw_zm"] == pytest.approx(zm_found, rel=0.05)
+    try:
+        zp_found = moccii_loop.bandwidth(freqs, zp)[0]
+    except PredictError:
+        assert math.isnan(found["bw_zp"])
+    else:
+        assert found["bw_zp"] == pytest.approx(zp_found, rel=0.05)
+
+
+def test_pair_capacitance_at_x_against_an_ac_run(wide_model, tmp_path):
+    point, sizing, conditions = wide_model
+    specification = spec.load(SPEC_PATH)
+    typical = next(item for item in specification.corners if item.name == "tt_1v80_27C")
+    model = moccii_predict.CornerModel(gmid.Tables(TABLES), sizing, typical,
+                                       moccii_predict.load_resistance(specification))
+    currents = moccii_predict.branch_currents(sizing, conditions, "wide")
+    op = moccii_predict.operating_point(model, "wide", conditions, currents, typical.vdd, typical.vdd / 2)
+    nodes, points = op["nodes"], op["points"]
+
+    # Predicted share of the pairs in C_loop
+    predicted = 0.0
+    for name in ("MOA1", "MOA6"):
+        size = sizing.devices[name]
+        predicted += points[name]["cgd_w"] * size.width + (points[name]["cgg_w"] - points[name]["cgd_w"]) * size.width / 2
+
+    # Both real pairs with ideal tails, their drains held, X driven, Y held
+    pfet, nfet = sizing.devices["MOA1"], sizing.devices["MOA6"]
+    middle = typical.vdd / 2
+    deck = "\n".join([
+        "* input pairs driven at X",
+        kit.model_library("tt"), kit.SIMULATOR_OPTIONS, ".temp 27",
+        f"Vdd vdd 0 {typical.vdd}",
+        f"Vx x 0 dc {middle} ac 1",
+        f"Vy y 0 {middle}",
+        f"Vfn fn 0 {nodes['FN1']:.4f}",
+        f"Vfp fp 0 {nodes['FP1']:.4f}",
+        f"Itp vdd tailp {currents['MOA5']:.6g}",
+        f"Itn tailn 0 {currents['MOA8']:.6g}",
+        f"X1 fn x tailp tailp {kit.model_name('pfet_01v8')} W={pfet.width:g} L={pfet.length:g} nf={pfet.fingers}",
+        f"X2 fn y tailp tailp {kit.model_name('pfet_01v8')} W={pfet.width:g} L={pfet.length:g} nf={pfet.fingers}",
+        f"X6 fp x tailn 0 {kit.model_name('nfet_01v8')} W={nfet.width:g} L={nfet.length:g} nf={nfet.fingers}",
+        f"X7 fp y tailn 0 {kit.model_name('nfet_01v8')} W={nfet.width:g} L={nfet.length:g} nf={nfet.fingers}",
+        ".control",
+        "ac lin 1 1e6 1e6",
+        "let capacitance = -imag(i(vx)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc", ".end", ""])
+    measured = spice.parse_values(spice.run(deck, tmp_path / "pairs"))["capacitance"]
+    assert predicted == pytest.approx(measured, rel=0.20)
+
+
+@pytest.mark.parametrize("side", [4.5, 13.5])
+def test_mim_capacitance_against_an_ac_run(tmp_path, side):
+    deck = "\n".join([
+        "* cap_mim_m3_1 driven at 1 MHz",
+        kit.model_library("tt"),
+        "Vc top 0 dc 0 ac 1",
+        f"Xc top 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}",
+        ".control",
+        "ac lin 1 1e6 1e6",
+        "let capacitance = -imag(i(vc)) / (2 * pi * 1e6)",
+        "print capacitance",
+        ".endc", ".end", ""])
+    measured = spice.parse_values(spice.run(deck, tmp_path / "mim"))["capacitance"]
+    assert kit.mim_capacitance(side) == pytest.approx(measured, rel=0.02)
+
+
+def test_unknown_capacitance_corner_fails():
+    with pytest.raises(kit.KitError, match="capacitance corner nokit"):
+        kit.mim_capacitance(5.0, "nokit")

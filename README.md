@@ -25,8 +25,8 @@ The commands below are parts of the main job, run alone while working.
 | command | does |
 |---|---|
 | `make tables` | builds the gm/ID tables of both devices at every process and temperature pair into build/gmid, and writes reports/gmid.md |
-| `make size` | sizes every device of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files and predicts the DC figures at all nine corners into build/VARIANT/predicted.csv |
-| `make predict` | predicts the DC figures of the committed sizing files without rewriting them |
+| `make size` | sizes every device and CCOMP of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files, and predicts the DC figures, margin, bandwidth and peaking at all nine corners into build/VARIANT/predicted.csv |
+| `make predict` | predicts the same figures for the committed sizing files without rewriting them |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make cells` | rebuilds the schematic netlists and layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |

@@ -46,9 +46,15 @@ tt_1v80_27C, the worst corner and the number of the nine corners that miss.
 | headroom_mv | >= 50 | -304.6 | ss_1v62_m40C | -555.9 | 9 |
 | offset_3sigma_mv | <= 6 | 6.09 | ff_1v98_m40C | 6.20 | 5 |
 | rx_ohm (stretch) | <= 200 | 156 | ss_1v62_125C | 242 | 2 |
+| pm_deg | >= 45 | 53.5 | ss_1v62_125C | none found | 1 |
+| bw_zp_mhz | >= 50 | 25.4 | ss_1v62_125C | 1.07 | 9 |
+| bw_zm1_mhz, bw_zm2_mhz | >= 50 | 28.4 | ss_1v62_125C | 1.07 | 9 |
+| peak_db (stretch) | <= 3 | 3.42 | ss_1v62_m40C | 4.62 | 5 |
 
 The loop gain (T0 of 363 or more), the Y-to-X gain, the systematic offset and
-the supply current (139.6 uA) hold at every corner.
+the supply current (139.6 uA) hold at every corner. CCOMP from G to X, the
+paper's placement, is a 4.5 um square cap_mim_m3_1 of 43.5 fF, sized for 50°
+at every corner and Y.
 
 ### 2.3 Analysis
 
@@ -71,6 +77,12 @@ V_DS,sat. MN1 itself loses its headroom at ss_1v62_125C with X at 0.51 V.
 
 The offset misses narrowly at five corners, from the 24 um² pair devices
 and the load.
+
+The bandwidth misses everywhere. MN1 and MN2 at L = 4 um put about 2 pF on
+G, so the loop's unity-gain frequency is 12.4 MHz at tt_1v80_27C. At
+the bottom of the sweep at ss_1v62_125C the pair leaves saturation, the
+loop gain falls under 1 and no margin is found there, which is counted as a
+miss.
 
 ### 2.4 Next attempt
 
