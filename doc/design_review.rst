@@ -41,9 +41,9 @@ number in that record.
        cascode. The paper variant records three attempts on its misses.
      - tests/test_moccii_size.py, test_paper_pair_of_one_micron_misses_the_input_range:
        an L = 1 um pair fails the check at ss_1v62_m40C. ``make size``
-       predicts input_top_v at every corner. The dc bench, which prints the
-       tail's V_SD, is not built yet.
-     - sizing check covered now; dc bench not built, step 4
+       predicts input_top_v at every corner. The dc bench prints the tail's
+       V_SD at both ends of the sweep in every sign-off run.
+     - covered now; the paper variant's rows stay open in signoff/pending
    * - 2.2
      - The paper's diode stacks carry nanoamperes at 1.8 V, so the 4·IBIAS
        sink collapses.
@@ -53,9 +53,10 @@ number in that record.
      - tests/test_moccii_size.py, test_diode_stack_across_the_supply_is_dead:
        three 10/1 diodes across the supply carry under 1 % of IBIAS at
        ss_1v62_m40C and at tt_1v80_27C. The sizing derives every bias from
-       IBIAS and predicts supply_ua by named branch. The operating point
-       bench and dc.idd_ua are not built yet.
-     - sizing covered now; benches not built, step 4
+       IBIAS and predicts supply_ua by named branch. The dc bench prints
+       idd_ua, the sink current and the cascode margins at every corner in
+       sign-off; the wide schematic meets supply_current at all nine.
+     - covered now
    * - 2.3
      - Both variants were built into the same paths, so one variant's run
        judged the other's circuit.
@@ -126,19 +127,21 @@ number in that record.
      - tests/test_moccii_size.py, test_headroom_is_judged_with_x_at_0v51_at_every_1v62_corner:
        the prediction judges MN1 (paper) and MC1 (wide) with X at 0.51 V at
        all four 1.62 V corners. The wide sizing still misses this
-       inequality, as the pending row brief:sizing:wide-headroom states.
-       The dc bench is not built yet.
-     - prediction covered now, inequality open; dc bench not built, step 4
+       inequality, as the reason of the pending row brief:sizing:moccii
+       states. The dc bench prints the margins of MN1, MC1, MNB1 and MNB2
+       at the sweep bottom in every sign-off run.
+     - covered now, inequality open
    * - 2.9
      - A prototype settled with X at VDD and MN1 off at several 125 °C
        corners, and gave 1.5 % nonlinearity on ZP at ss 1.62 V, -40 °C.
      - high
      - A startup row and bench. The headroom equation of 2.8 governs the
        1.62 V linearity.
-     - The startup bench at all nine corners, and the dc bench margins at the
-       1.62 V corners. The headroom equation of 2.8 is predicted by
-       ``make size`` at those corners.
-     - not built, step 4
+     - The startup bench runs at all nine corners in sign-off, with no node
+       initialised. The wide schematic has not settled at tt_1v80_27C by
+       20 us, and its dc sweep leaves the line for a second operating point
+       at seven corners, as signoff/pending states.
+     - bench built, rows open
 
 3 Second review
 ===============

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import gmid, gmid_report, kit, netlist, spec
+from macro_conveyor import gmid, gmid_report, kit, netlist, spec, xschem
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.layout import assemble, check, devices
 
@@ -108,8 +108,12 @@ def _predict(root, specification, tables, path, conditions, choices, variant):
 
 
 def run_schematic(arguments):
-    for path in netlist.write_cells(_sizing(arguments), arguments.root):
+    sizing = _sizing(arguments)
+    for path in netlist.write_cells(sizing, arguments.root):
         print(f"wrote {path}")
+    for path in xschem.write_schematics(sizing, arguments.root):
+        print(f"wrote {path}")
+    print(f"wrote {xschem.netlist(arguments.root, arguments.variant)}")
     return 0
 
 
@@ -172,7 +176,7 @@ def parser():
         stage.add_argument("--tables", help="folder of the gm/ID tables; build/gmid by default")
         stage.set_defaults(handler=handler)
 
-    for name, handler, text in (("schematic", run_schematic, "writes the cells' SPICE netlists"),
+    for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
                                 ("check-layout", run_check_layout, "checks dummies, order and rings")):
         stage = stages.add_parser(name, help=text)
@@ -194,6 +198,6 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
-            gmid.TableError, spec.SpecError, moccii_predict.PredictError) as error:
+            gmid.TableError, spec.SpecError, moccii_predict.PredictError, xschem.SchematicError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -142,9 +142,9 @@ def load_choices(path, variant):
     )
     if abs(1 / choices.bias_fraction - round(1 / choices.bias_fraction)) > 1e-9 or choices.bias_fraction >= 1:
         raise SizingError(f"{where}: bias_fraction = {choices.bias_fraction} is not one over a whole number")
-    if wide and choices.fold_current <= choices.tail_current / 2:
-        raise SizingError(f"{where}: fold_current_ua must exceed half the tail current, "
-                          "or a folded cascode runs dry")
+    if wide and choices.fold_current <= choices.tail_current:
+        raise SizingError(f"{where}: fold_current_ua must exceed the tail current, or a folded cascode "
+                          "runs dry when the nMOS pair steers its whole tail to one side")
     return conditions, choices
 
 

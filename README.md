@@ -28,7 +28,7 @@ The commands below are parts of the main job, run alone while working.
 | `make size` | sizes every device and CCOMP of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files, and predicts the DC figures, margin, bandwidth and peaking at all nine corners into build/VARIANT/predicted.csv |
 | `make predict` | predicts the same figures for the committed sizing files without rewriting them |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
-| `make cells` | rebuilds the schematic netlists and layouts of both variants from the committed sizing files, and nothing else |
+| `make cells` | rebuilds the xschem schematics, the netlists and the layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
 | `make study-mismatch` | runs the mirror mismatch study of the design review table |
 | `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and signs off both variants |
@@ -45,6 +45,7 @@ The flow uses the tools below, which are not installed by this project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification runs and planted faults |
+| xschem 3.4 | netlisting the MOCCII schematic, in batch mode |
 | Magic 8.3 | the kit's device generators, in batch mode |
 | KLayout 0.30 | placement, wiring and the own layout check, through klayout.db |
 | ngspice 45 | simulation |
@@ -62,7 +63,8 @@ means that everything that failed is listed in signoff/pending.
 |---|---|
 | src/macro_conveyor/ | the package: kit, specification, ngspice runs, gm/ID tables, blocks with their sizing and DC predictions, netlist writer, layout generator and own layout check |
 | sizing/ | committed sizing files, one a variant, written by `make size` from their [choices] |
-| cells/VARIANT/ | committed schematic netlists, written from the sizing |
+| cells/VARIANT/ | committed netlists, written from the sizing: the central cells by the flow, moccii.spice by xschem |
+| xschem/VARIANT/ | committed xschem schematics of the MOCCII and its central cells, with their symbols, written from the sizing |
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | benches/ | ngspice decks |
 | doc/ | the design review table |
