@@ -7,7 +7,7 @@ MACRO    := PYTHONPATH=src $(PYTHON) -m macro_conveyor
 VARIANTS := paper wide
 TABLES   := build/gmid/build.json
 
-.PHONY: all size predict cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all size predict report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: size cells check-layout signoff
@@ -46,6 +46,10 @@ predict: $(TABLES)
 # Slices of the built tables that the tests read
 tables-cut:
 	$(MACRO) tables --cut tests/cases/gmid
+
+# Predicted beside simulated figures, from the last sign-off of each variant
+report:
+	for variant in $(VARIANTS); do $(MACRO) report moccii --variant $$variant || exit 1; done
 
 # Tests; the sizing tests read the full tables
 check: $(TABLES)

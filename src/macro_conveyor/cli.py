@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import gmid, gmid_report, kit, netlist, spec, xschem
+from macro_conveyor import gmid, gmid_report, kit, netlist, report, spec, xschem
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.layout import assemble, check, devices
 
@@ -107,6 +107,11 @@ def _predict(root, specification, tables, path, conditions, choices, variant):
     return 0
 
 
+def run_report(arguments):
+    print(f"wrote {report.write(arguments.variant, arguments.root, Path(arguments.root) / 'reports')}")
+    return 0
+
+
 def run_schematic(arguments):
     sizing = _sizing(arguments)
     for path in netlist.write_cells(sizing, arguments.root):
@@ -178,7 +183,8 @@ def parser():
 
     for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
-                                ("check-layout", run_check_layout, "checks dummies, order and rings")):
+                                ("check-layout", run_check_layout, "checks dummies, order and rings"),
+                                ("report", run_report, "writes predicted beside simulated figures")):
         stage = stages.add_parser(name, help=text)
         stage.add_argument("block", choices=["moccii"])
         stage.add_argument("--variant", required=True, choices=moccii.VARIANTS)
@@ -198,6 +204,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
-            gmid.TableError, spec.SpecError, moccii_predict.PredictError, xschem.SchematicError) as error:
+            gmid.TableError, spec.SpecError, moccii_predict.PredictError, xschem.SchematicError,
+            report.ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

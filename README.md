@@ -27,6 +27,7 @@ The commands below are parts of the main job, run alone while working.
 | `make tables` | builds the gm/ID tables of both devices at every process and temperature pair into build/gmid, and writes reports/gmid.md |
 | `make size` | sizes every device and CCOMP of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files, and predicts the DC figures, margin, bandwidth and peaking at all nine corners into build/VARIANT/predicted.csv |
 | `make predict` | predicts the same figures for the committed sizing files without rewriting them |
+| `make report` | writes reports/moccii-VARIANT.md, the simulated figures of the last sign-off of each variant beside their predictions |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make cells` | rebuilds the xschem schematics, the netlists and the layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
@@ -68,6 +69,6 @@ means that everything that failed is listed in signoff/pending.
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | benches/ | ngspice decks |
 | doc/ | the design review table |
-| reports/ | short reports with their plots: the gm/ID report written by `make tables`, and the recorded attempts on the paper variant |
+| reports/ | short reports with their plots: the gm/ID report written by `make tables`, predicted beside simulated figures written by `make report`, and the recorded attempts on the paper variant |
 | tests/ | pytest tests, own cases in tests/cases and planted faults in tests/faults |
 | build/ | everything generated and not committed, GDS included |
