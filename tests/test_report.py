@@ -55,19 +55,15 @@ def test_missing_input_fails(tmp_path, name):
         report.write("wide", root, tmp_path / "reports")
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("10.1757", "ten", "'ten' is not a number"),
+    ("netlist", "other", "columns"),
+], ids=["value", "column"])
+def test_garbled_values_fail(tmp_path, old, new, message):
     root = project(tmp_path)
     values = root / "build" / "signoff" / "moccii-wide" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("10.1757", "ten"))
-    with pytest.raises(report.ReportError, match="'ten' is not a number"):
-        report.write("wide", root, tmp_path / "reports")
-
-
-def test_missing_column_fails(tmp_path):
-    root = project(tmp_path)
-    values = root / "build" / "signoff" / "moccii-wide" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("netlist", "other"))
-    with pytest.raises(report.ReportError, match="columns"):
+    values.write_text(values.read_text().replace(old, new))
+    with pytest.raises(report.ReportError, match=message):
         report.write("wide", root, tmp_path / "reports")
 
 
