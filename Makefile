@@ -10,7 +10,7 @@ TABLES   := build/gmid/build.json
 .PHONY: all size predict report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
-all: size cells check-layout signoff
+all: size cells check-layout signoff report
 
 # Schematic netlists and layouts of both variants
 cells: schematic layout

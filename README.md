@@ -17,7 +17,7 @@ Two commands set up and run everything on a fresh machine.
 
 | command | does |
 |---|---|
-| `make` | the main job: gm/ID tables, sizing and DC predictions, schematic netlists and layouts of both variants, the own layout check, and sign-off of both variants |
+| `make` | the main job: gm/ID tables, sizing and predictions, schematics, netlists and layouts of both variants, the own layout check, sign-off of both variants, and the report of predicted beside simulated figures |
 | `make check` | the tests; it builds the gm/ID tables first when build/gmid holds none |
 
 The commands below are parts of the main job, run alone while working.
