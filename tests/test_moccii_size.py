@@ -117,30 +117,21 @@ def test_unknown_variant_fails():
         moccii_size.load_choices(moccii.sizing_path(ROOT, "wide"), "narrow")
 
 
-def test_specification_of_an_unknown_kit_fails(tmp_path):
+@pytest.mark.parametrize("old, new, error, message", [
+    ('kit = "sky130"', 'kit = "nokit"', spec.SpecError, "kit 'nokit' is not one this flow uses"),
+    ("temp = 27", "temp = 60", kit.KitError, "no corner has process tt at 60 C"),
+    ("vdd = 1.80", "supply = 1.80", spec.SpecError, "corner 1: vdd is missing"),
+], ids=["kit", "corner_pair", "corner_supply"])
+def test_garbled_specification_fails(tmp_path, old, new, error, message):
     path = tmp_path / "limits.toml"
-    path.write_text(SPEC_PATH.read_text().replace('kit = "sky130"', 'kit = "nokit"', 1))
-    with pytest.raises(spec.SpecError, match="kit 'nokit' is not one this flow uses"):
+    path.write_text(SPEC_PATH.read_text().replace(old, new, 1))
+    with pytest.raises(error, match=message):
         spec.load(path)
 
 
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(spec.SpecError, match="does not exist"):
         spec.load(tmp_path / "limits.toml")
-
-
-def test_corner_of_an_unknown_pair_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(SPEC_PATH.read_text().replace("temp = 27", "temp = 60", 1))
-    with pytest.raises(kit.KitError, match="no corner has process tt at 60 C"):
-        spec.load(path)
-
-
-def test_corner_without_a_supply_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(SPEC_PATH.read_text().replace("vdd = 1.80", "supply = 1.80", 1))
-    with pytest.raises(spec.SpecError, match="corner 1: vdd is missing"):
-        spec.load(path)
 
 
 def test_tables_of_an_unknown_kit_fail():
@@ -238,6 +229,27 @@ def test_each_inequality_takes_its_limit_and_judges_its_edges(predictions, name)
             assert limit.holds(edge - outward * step) is True
 
 
+def test_fold_margin_is_judged_at_every_corner_of_the_wide_variant(predictions):
+    figures = predictions["wide"]["figures"]
+    rows = [item for item in figures if item.name == "fold_margin_ua"]
+    assert len(rows) == 9
+    assert all(item.limit == Limit(0, None) and item.holds for item in rows)
+    assert not any(item.name == "fold_margin_ua" for item in predictions["paper"]["figures"])
+
+
+def test_fold_narrower_than_the_tail_has_a_negative_margin(predictions):
+    entry = predictions["wide"]
+    devices = dict(entry["sizing"].devices)
+    for name in ("MOA9", "MOA10"):
+        size = devices[name]
+        devices[name] = DeviceSize(size.type, size.finger_width, size.length, 2)
+    narrow = dataclasses.replace(entry["sizing"], devices=devices)
+    currents = moccii_predict.branch_currents(narrow, entry["conditions"], "wide")
+    assert currents["MOA9"] < currents["MOA8"]
+    assert moccii_predict.fold_margin(currents) < 0
+    assert Limit(0, None).holds(moccii_predict.fold_margin(currents) * 1e6) is False
+
+
 def test_overlap_limit_is_the_choice(predictions):
     choices = predictions["wide"]["choices"]
     limit = figure(predictions["wide"]["figures"], "pair_overlap_mv", "tt_1v80_27C").limit
@@ -267,7 +279,7 @@ def _input_limits(tables, specification, sizing, variant, conditions, corner_nam
     item = corner(specification, corner_name)
     model = moccii_predict.CornerModel(tables, sizing, item, moccii_predict.load_resistance(specification))
     currents = moccii_predict.branch_currents(sizing, conditions, variant)
-    return moccii_predict.input_limits(model, variant, currents, {}, item.vdd)
+    return moccii_predict.input_limits(model, variant, currents, item.vdd)
 
 
 def test_paper_pair_of_one_micron_misses_the_input_range(tables, specification, predictions):

@@ -32,6 +32,7 @@ def test_simulated_values_sit_beside_their_predictions():
     assert found[("gm_zp", "ss_1v62_m40C")]["predicted"] == pytest.approx(10.26)
     assert found[("gm_zp", "tt_1v80_27C")]["simulated"] == pytest.approx(10.1757)
     assert found[("gm_zp_mc", "tt_1v80_27C sample 1")]["predicted"] is None
+    assert found[("offset", "tt_1v80_27C, 3sigma of 40 samples")]["predicted"] == pytest.approx(3.19)
     assert found[("nonlin_zp", "tt_1v80_27C")]["predicted"] is None
     assert math.isnan(found[("bw_zp", "tt_1v80_27C")]["predicted"])
 

@@ -124,6 +124,15 @@ def branch_currents(sizing, conditions, variant):
     return currents
 
 
+def fold_margin(currents):
+    """Current left in a folded-cascode branch when the nMOS pair steers its whole tail there.
+
+    A negative margin lets the fold run dry, and the wide OA then latches
+    with G at VDD, as a full-circuit run of the first wide sizing showed.
+    """
+    return currents["MOA9"] - currents["MOA8"]
+
+
 def supply_branches(currents, conditions, variant):
     """Current from VDD by named branch, IBIAS included, in A."""
     branches = [
@@ -296,7 +305,7 @@ def _oa_point(model, variant, currents, nodes, vdd, y):
         return {"points": points, "nodes": found, "pmos": True, "nmos": False}
 
     # Wide: which pairs conduct at this Y
-    limits = input_limits(model, variant, currents, nodes, vdd)
+    limits = input_limits(model, variant, currents, vdd)
     pmos = y <= limits["pmos_top"]
     nmos = y >= limits["nmos_bottom"]
     tail_n = currents["MOA8"]
@@ -339,7 +348,7 @@ def _oa_point(model, variant, currents, nodes, vdd, y):
     return {"points": points, "nodes": found, "pmos": pmos, "nmos": nmos, "limits": limits}
 
 
-def input_limits(model, variant, currents, nodes, vdd):
+def input_limits(model, variant, currents, vdd):
     """Highest and lowest Y at which each input pair keeps its tail and itself saturated."""
     tail = currents["MOA5"]
     pair_p = model.point("MOA2", tail / 2, 0.5, 0.0)
@@ -536,7 +545,7 @@ def predict(sizing, spec, conditions, choices, tables):
         add("node_s_v", centre_op["nodes"]["S"])
 
         # Input range
-        limits = input_limits(model, variant, currents, centre_op["nodes"], corner.vdd)
+        limits = input_limits(model, variant, currents, corner.vdd)
         if variant == "paper":
             top = limits["pmos_top"]
             bottom = _pair_bottom(model, variant, currents, centre_op)
@@ -545,6 +554,7 @@ def predict(sizing, spec, conditions, choices, tables):
             bottom = min(_pair_bottom(model, variant, currents, centre_op), limits["nmos_bottom"])
             add("pair_overlap_mv", (limits["pmos_top"] - limits["nmos_bottom"]) * 1e3,
                 Limit(choices.overlap * 1e3, None))
+            add("fold_margin_ua", fold_margin(currents) * 1e6, Limit(0, None))
         add("input_top_v", top, Limit(ends["top"], None))
         add("input_bottom_v", bottom, Limit(None, ends["bottom"]))
 

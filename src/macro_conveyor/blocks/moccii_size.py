@@ -232,9 +232,9 @@ def _fit(width, preferred):
     return best[1], best[2]
 
 
-def _diode(tables, device_type, group, current, voltage):
-    """Size of a diode that gives VOLTAGE at CURRENT at tt."""
-    point = tables.lookup(device_type, *NOMINAL, group.length, group.finger_width, voltage, 0.0, vgs=voltage)
+def _diode(tables, device_type, group, current, voltage, body=0.0):
+    """Size of a diode that gives VOLTAGE at CURRENT at tt, its source BODY above its body."""
+    point = tables.lookup(device_type, *NOMINAL, group.length, group.finger_width, voltage, body, vgs=voltage)
     width = current / point["id_w"]
     smallest = 2 * min(FINGER_WIDTHS)
     if width < smallest:
@@ -308,7 +308,8 @@ def size(variant, conditions, choices, tables, vdd):
     source = _operating(tables, devices["MPB1"], bias, 0.25, 0.0)
     drop = source["vdsat"] + choices.bias_margin
     source_cascode = _operating(tables, devices["MPB2"], bias, 0.3, drop)
-    targets["VCP_BELOW_VDD"] = drop + source_cascode["vgs"]
+    source_gate = drop + source_cascode["vgs"]
+    targets["VCP"] = vdd - source_gate
 
     tail = _operating(tables, devices["MNB2"], 4 * bias, 0.2, targets["NR"])
     targets["S"] = targets["NR"] + tail["vdsat"] + margin
@@ -316,7 +317,7 @@ def size(variant, conditions, choices, tables, vdd):
     targets["VB"] = targets["S"] + mirror["vgs"]
 
     devices["MNB5"] = _diode(tables, "nfet_01v8", groups["diode_vcn"], branch, targets["VCN"])
-    devices["MPB11"] = _diode(tables, "pfet_01v8", groups["diode_vcp"], branch, targets["VCP_BELOW_VDD"])
+    devices["MPB11"] = _diode(tables, "pfet_01v8", groups["diode_vcp"], branch, source_gate)
     devices["MNB9"] = _diode(tables, "nfet_01v8", groups["diode_vb"], branch, targets["VB"])
 
     if variant == "wide":
@@ -325,16 +326,8 @@ def size(variant, conditions, choices, tables, vdd):
         drain = targets["S"] + stack["vdsat"] + margin
         cascode = _operating(tables, devices["MC1"], bias, 0.4, drain)
         targets["VC"] = drain + cascode["vgs"]
-        group = groups["diode_vc"]
-        point = tables.lookup("nfet_01v8", *NOMINAL, group.length, group.finger_width,
-                              targets["VC"] - targets["S"], targets["S"], vgs=targets["VC"] - targets["S"])
-        width = branch / point["id_w"]
-        if width < 2 * min(FINGER_WIDTHS):
-            raise SizingError(f"the VC diode of L = {group.length:g} um needs W = {width:.3g} um; "
-                              "choose a longer L")
-        finger_width, fingers = _fit(width, group.finger_width)
-        devices["MNB10"] = DeviceSize("nfet_01v8", finger_width, group.length, fingers)
-    targets["VCP"] = vdd - targets.pop("VCP_BELOW_VDD")
+        devices["MNB10"] = _diode(tables, "nfet_01v8", groups["diode_vc"], branch, targets["VC"] - targets["S"],
+                                  targets["S"])
 
     missing = sorted(set(circuit) - set(devices))
     if missing:
