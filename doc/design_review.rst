@@ -55,7 +55,13 @@ number in that record.
        ss_1v62_m40C and at tt_1v80_27C. The sizing derives every bias from
        IBIAS and predicts supply_ua by named branch. The dc bench prints
        idd_ua, the sink current and the cascode margins at every corner in
-       sign-off; the wide schematic meets supply_current at all nine.
+       sign-off; the wide schematic meets supply_current at all nine. In the
+       wide sign-off run of reports/moccii-wide.md the sink carries 102.8 uA at
+       ss_1v62_m40C and 103.0 uA at ff_1v98_125C. The sink is sized for
+       4·IBIAS plus the 3.125 uA of the VC diode, which returns into node S,
+       so MN1 to MN4 share 99.7 uA and 99.8 uA. The margins of MNB3, MPB1
+       and MPB9 are 69 mV, 67 mV and 69 mV at ss_1v62_m40C, and 104 mV,
+       110 mV and 109 mV at ff_1v98_125C.
      - covered now
    * - 2.3
      - Both variants were built into the same paths, so one variant's run
@@ -129,8 +135,13 @@ number in that record.
        all four 1.62 V corners. The wide sizing still misses this
        inequality, as the reason of the pending row brief:sizing:moccii
        states. The dc bench prints the margins of MN1, MC1, MNB1 and MNB2
-       at the sweep bottom in every sign-off run.
-     - covered now, inequality open
+       at the sweep bottom in every sign-off run. In the wide sign-off run
+       of reports/moccii-wide.md, MC1's margin is -107 mV at ss_1v62_125C and -79 mV at
+       ff_1v62_125C against -103 mV and -72 mV predicted, and those two
+       corners miss gm_zp and the three linearity rows. At the two 1.62 V
+       corners at -40 °C the margins of MN1 and MC1 are 81 mV and 80 mV
+       (ss) and 76 mV and 101 mV (ff), and the rows hold.
+     - covered now, inequality open at 125 °C
    * - 2.9
      - A prototype settled with X at VDD and MN1 off at several 125 °C
        corners, and gave 1.5 % nonlinearity on ZP at ss 1.62 V, -40 °C.
@@ -138,10 +149,18 @@ number in that record.
      - A startup row and bench. The headroom equation of 2.8 governs the
        1.62 V linearity.
      - The startup bench runs at all nine corners in sign-off, with no node
-       initialised. The wide schematic has not settled at tt_1v80_27C by
-       20 us, and its dc sweep leaves the line for a second operating point
-       at seven corners, as signoff/pending states.
-     - bench built, rows open
+       initialised. Two more stable states were found by the dc sweep and
+       removed by design. With G at VDD, MN2 and MC2 tied node S to the
+       0.9 V ZP source and MN1 held X just above S. A latch guard (MGS, MGB
+       and MGP) now pulls G down to S once MN3 has nearly stopped. The VCN
+       diode was fed from PB, whose branch VCN cascodes, and that loop held
+       VCN near 0.35 V with the IBIAS pin far above VDD. The VCN diode is
+       now fed from VCP. In the wide sign-off run of reports/moccii-wide.md the wide
+       schematic settles in 0.96 us to 1.49 us at all nine corners, and its
+       dc sweep follows the line at every corner. The paper schematic
+       settles 9.2 mV to 14.1 mV from Y, its systematic offset, so its
+       startup row has no figure, as signoff/pending states.
+     - covered now for the wide variant
 
 3 Second review
 ===============
@@ -175,8 +194,11 @@ checked by the shortest run that shows it, where the part exists.
        holds. The hand figure 4.8 mV·um / √5 um² = 2.15 mV times the run's
        gm/ID of 15.8 /V gives 3.4 %. The case assumed 0.9 % per mV, but
        gm/ID at 25 uA is 15.8 /V, so the miss is larger than stated.
-     - not built, steps 3 and 4; carried in the pending rows of the
-       transconductance and linearity rows
+       The six _mc rows run the dc bench over the 40 seeds in sign-off. In
+       the wide sign-off run of reports/moccii-wide.md every sample holds, gm_zp from
+       9.97 uS to 10.37 uS and nonlin_zp at most 0.46 %. Every sample of
+       the paper variant misses, as signoff/pending states.
+     - covered now
    * - 2
      - The wide OA's gm about doubles where both pairs conduct inside
        VDD/2 ± 0.3 V, while the loop bench measures the margin at VDD/2

@@ -2,11 +2,14 @@
 # conftest.py  shared fixtures of the tests
 # ---------------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from macro_conveyor import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 COPIED = ("Makefile", "src", "sizing", "cells")
@@ -25,3 +28,21 @@ def built(tmp_path_factory):
     result = subprocess.run(["make", "cells"], cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return copy
+
+
+@pytest.fixture(scope="session")
+def header(tmp_path_factory):
+    """The tt models as signoff includes them, at 1.8 V and 27 C."""
+    library = kit.pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    section = re.search(r"^\.lib tt[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    assert section, f"{library} has no tt section"
+    lines = []
+    for line in section[1].splitlines():
+        if line.startswith(".include"):
+            lines.append(f".include {library.parent / line.split()[1]}")
+        elif line.startswith(".param"):
+            lines.append(line)
+    lines += [".option seed=1 wnflag=1", ".temp 27", ".param vdd=1.8"]
+    path = tmp_path_factory.mktemp("header") / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

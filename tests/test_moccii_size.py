@@ -406,7 +406,11 @@ def test_supply_sum_by_hand(predictions):
     fingers = {name: size.width for name, size in sizing.devices.items()}
     branch = 25e-6 * fingers["MNB6"] / fingers["MNB3"]
     tail = branch * fingers["MOA5"] / fingers["MPB9"]
-    hand = 25e-6 + 4 * 25e-6 + 4 * branch + tail
+
+    # The latch guard's source is longer than its reference.
+    aspect = {name: fingers[name] / sizing.devices[name].length for name in ("MGB", "MPB9")}
+    guard = branch * aspect["MGB"] / aspect["MPB9"]
+    hand = 25e-6 + 4 * 25e-6 + 4 * branch + tail + guard
     assert figure(entry["figures"], "supply_ua", "tt_1v80_27C").value == pytest.approx(hand * 1e6, rel=1e-6)
     assert hand == pytest.approx(139.6e-6, rel=0.01)
 

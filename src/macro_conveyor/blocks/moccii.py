@@ -115,11 +115,13 @@ def _bias():
         _pfet("MPB9",  "source",       "PR",    "PB",    "VDD"),
         _pfet("MPB10", "source_cascode", "PB",  "VCP",   "PR"),
 
-        # Cascode gate diodes, each fed by a mirror
-        _pfet("MPB12", "source",       "VCN",   "PB",    "VDD"),
-        _nfet("MNB5",  "diode_vcn",    "VCN",   "VCN",   "VSS"),
+        # Cascode gate diodes, each fed by a mirror. VCN is fed from VCP, not
+        # from PB: PB's branch is cascoded by VCN, and that loop has a second
+        # state with VCN near 0.35 V and the IBIAS pin far above VDD.
         _nfet("MNB8",  "sink",         "VCP",   "IBIAS", "VSS"),
         _pfet("MPB11", "diode_vcp",    "VCP",   "VCP",   "VDD"),
+        _pfet("MPB12", "vcn_source",   "VCN",   "VCP",   "VDD"),
+        _nfet("MNB5",  "diode_vcn",    "VCN",   "VCN",   "VSS"),
         _pfet("MPB13", "source",       "VB",    "PB",    "VDD"),
         _nfet("MNB9",  "diode_vb",     "VB",    "VB",    "VSS"),
     ]
@@ -176,6 +178,20 @@ def _wide_bias():
     ]
 
 
+def _latch_guard():
+    """Pulls G down to S whenever MN3 has let go of node S."""
+    # With G at VDD, MN2 and MC2 tie node S to the 0.9 V ZP source, S rises
+    # above VB, and MN1 holds X a little above S. Below Y of about 0.85 V the
+    # OA then keeps G at VDD: a second stable state, found by the dc sweep.
+    # MGS copies MN3's current density into node K against a small source,
+    # so K rises only when MN3 has all but stopped, and MGP then shorts G to S.
+    return [
+        _nfet("MGS", "guard_sense",  "K", "VB", "S"),
+        _pfet("MGB", "guard_source", "K", "PB", "VDD"),
+        _nfet("MGP", "guard_pull",   "G", "K",  "S"),
+    ]
+
+
 def circuit(variant):
     """Every transistor of the conveyor, by name."""
     if variant not in VARIANTS:
@@ -183,7 +199,7 @@ def circuit(variant):
     devices = [Transistor(device.name, "nfet_01v8", "mc" if device.name.startswith("MC") else "mn",
                           device.drain, device.gate, device.source, device.body)
                for device in _current_amplifier(variant).devices]
-    devices += _oa(variant) + _bias()
+    devices += _oa(variant) + _bias() + _latch_guard()
     if variant == "wide":
         devices += _wide_bias()
     return {device.name: device for device in devices}

@@ -104,15 +104,22 @@ def branch_currents(sizing, conditions, variant):
     reference_p = bias * ratio("MNB6", "MNB3")
     sink = {name: bias * ratio(name, "MNB3") for name in ("MNB1", "MNB3", "MNB6", "MNB8")}
     source = {name: reference_p * ratio(name, "MPB9")
-              for name in ("MPB1", "MPB3", "MPB5", "MPB7", "MPB9", "MPB12", "MPB13", "MOA5")}
+              for name in ("MPB1", "MPB3", "MPB5", "MPB7", "MPB9", "MPB13", "MOA5")}
     currents = dict(sink)
     currents.update(source)
     currents.update({
         "MNB4": bias, "MNB2": sink["MNB1"], "MNB7": reference_p, "MPB10": reference_p,
-        "MNB5": source["MPB12"], "MPB11": sink["MNB8"], "MNB9": source["MPB13"],
+        "MPB11": sink["MNB8"], "MNB9": source["MPB13"],
     })
+    currents["MPB12"] = currents["MNB5"] = sink["MNB8"] * ratio("MPB12", "MPB11")
     for index in range(1, 5):
         currents[f"MPB{2 * index}"] = source[f"MPB{2 * index - 1}"]
+
+    # The guard's source is longer than its reference, so it scales by W/L.
+    def aspect(name):
+        return devices[name].width / devices[name].length
+
+    currents["MGB"] = reference_p * aspect("MGB") / aspect("MPB9")
     if variant == "wide":
         for name in ("MOA8", "MNB12"):
             currents[name] = bias * ratio(name, "MNB3")
@@ -145,6 +152,7 @@ def supply_branches(currents, conditions, variant):
         ("VCN branch",     currents["MPB12"]),
         ("VCP branch",     currents["MPB11"]),
         ("VB branch",      currents["MPB13"]),
+        ("latch guard",    currents["MGB"]),
     ]
     if variant == "paper":
         branches.append(("OA", currents["MOA5"]))

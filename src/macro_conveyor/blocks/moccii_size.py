@@ -67,7 +67,7 @@ class Choices:
     tail_current: float     # A, each OA pair
     fold_current: float     # A, each folded-cascode source (wide)
     bias_fraction: float    # of IBIAS, in each bias branch
-    margin: float           # V, VDS - VDSsat aimed for at tt on MN, MC and the sink cascode
+    margin: float           # V, VDS - VDSsat aimed for at tt on MN and the sink cascode
     bias_margin: float      # V, the same on the bottom device of each low-voltage cascode
     overlap: float          # V, least overlap of the two pairs (wide)
     phase_margin: float     # degrees, aimed for at every corner and Y
@@ -196,6 +196,12 @@ RATIO_ERROR = 0.1
 # of the placement repeat whole.
 FINGER_STEP = {"mn": 4, "mc": 4, "pair_p": 8}
 
+# Passes of the split of X's room between MN1 and MC1.
+CASCODE_PASSES = 3
+
+# Length of the latch guard's pull-down, in um.
+GUARD_PULL_LENGTH = 0.5
+
 
 # ---------------------------------------------------------------------------
 # Sizing
@@ -318,16 +324,33 @@ def size(variant, conditions, choices, tables, vdd):
 
     devices["MNB5"] = _diode(tables, "nfet_01v8", groups["diode_vcn"], branch, targets["VCN"])
     devices["MPB11"] = _diode(tables, "pfet_01v8", groups["diode_vcp"], branch, source_gate)
+    devices["MPB12"] = devices["MPB11"]
     devices["MNB9"] = _diode(tables, "nfet_01v8", groups["diode_vb"], branch, targets["VB"])
 
     if variant == "wide":
-        # VC sits a diode's VGS above S: MN1's VDS target plus MC1's VGS.
+        # VC sits a diode's VGS above S. It splits the room under X at the
+        # sweep bottom evenly between MN1 and MC1: MN1's V_DS moves with X
+        # through MC1's output resistance, and the ZP line bows most where
+        # either device nears the edge of saturation.
+        bottom = vdd / 2 - conditions.sweep
         stack = _operating(tables, devices["MN1"], bias, 0.2, targets["S"])
         drain = targets["S"] + stack["vdsat"] + margin
+        for _ in range(CASCODE_PASSES):
+            cascode = _operating(tables, devices["MC1"], bias, bottom - drain, drain)
+            spare = bottom - targets["S"] - stack["vdsat"] - cascode["vdsat"]
+            drain = targets["S"] + stack["vdsat"] + spare / 2
         cascode = _operating(tables, devices["MC1"], bias, 0.4, drain)
         targets["VC"] = drain + cascode["vgs"]
         devices["MNB10"] = _diode(tables, "nfet_01v8", groups["diode_vc"], branch, targets["VC"] - targets["S"],
                                   targets["S"])
+
+    # Latch guard. MGS is two fingers of MN3 at MN3's density, so it sinks
+    # 2/N of MN3's current; MGB, the weakest source the tables allow, gives
+    # under a tenth of that, and K rises only when MN3 has nearly stopped.
+    mn = devices["MN3"]
+    devices["MGS"] = DeviceSize("nfet_01v8", mn.finger_width, mn.length, 2)
+    devices["MGB"] = DeviceSize("pfet_01v8", min(FINGER_WIDTHS), max(gmid.LENGTHS), 2)
+    devices["MGP"] = DeviceSize("nfet_01v8", min(FINGER_WIDTHS), GUARD_PULL_LENGTH, 2)
 
     missing = sorted(set(circuit) - set(devices))
     if missing:
@@ -374,7 +397,7 @@ CHOICE_NOTES = {
     "tail_current_ua": "tail of each OA input pair",
     "fold_current_ua": "each folded-cascode source of the OA",
     "bias_fraction":   "current of each bias branch, of IBIAS",
-    "margin_v":        "VDS - VDSsat aimed for at tt on MN, MC and the sink cascode",
+    "margin_v":        "VDS - VDSsat aimed for at tt on MN and the sink cascode",
     "bias_margin_v":   "the same on the bottom device of each low-voltage cascode",
     "overlap_v":       "least overlap of the two input pairs",
     "phase_margin_deg": "aimed for at every corner and Y when CCOMP is sized",
