@@ -82,9 +82,14 @@ number in that record.
      - high
      - The loop bench copies the netlist, splits the OA input gates from X and
        inserts a Tian probe, cross-checked once against T = H/(1 - H).
-     - A netlist without that gate fails. The split operating point equals
-       the unsplit one within 10 uV. The two-node case agrees within 2°.
-     - not built, step 4
+     - tests/test_loop.py: a netlist without a gate on X fails, the split
+       operating point of the wide schematic equals the unsplit one within
+       10 uV, the probe gives the margin of a two-stage linear loop within
+       2° of the hand figure, and on the wide schematic at tt_1v80_27C it
+       agrees with H/(1 - H) of the closed loop within 2° in margin. The
+       loop bench runs at every corner in sign-off and splits both pairs'
+       gates of the wide variant.
+     - covered now
    * - 2.5
      - The simple second-pole estimate gives 169 MHz where the full
        expression gives 110 MHz, so a sizing aimed at 50° lands at 36°.
@@ -95,8 +100,12 @@ number in that record.
      - tests/test_moccii_loop.py, test_full_second_pole_is_110_mhz_where_the_simple_one_says_169,
        and the numerical model against an ngspice AC run of the same linear
        elements. ``make size`` sizes CCOMP for the margin at every corner and
-       Y. loop.pm_deg beside the prediction waits for the loop bench.
-     - equations covered now; loop bench not built, step 4
+       Y. reports/moccii-wide.md puts loop.pm_deg beside the prediction at
+       every corner. The wide sign-off run of that report measures 3.1° to
+       19.0° against 50.2° to 54.1° predicted. The loop model holds G, X
+       and S only, and the OA's own nodes add poles near the 6 MHz crossing,
+       as the pending row of phase_margin states.
+     - equations covered now; the loop model misses the OA's poles
    * - 2.6
      - g_ds of MN1 keeps the paper variant's ZP transconductance at 10.95 uS
        or more even at L = 8 um, and long devices put the second pole near
@@ -207,9 +216,12 @@ checked by the shortest run that shows it, where the part exists.
      - The loop bench steps Y across VDD/2 ± 0.3 V at every corner and prints
        the smallest margin as pm_deg. CCOMP is sized for the largest combined
        gm of the two pairs.
-     - The wide OA is not drawn yet, so no run shows the case.
-     - not built, steps 3 and 4; carried in the pending row of
-       phase_margin
+     - The loop bench runs at Y = VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V at
+       every corner and prints the smallest margin. In the wide sign-off run
+       of reports/moccii-wide.md at tt_1v80_27C the margins are 12.7°, 15.0°
+       and 24.2°, the smallest at the bottom of the sweep.
+     - covered now; the margin misses, as the pending row of phase_margin
+       states
 
 4 Findings of the table build
 =============================
@@ -325,8 +337,12 @@ listed below by their number in that record.
        run of the real pairs driven at X with Y held. ``make size`` predicts
        both placements at every corner and three values of Y. The wide
        variant still misses bandwidth and peaking, as brief:sizing:moccii
-       states.
-     - prediction covered now, rows open
+       states. reports/moccii-wide.md puts the predicted margin, bandwidth
+       and peaking of the chosen Miller placement beside the loop and ac
+       benches at all nine corners, the loop bench taking the smallest
+       margin of three values of Y. Every output of the wide schematic
+       peaks near 6 MHz and never falls 3 dB inside 10 GHz.
+     - prediction and benches covered now, rows open
    * - 4.2
      - Each pair alone cannot cover the sweep, and long narrow pairs open a
        dead band at the bottom of the sweep.
@@ -351,6 +367,7 @@ listed below by their number in that record.
      - medium
      - (Rx ∥ r_X)/(1 + T0), with Rx connected as in the zout bench.
      - tests/test_moccii_size.py, test_x_resistance_of_the_review_case:
-       49 Ohm for r_X = 10 MOhm, A_OA = 100 and gm1 = 410 uS. The zout bench
-       is not built yet.
-     - equation covered now; bench not built, step 4
+       49 Ohm for r_X = 10 MOhm, A_OA = 100 and gm1 = 410 uS. In the wide
+       sign-off run of reports/moccii-wide.md, zout.rx_ohm is 1.26 Ohm at
+       tt_1v80_27C against 1.14 Ohm predicted, 11 % apart.
+     - covered now

@@ -4,8 +4,6 @@
 
 from pathlib import Path
 
-import pytest
-
 from macro_conveyor import spice
 
 ROOT = Path(__file__).resolve().parents[1]

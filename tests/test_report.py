@@ -14,14 +14,27 @@ CASES = ROOT / "tests" / "cases" / "report"
 
 
 def project(tmp_path, variant="wide"):
-    """A project folder holding the case prediction and sign-off run."""
+    """A project folder holding the case prediction, limits and sign-off run."""
     (tmp_path / "build" / variant).mkdir(parents=True)
     shutil.copy(CASES / "predicted.csv", tmp_path / "build" / variant / "predicted.csv")
+    (tmp_path / "signoff").mkdir()
+    for name in report.LIMITS:
+        shutil.copy(ROOT / name, tmp_path / name)
     spec = tmp_path / "build" / "signoff" / f"moccii-{variant}" / "spec"
     spec.mkdir(parents=True)
     shutil.copy(CASES / "values.csv", spec / "values.csv")
     shutil.copy(CASES / "report.json", spec.parent / "report.json")
+    for corner in ("tt_1v80_27C", "ss_1v62_125C"):
+        (spec / "ac" / corner).mkdir(parents=True)
+        for name, _ in report.AC_FILES:
+            shutil.copy(CASES / name, spec / "ac" / corner / name)
+    (spec / "dc" / "tt_1v80_27C").mkdir(parents=True)
+    shutil.copy(CASES / "dc.txt", spec / "dc" / "tt_1v80_27C" / "dc.txt")
     return tmp_path
+
+
+def limits():
+    return report.load_limits(ROOT)
 
 
 def test_simulated_values_sit_beside_their_predictions():
@@ -37,17 +50,68 @@ def test_simulated_values_sit_beside_their_predictions():
     assert math.isnan(found[("bw_zp", "tt_1v80_27C")]["predicted"])
 
 
+def test_rows_carry_their_difference_and_verdict():
+    rows = report.comparison(report.load_predicted(CASES / "predicted.csv"),
+                             report.load_simulated(CASES / "values.csv"), limits())
+    found = {(row["row"], row["where"]): row for row in rows}
+    assert found[("gm_zp", "tt_1v80_27C")]["difference"] == pytest.approx((10.1757 - 10.18) / 10.18)
+    assert found[("gm_zp", "tt_1v80_27C")]["holds"] is True
+    assert found[("bw_zm1", "ss_1v62_125C")]["difference"] == pytest.approx(-0.4)
+    assert found[("bw_zm1", "ss_1v62_125C")]["holds"] is False
+    assert found[("bw_zp", "tt_1v80_27C")]["difference"] is None
+
+
+@pytest.mark.parametrize("name, value, expected", [
+    ("nonlin_zp", 0.4999, True), ("nonlin_zp", 0.5001, False),
+    ("gm_zp", 9.5001, True), ("gm_zp", 9.4999, False), ("gm_zp", 10.5001, False),
+    ("bw_zp", math.nan, False),
+])
+def test_verdict_just_inside_and_just_past_each_limit(name, value, expected):
+    assert report.holds(limits()[name], value) is expected
+
+
+@pytest.mark.parametrize("first, second", [(48.0, 61.0), (61.0, 48.0)], ids=["low_first", "low_second"])
+def test_worst_bandwidth_corner_in_both_orders(first, second):
+    simulated = {"bw_zp": [("tt_1v80_27C", first, "schematic")],
+                 "bw_zm2": [("ss_1v62_125C", second, "schematic")]}
+    expected = "tt_1v80_27C" if first < second else "ss_1v62_125C"
+    assert report.worst_bandwidth_corner(simulated, {}) == expected
+
+
+def test_worst_bandwidth_corner_falls_back_on_the_prediction():
+    predicted = {("bw_zm1_mhz", "ff_1v62_125C"): 59.0, ("bw_zm1_mhz", "tt_1v80_27C"): 105.0,
+                 ("bw_zp_mhz", "tt_1v80_27C"): math.nan}
+    assert report.worst_bandwidth_corner({}, predicted) == "ff_1v62_125C"
+
+
 def test_report_lists_the_misses_and_names_the_run(tmp_path):
     path = report.write("wide", project(tmp_path), tmp_path / "reports")
     text = path.read_text()
     assert "signoff run signoff/moccii.toml -D variant=wide" in text
-    assert "| gm_zp | tt_1v80_27C | schematic | 10.18 | 10.18 |" in text
-    assert "| bw_zp | tt_1v80_27C | schematic | none found | 61 |" in text
+    assert "| gm_zp | tt_1v80_27C | schematic | 10.18 | 10.18 | -0.0 % | yes |" in text
+    assert "| bw_zp | tt_1v80_27C | schematic | none found | 61 |  | yes |" in text
+    assert "| nonlin_zp | tt_1v80_27C | schematic |  | 0.46 |  | yes |" in text
     assert "missed 1 items" in text
     assert "- nonlin_zp/schematic: 0.6 % (at most 0.5) at tt_1v80_27C" in text
+    assert "- bw_zp_mhz at tt_1v80_27C: nan against >= 50" in text
+    assert "- bw_zm1 at ss_1v62_125C: predicted 80, simulated 48 (-40.0 %)" in text
+    assert "at tt_1v80_27C and at ss_1v62_125C (the corner of the lowest output bandwidth)" in text
+    for kind in ("ac", "dc"):
+        plot = tmp_path / "reports" / f"moccii-wide-{kind}.svg"
+        assert plot.read_text().lstrip().startswith("<?xml")
+        assert f"({plot.name})" in text
 
 
-@pytest.mark.parametrize("name", ["predicted.csv", "values.csv", "report.json"])
+def test_garbled_verdict_of_a_prediction_fails(tmp_path):
+    root = project(tmp_path)
+    predicted = root / "build" / "wide" / "predicted.csv"
+    predicted.write_text(predicted.read_text().replace(",no\n", ",perhaps\n"))
+    with pytest.raises(report.ReportError, match="'perhaps', not yes or no"):
+        report.write("wide", root, tmp_path / "reports")
+
+
+@pytest.mark.parametrize("name", ["predicted.csv", "values.csv", "report.json", "moccii.limits.toml", "moccii.toml",
+                                  "ac.txt", "ac_phase.txt", "dc.txt"])
 def test_missing_input_fails(tmp_path, name):
     root = project(tmp_path)
     for path in root.rglob(name):

@@ -112,6 +112,16 @@ def _folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def print_figures(figures):
+    """Prints each figure as 'name = number'; returns the exit code of a bench."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: {name} is not a finite number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("dc", "startup"):
@@ -127,12 +137,7 @@ def main(argv=None):
     except (spice.SpiceError, PostError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is not a finite number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

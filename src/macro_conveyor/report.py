@@ -8,7 +8,23 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
+from macro_conveyor import spec, spice
+
 REPORT_NAME = "moccii-{variant}.md"
+PLOT_NAME   = "moccii-{variant}-{kind}.svg"
+LIMITS      = ("signoff/moccii.limits.toml", "signoff/moccii.toml")
+TYPICAL     = "tt_1v80_27C"
+
+# A prediction and a simulation this far apart are named in the report.
+DIFFERENCE_NOTED = 0.2
+
+# Data files of the benches that the plots read
+AC_FILES   = (("ac.txt", ("gm_zp", "gm_zm1", "gm_zm2")), ("ac_phase.txt", ("ph_zp", "ph_zm1", "ph_zm2")))
+DC_FILE    = ("dc.txt", ("v(x)", "i(vzp)", "i(vzm1)", "i(vzm2)"))
+OUTPUTS    = ("ZP", "ZM1", "ZM2")
+BANDWIDTHS = ("bw_zp", "bw_zm1", "bw_zm2")
 
 # Predicted figure of each specification row, where the sizing predicts one.
 PREDICTED = {
@@ -89,15 +105,129 @@ def _corner(where):
     return SAMPLE.sub("", where.split(",")[0])
 
 
-def comparison(predicted, simulated):
-    """Rows of the report: row, where, predicted, simulated, their difference."""
+def load_limits(root):
+    """Every row of the specification and of the project's own rows, by name."""
+    try:
+        rows = dict(spec.load(Path(root) / LIMITS[0]).rows)
+        rows.update(spec.own_rows(Path(root) / LIMITS[1]))
+    except spec.SpecError as error:
+        raise ReportError(str(error)) from error
+    return rows
+
+
+def holds(row, value):
+    """True when VALUE lies within the row's limits."""
+    if math.isnan(value):
+        return False
+    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
+
+
+def difference(predicted, simulated):
+    """(simulated - predicted) / |predicted|, None where either is missing."""
+    if predicted is None or math.isnan(predicted) or predicted == 0:
+        return None
+    return (simulated - predicted) / abs(predicted)
+
+
+def comparison(predicted, simulated, limits=None):
+    """Rows of the report: row, where, predicted, simulated, their difference and the verdict."""
     rows = []
     for name, values in simulated.items():
         figure = PREDICTED.get(name)
         for where, value, netlist in values:
             guess = predicted.get((figure, _corner(where))) if figure and not SAMPLE.search(where) else None
-            rows.append({"row": name, "where": where, "netlist": netlist, "simulated": value, "predicted": guess})
+            verdict = None
+            if limits is not None:
+                if name not in limits:
+                    raise ReportError(f"the specification has no row {name}")
+                verdict = holds(limits[name], value)
+            rows.append({"row": name, "where": where, "netlist": netlist, "simulated": value, "predicted": guess,
+                         "difference": difference(guess, value), "holds": verdict})
     return rows
+
+
+def predicted_misses(path):
+    """Predicted figures that miss their limit, as (figure, corner, value, limit)."""
+    misses = []
+    for row in _rows(path, ("figure", "corner", "predicted", "limit", "holds")):
+        if row["holds"] not in ("yes", "no", ""):
+            raise ReportError(f"{path}: {row['figure']} holds {row['holds']!r}, not yes or no")
+        if row["holds"] == "no":
+            misses.append((row["figure"], row["corner"], row["predicted"], row["limit"]))
+    return misses
+
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+
+def _columns(folder, name, vectors):
+    try:
+        return spice.read_columns(Path(folder) / name, vectors)
+    except spice.SpiceError as error:
+        raise ReportError(str(error)) from error
+
+
+def worst_bandwidth_corner(simulated, predicted):
+    """The corner of the lowest output bandwidth, simulated first, else predicted."""
+    found = [(value, _corner(where)) for name in BANDWIDTHS for where, value, _ in simulated.get(name, [])
+             if not SAMPLE.search(where) and not math.isnan(value)]
+    if not found:
+        found = [(value, corner) for (figure, corner), value in predicted.items()
+                 if figure in (PREDICTED[name] for name in BANDWIDTHS) and not math.isnan(value)]
+    return min(found)[1] if found else None
+
+
+def plot_ac(folder, corners, path):
+    """Magnitude and phase from Y to each output at each of CORNERS."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner, style in zip(corners, ("-", "--")):
+        frequency, magnitudes = _columns(Path(folder) / corner, *AC_FILES[0])
+        _, phases = _columns(Path(folder) / corner, *AC_FILES[1])
+        for output, magnitude, phase in zip(OUTPUTS, magnitudes.values(), phases.values()):
+            label = f"{output}, {corner}"
+            upper.semilogx(frequency, 20 * np.log10(np.maximum(np.abs(magnitude), 1e-30) / 1e-6), style, label=label)
+            lower.semilogx(frequency, phase, style, label=label)
+    upper.set_ylabel("|I/V(Y)|, dB re 1 uS")
+    lower.set_ylabel("phase, degrees")
+    lower.set_xlabel("frequency, Hz")
+    upper.legend(fontsize=6, ncol=2)
+    upper.grid(True, which="both", linewidth=0.3)
+    lower.grid(True, which="both", linewidth=0.3)
+    _save(figure, path)
+
+
+def plot_dc(folder, path):
+    """DC transfer from Y to the three outputs at the typical corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    sweep, vectors = _columns(Path(folder) / TYPICAL, *DC_FILE)
+    figure, axes = pyplot.subplots(figsize=(6, 3))
+    for output, vector in zip(OUTPUTS, DC_FILE[1][1:]):
+        axes.plot(sweep, np.asarray(vectors[vector]) * 1e6, label=output)
+    axes.set_xlabel("V(Y), V")
+    axes.set_ylabel("current into the output source, uA")
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    _save(figure, path)
+
+
+def _save(figure, path):
+    from matplotlib import pyplot
+
+    # No date and a fixed hash salt keep a rebuilt plot equal to the last;
+    # text stays text, which keeps the file small.
+    pyplot.rcParams["svg.hashsalt"] = "moccii"
+    pyplot.rcParams["svg.fonttype"] = "none"
+    figure.tight_layout()
+    figure.savefig(path, format="svg", metadata={"Date": None})
+    pyplot.close(figure)
 
 
 def _text(value, digits=4):
@@ -108,15 +238,37 @@ def _text(value, digits=4):
     return f"{value:.{digits}g}"
 
 
+def _percent(value):
+    return "" if value is None else f"{value * 100:+.1f} %"
+
+
+def _verdict(value):
+    return "" if value is None else ("yes" if value else "no")
+
+
 def write(variant, root, out):
-    """Writes reports/moccii-VARIANT.md from the prediction and the last sign-off run."""
+    """Writes reports/moccii-VARIANT.md and its plots from the prediction and the last sign-off run."""
     root = Path(root)
-    predicted = load_predicted(root / "build" / variant / "predicted.csv")
+    out = Path(out)
+    predicted_path = root / "build" / variant / "predicted.csv"
+    predicted = load_predicted(predicted_path)
     folder = root / "build" / "signoff" / f"moccii-{variant}"
     simulated = load_simulated(folder / "spec" / "values.csv")
     verdict = load_verdict(folder / "report.json")
-    spec = verdict["checks"]["spec"]
-    failing = [item for item in spec.get("items", []) if item.get("status") != "pass" and "/" in item.get("name", "")]
+    limits = load_limits(root)
+    spec_check = verdict["checks"]["spec"]
+    failing = [item for item in spec_check.get("items", []) if item.get("status") != "pass" and "/" in item.get("name", "")]
+    rows = comparison(predicted, simulated, limits)
+    apart = [row for row in rows if row["difference"] is not None and abs(row["difference"]) > DIFFERENCE_NOTED]
+
+    # Plots
+    out.mkdir(parents=True, exist_ok=True)
+    worst = worst_bandwidth_corner(simulated, predicted)
+    corners = [TYPICAL] + ([worst] if worst and worst != TYPICAL else [])
+    ac_plot = out / PLOT_NAME.format(variant=variant, kind="ac")
+    dc_plot = out / PLOT_NAME.format(variant=variant, kind="dc")
+    plot_ac(folder / "spec" / "ac", corners, ac_plot)
+    plot_dc(folder / "spec" / "dc", dc_plot)
 
     lines = [
         f"# MOCCII, {variant} variant: predicted beside simulated",
@@ -127,29 +279,65 @@ def write(variant, root, out):
         "",
         f"The simulated figures are those of the last `signoff run signoff/moccii.toml -D variant={variant}`, "
         f"read from build/signoff/moccii-{variant}/spec/values.csv, on the netlist named in each row. Its spec "
-        f"check took {spec.get('seconds', float('nan')):.0f} s. The predicted figures are those of "
+        f"check took {spec_check.get('seconds', float('nan')):.0f} s. The predicted figures are those of "
         f"`macro-conveyor predict moccii --variant {variant}`, read from build/{variant}/predicted.csv.",
         "",
         "## 2 Figures",
         "",
-        "Each simulated value is listed below beside its prediction where the sizing predicts that "
-        "figure. Mismatch samples and the linearity and startup rows have no prediction.",
+        "Each simulated value is listed below beside its prediction where the sizing predicts that figure, "
+        "with the difference in % of the prediction and whether the value holds the row's limits. Mismatch "
+        "samples, the linearity, startup, output resistance and noise rows have no prediction.",
         "",
-        "| row | corner | netlist | predicted | simulated |",
-        "|---|---|---|---|---|",
+        "| row | corner | netlist | predicted | simulated | difference | holds |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for row in comparison(predicted, simulated):
+    for row in rows:
         lines.append(f"| {row['row']} | {row['where']} | {row['netlist']} | {_text(row['predicted'])} | "
-                     f"{_text(row['simulated'])} |")
+                     f"{_text(row['simulated'])} | {_percent(row['difference'])} | {_verdict(row['holds'])} |")
+
     lines += [
         "",
-        "## 3 Misses",
+        "## 3 Simulated misses",
         "",
         f"The sign-off run missed {len(failing)} items on the schematic; each is listed with the run's own words.",
         "",
     ]
     lines += [f"- {item['name']}: {item.get('text', '')}" for item in failing] or ["- none"]
-    path = Path(out) / REPORT_NAME.format(variant=variant)
-    path.parent.mkdir(parents=True, exist_ok=True)
+
+    misses = predicted_misses(predicted_path)
+    lines += [
+        "",
+        "## 4 Predicted misses",
+        "",
+        f"The prediction misses {len(misses)} figures at their corners.",
+        "",
+    ]
+    lines += [f"- {figure} at {corner}: {value} against {limit}" for figure, corner, value, limit in misses] or ["- none"]
+
+    lines += [
+        "",
+        "## 5 Predictions more than 20 % off",
+        "",
+        f"{len(apart)} simulated values differ from their prediction by more than 20 %.",
+        "",
+    ]
+    lines += [f"- {row['row']} at {row['where']}: predicted {_text(row['predicted'])}, simulated "
+              f"{_text(row['simulated'])} ({_percent(row['difference'])})" for row in apart] or ["- none"]
+
+    lines += [
+        "",
+        "## 6 Plots",
+        "",
+        f"The transconductance from Y to each output at {' and at '.join(corners)}"
+        + (" (the corner of the lowest output bandwidth)" if len(corners) > 1 else "")
+        + f", from the ac bench of the same run.",
+        "",
+        f"![ac]({ac_plot.name})",
+        "",
+        f"The DC transfer from Y to the three outputs at {TYPICAL}, from the dc bench of the same run.",
+        "",
+        f"![dc]({dc_plot.name})",
+    ]
+    path = out / REPORT_NAME.format(variant=variant)
     path.write_text("\n".join(lines) + "\n")
     return path

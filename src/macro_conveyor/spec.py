@@ -67,14 +67,37 @@ def _number(table, key, where, required=True):
     return float(value)
 
 
-def load(path):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"{path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: not readable TOML ({error})") from error
+
+
+def _rows(data, path):
+    rows = {}
+    for table in data.get("spec", []):
+        if not isinstance(table.get("name"), str):
+            raise SpecError(f"{path}: a spec row has no name")
+        where = f"{path}: row {table['name']}"
+        rows[table["name"]] = Row(table["name"], str(table.get("figure", "")),
+                                  _number(table, "min", where, required=False),
+                                  _number(table, "max", where, required=False),
+                                  str(table.get("unit", "")), bool(table.get("stretch", False)))
+    return rows
+
+
+def own_rows(path):
+    """The [[spec]] rows of a sign-off configuration, by name."""
+    return _rows(_read(path), Path(path))
+
+
+def load(path):
+    path = Path(path)
+    data = _read(path)
 
     name = data.get("kit")
     if name not in KITS:
@@ -93,14 +116,4 @@ def load(path):
         corners.append(corner)
     if not corners:
         raise SpecError(f"{path}: no corner is given")
-
-    rows = {}
-    for table in data.get("spec", []):
-        if not isinstance(table.get("name"), str):
-            raise SpecError(f"{path}: a spec row has no name")
-        where = f"{path}: row {table['name']}"
-        rows[table["name"]] = Row(table["name"], str(table.get("figure", "")),
-                                  _number(table, "min", where, required=False),
-                                  _number(table, "max", where, required=False),
-                                  str(table.get("unit", "")), bool(table.get("stretch", False)))
-    return Specification(path, kit_name, tuple(corners), rows)
+    return Specification(path, kit_name, tuple(corners), _rows(data, path))

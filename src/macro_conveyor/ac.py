@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# ac.py  bandwidths and peaking of the ac bench
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from macro_conveyor import spice
+from macro_conveyor.post import PostError
+
+AC_FILE    = "ac.txt"
+AC_VECTORS = ("gm_zp", "gm_zm1", "gm_zm2")
+OUTPUTS    = (("zp", "gm_zp"), ("zm1", "gm_zm1"), ("zm2", "gm_zm2"))
+
+# The reference point of every response and the fall that ends its band.
+REFERENCE_HZ = 1e3
+DROP_DB      = 3.0
+
+
+# ---------------------------------------------------------------------------
+# Responses
+# ---------------------------------------------------------------------------
+
+def _check_sweep(frequency):
+    """The sweep as an array; it must rise from 1 kHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2:
+        raise PostError(f"the sweep has {len(frequency)} points, fewer than 2")
+    if not (frequency > 0).all() or not (np.diff(frequency) > 0).all():
+        raise PostError("the sweep is not a rising sweep of positive frequencies")
+    if not math.isclose(frequency[0], REFERENCE_HZ, rel_tol=1e-6):
+        raise PostError(f"the sweep starts at {frequency[0]:g} Hz, not at {REFERENCE_HZ:g} Hz")
+    return frequency
+
+
+def _levels(frequency, magnitude, name):
+    """Frequency axis and magnitude in dB against the 1 kHz value."""
+    frequency = _check_sweep(frequency)
+    magnitude = np.abs(np.asarray(magnitude, dtype=float))
+    if len(magnitude) != len(frequency):
+        raise PostError(f"{name.upper()} has {len(magnitude)} points on a sweep of {len(frequency)}")
+    if magnitude[0] == 0:
+        raise PostError(f"{name.upper()} carries no current at {REFERENCE_HZ:g} Hz")
+
+    # A point that carries no current lies infinitely far below the band.
+    with np.errstate(divide="ignore"):
+        return frequency, 20 * np.log10(magnitude / magnitude[0])
+
+
+def bandwidth(frequency, magnitude, name):
+    """Lowest frequency at which the response has fallen 3 dB below its 1 kHz value.
+
+    The level is held to the 1 kHz value, never to a peak, so a peaked
+    response ends its band where it first falls 3 dB under the low-frequency
+    value. A rise above the band, from capacitive feedthrough, comes later
+    and does not move the edge.
+    """
+    frequency, level = _levels(frequency, magnitude, name)
+    below = np.nonzero(level <= -DROP_DB)[0]
+    if not below.size:
+        raise PostError(f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
+                        f"up to {frequency[-1] / 1e6:g} MHz")
+    after = int(below[0])
+    before = after - 1
+
+    # The crossing, straight in dB over log frequency between the two points
+    fraction = (level[before] + DROP_DB) / (level[before] - level[after])
+    step = math.log(frequency[after] / frequency[before])
+    return float(frequency[before] * math.exp(fraction * step))
+
+
+def peaking(frequency, magnitude, name):
+    """Largest rise of the response above its 1 kHz value in dB, 0 when it never rises."""
+    level = _levels(frequency, magnitude, name)[1]
+    return max(0.0, float(level.max()))
+
+
+def ac_figures(frequency, vectors):
+    """Figures of the ac bench, and a message for each output without a bandwidth."""
+    _check_sweep(frequency)
+    figures = {}
+    failures = []
+    for name, vector in OUTPUTS:
+        try:
+            figures[f"bw_{name}_mhz"] = bandwidth(frequency, vectors[vector], name) / 1e6
+        except PostError as error:
+            failures.append(str(error))
+
+    # The spread needs every bandwidth.
+    if not failures:
+        bandwidths = [figures[f"bw_{name}_mhz"] for name, _ in OUTPUTS]
+        figures["bw_spread_pct"] = (max(bandwidths) - min(bandwidths)) / min(bandwidths) * 100
+
+    figures["peak_db"] = max(peaking(frequency, vectors[vector], name) for name, vector in OUTPUTS)
+    return figures, failures
+
+
+# ---------------------------------------------------------------------------
+# Command line of the bench
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: ac_post.py", file=sys.stderr)
+        return 2
+    try:
+        frequency, vectors = spice.read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / AC_FILE, AC_VECTORS)
+        figures, failures = ac_figures(frequency, vectors)
+    except (spice.SpiceError, PostError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Figures that exist are printed even when another output has failed.
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            failures.append(f"{name} is not a finite number")
+            continue
+        print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
