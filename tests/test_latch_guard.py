@@ -4,7 +4,8 @@
 
 from pathlib import Path
 
-from macro_conveyor import spice
+from macro_conveyor import loop, spice
+from macro_conveyor.blocks import moccii
 
 ROOT = Path(__file__).resolve().parents[1]
 WIDE = ROOT / "cells" / "wide" / "moccii.spice"
@@ -23,15 +24,7 @@ def settle_from_latch(folder, header, netlist):
         "* start from the latched state",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        "Vdd   vdd    0      1.8",
-        "Ibias vdd    ibias  25u",
-        f"Vy    y      0      {Y_LOW}",
-        "Rx    x      middle 100k",
-        "Vmid  middle 0      0.9",
-        "Vzp   zp     0      0.9",
-        "Vzm1  zm1    0      0.9",
-        "Vzm2  zm2    0      0.9",
-        "Xdut  vdd 0 ibias y x zp zm1 zm2 moccii",
+        *loop.bench_lines(moccii.PORTS, "moccii", 1.8, Y_LOW),
 
         # .ic without uic holds these nodes for the operating point only.
         f".ic {conditions}",

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 import direct
-from macro_conveyor import gmid, kit, spec
+from macro_conveyor import gmid, kit, loop, spec, spice
 from macro_conveyor.blocks import moccii, moccii_predict, moccii_size
 from macro_conveyor.blocks.moccii import DeviceSize, SizingError
 from macro_conveyor.blocks.moccii_predict import Figure, Limit
@@ -441,3 +441,26 @@ def test_pair_offset_against_a_mismatch_run(tables, specification, predictions, 
     pairs = direct.mismatch_pairs(tmp_path, size, point["vgs"], point["vds"])
     offsets = [(second - first) / ((first + second) / 2 * point["gm_id"]) for first, second in pairs]
     assert statistics.pstdev(offsets) == pytest.approx(predicted, rel=0.30)
+
+
+def test_paper_systematic_offset_against_an_operating_point(predictions, header, tmp_path):
+    # The paper OA's drains differ by about 0.43 V, and the pair's own g_ds at
+    # L = 0.3 um carries most of the unbalance. Leaving it out gave 1.3 mV
+    # against 11 mV simulated.
+    entry = predictions["paper"]
+    predicted = figure(entry["figures"], "offset_systematic_mv", "tt_1v80_27C").value
+    deck = "\n".join([
+        "* systematic offset of the paper variant",
+        f'.include "{header}"',
+        f'.include "{ROOT / "cells" / "paper" / "moccii.spice"}"',
+        *loop.bench_lines(moccii.PORTS, "moccii", 1.8, 0.9),
+        ".control",
+        "op",
+        "let offset_mv = (v(x) - v(y)) * 1e3",
+        "print offset_mv",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulated = spice.parse_values(spice.run(deck, tmp_path))["offset_mv"]
+    assert simulated == pytest.approx(11.0, rel=0.1)
+    assert predicted == pytest.approx(simulated, rel=0.15)

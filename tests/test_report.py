@@ -60,6 +60,26 @@ def test_rows_carry_their_difference_and_verdict():
     assert found[("bw_zm1", "ss_1v62_125C")]["holds"] is False
     assert found[("bw_zp", "tt_1v80_27C")]["difference"] is None
 
+    # The two ends of the offset's spread, -3.278 mV and 3.556 mV, give
+    # 3 sigma = 3.417 mV about a mean of 0.139 mV.
+    offset = found[("offset", "tt_1v80_27C, 3sigma of 40 samples")]
+    assert offset["simulated"] == pytest.approx(3.417)
+    assert offset["difference"] == pytest.approx((3.417 - 3.19) / 3.19)
+    assert offset["holds"] is True
+
+
+@pytest.mark.parametrize("ends", [("-6.1", "3.0"), ("-3.0", "6.1")], ids=["low_end", "high_end"])
+def test_spread_with_either_end_past_the_limit_misses(ends):
+    simulated = {"offset": [("tt_1v80_27C, 3sigma of 40 samples", float(end), "schematic") for end in ends]}
+    rows = report.comparison({}, simulated, limits())
+    assert len(rows) == 1 and rows[0]["holds"] is False
+
+
+def test_spread_with_one_end_only_fails():
+    simulated = {"offset": [("tt_1v80_27C, 3sigma of 40 samples", 3.5, "schematic")]}
+    with pytest.raises(report.ReportError, match="not the two ends"):
+        report.comparison({}, simulated, limits())
+
 
 @pytest.mark.parametrize("name, value, expected", [
     ("nonlin_zp", 0.4999, True), ("nonlin_zp", 0.5001, False),
@@ -79,8 +99,8 @@ def test_worst_bandwidth_corner_in_both_orders(first, second):
 
 
 def test_worst_bandwidth_corner_falls_back_on_the_prediction():
-    predicted = {("bw_zm1_mhz", "ff_1v62_125C"): 59.0, ("bw_zm1_mhz", "tt_1v80_27C"): 105.0,
-                 ("bw_zp_mhz", "tt_1v80_27C"): math.nan}
+    predicted = {("bw_zm1_mhz.middle", "ff_1v62_125C"): 59.0, ("bw_zm1_mhz.middle", "tt_1v80_27C"): 105.0,
+                 ("bw_zp_mhz.middle", "tt_1v80_27C"): math.nan}
     assert report.worst_bandwidth_corner({}, predicted) == "ff_1v62_125C"
 
 
@@ -93,7 +113,7 @@ def test_report_lists_the_misses_and_names_the_run(tmp_path):
     assert "| nonlin_zp | tt_1v80_27C | schematic |  | 0.46 |  | yes |" in text
     assert "missed 1 items" in text
     assert "- nonlin_zp/schematic: 0.6 % (at most 0.5) at tt_1v80_27C" in text
-    assert "- bw_zp_mhz at tt_1v80_27C: nan against >= 50" in text
+    assert "- bw_zp_mhz.middle at tt_1v80_27C: nan against >= 50" in text
     assert "- bw_zm1 at ss_1v62_125C: predicted 80, simulated 48 (-40.0 %)" in text
     assert "at tt_1v80_27C and at ss_1v62_125C (the corner of the lowest output bandwidth)" in text
     for kind in ("ac", "dc"):

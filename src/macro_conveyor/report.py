@@ -27,20 +27,22 @@ OUTPUTS    = ("ZP", "ZM1", "ZM2")
 BANDWIDTHS = ("bw_zp", "bw_zm1", "bw_zm2")
 
 # Predicted figure of each specification row, where the sizing predicts one.
+# The ac bench runs at Y = VDD/2, so its rows take the prediction there; the
+# loop bench and the margin prediction both take the least of three values of Y.
 PREDICTED = {
     "supply_current":    "supply_ua",
     "gain_yx":           "gain_yx",
     "gm_zp":             "gm_zp_us",
     "gm_zm1":            "gm_zm1_us",
     "gm_zm2":            "gm_zm2_us",
-    "bw_zp":             "bw_zp_mhz",
-    "bw_zm1":            "bw_zm1_mhz",
-    "bw_zm2":            "bw_zm2_mhz",
+    "bw_zp":             "bw_zp_mhz.middle",
+    "bw_zm1":            "bw_zm1_mhz.middle",
+    "bw_zm2":            "bw_zm2_mhz.middle",
     "phase_margin":      "pm_deg",
     "offset":            "offset_3sigma_mv",
     "rx":                "rx_ohm",
     "offset_systematic": "offset_systematic_mv",
-    "peaking":           "peak_db",
+    "peaking":           "peak_db.middle",
 }
 
 
@@ -129,18 +131,51 @@ def difference(predicted, simulated):
     return (simulated - predicted) / abs(predicted)
 
 
+# A row judged as 3 sigma about the mean, as "tt_1v80_27C, 3sigma of 40 samples".
+SPREAD = re.compile(r", 3sigma of \d+ samples$")
+
+
+def _spreads(values):
+    """Each 3-sigma row's two ends, mean - 3 sigma and mean + 3 sigma, as one entry.
+
+    The prediction is the random part alone, so it stands beside the half
+    distance of the two ends; the mean is the systematic part.
+    """
+    grouped, order = {}, []
+    for where, value, netlist in values:
+        if where not in grouped:
+            order.append(where)
+        grouped.setdefault(where, []).append((value, netlist))
+    entries = []
+    for where in order:
+        group = grouped[where]
+        if SPREAD.search(where):
+            if len(group) != 2:
+                raise ReportError(f"{where}: {len(group)} values, not the two ends of a 3 sigma spread")
+            low, high = sorted(value for value, _ in group)
+            entries.append((where, (high - low) / 2, group[0][1], (low, high)))
+        else:
+            entries += [(where, value, netlist, (value,)) for value, netlist in group]
+    return entries
+
+
 def comparison(predicted, simulated, limits=None):
     """Rows of the report: row, where, predicted, simulated, their difference and the verdict."""
     rows = []
     for name, values in simulated.items():
         figure = PREDICTED.get(name)
-        for where, value, netlist in values:
+        for where, value, netlist, ends in _spreads(values):
             guess = predicted.get((figure, _corner(where))) if figure and not SAMPLE.search(where) else None
             verdict = None
             if limits is not None:
                 if name not in limits:
                     raise ReportError(f"the specification has no row {name}")
-                verdict = holds(limits[name], value)
+                row = limits[name]
+
+                # A spread's ends sit either side of zero, so a lone max bounds their size.
+                if len(ends) == 2 and row.minimum is None:
+                    ends = tuple(abs(end) for end in ends)
+                verdict = all(holds(row, end) for end in ends)
             rows.append({"row": name, "where": where, "netlist": netlist, "simulated": value, "predicted": guess,
                          "difference": difference(guess, value), "holds": verdict})
     return rows
@@ -285,8 +320,10 @@ def write(variant, root, out):
         "## 2 Figures",
         "",
         "Each simulated value is listed below beside its prediction where the sizing predicts that figure, "
-        "with the difference in % of the prediction and whether the value holds the row's limits. Mismatch "
-        "samples, the linearity, startup, output resistance and noise rows have no prediction.",
+        "with the difference in % of the prediction and whether the value holds the row's limits. A row "
+        "judged as 3 sigma about the mean shows half the distance of its two ends, the random part that "
+        "the sizing predicts, and holds when both ends do. Mismatch samples, the linearity, startup, output "
+        "resistance and noise rows have no prediction.",
         "",
         "| row | corner | netlist | predicted | simulated | difference | holds |",
         "|---|---|---|---|---|---|---|",

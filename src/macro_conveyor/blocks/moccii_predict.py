@@ -467,7 +467,11 @@ def systematic_offset(op, variant, signal):
     """V(X) - V(Y) without mismatch, from the OA load's unequal drains."""
     points, nodes = op["points"], op["nodes"]
     if variant == "paper":
-        unbalance = points["MOA4"]["gds"] * (nodes["G"] - nodes["MIRROR"])
+        # The pair's own g_ds counts as the load's does: the drains of MOA1
+        # and MOA2 differ by the same step, and at L = 0.3 um the pair's g_ds
+        # is several times the load's.
+        conductance = points["MOA4"]["gds"] + points["MOA2"]["gds"]
+        unbalance = conductance * (nodes["G"] - nodes["MIRROR"])
         return unbalance / signal["gm_a"]
     return (nodes["G"] - nodes["MIRROR"]) / signal["gain_oa"]
 

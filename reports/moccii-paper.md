@@ -8,7 +8,7 @@ The simulated figures are those of the last `signoff run signoff/moccii.toml -D 
 
 ## 2 Figures
 
-Each simulated value is listed below beside its prediction where the sizing predicts that figure, with the difference in % of the prediction and whether the value holds the row's limits. Mismatch samples, the linearity, startup, output resistance and noise rows have no prediction.
+Each simulated value is listed below beside its prediction where the sizing predicts that figure, with the difference in % of the prediction and whether the value holds the row's limits. A row judged as 3 sigma about the mean shows half the distance of its two ends, the random part that the sizing predicts, and holds when both ends do. Mismatch samples, the linearity, startup, output resistance and noise rows have no prediction.
 
 | row | corner | netlist | predicted | simulated | difference | holds |
 |---|---|---|---|---|---|---|
@@ -84,35 +84,34 @@ Each simulated value is listed below beside its prediction where the sizing pred
 | nonlin_zm2 | ff_1v62_125C | schematic |  | 18.48 |  | no |
 | nonlin_zm2 | ff_1v98_m40C | schematic |  | 0.4173 |  | yes |
 | nonlin_zm2 | ff_1v98_125C | schematic |  | 0.9167 |  | no |
-| bw_zp | tt_1v80_27C | schematic | 25.4 | 25.67 | +1.1 % | no |
-| bw_zp | ss_1v62_m40C | schematic | 27.8 | 4.098 | -85.3 % | no |
-| bw_zp | ss_1v62_125C | schematic | 1.065 | 20.03 | +1780.9 % | no |
-| bw_zp | ss_1v98_m40C | schematic | 34.43 | 29.51 | -14.3 % | no |
-| bw_zp | ss_1v98_125C | schematic | 17.48 | 21.09 | +20.7 % | no |
-| bw_zp | ff_1v62_m40C | schematic | 31.93 | 9.04 | -71.7 % | no |
-| bw_zp | ff_1v62_125C | schematic | 2.521 | 21.79 | +764.5 % | no |
-| bw_zp | ff_1v98_m40C | schematic | 35.17 | 33.23 | -5.5 % | no |
-| bw_zp | ff_1v98_125C | schematic | 21.98 | 22.64 | +3.0 % | no |
-| bw_zm1 | tt_1v80_27C | schematic | 28.4 | 25.16 | -11.4 % | no |
-| bw_zm1 | ss_1v62_m40C | schematic | 32.98 | 4.057 | -87.7 % | no |
-| bw_zm1 | ss_1v62_125C | schematic | 1.074 | 20.37 | +1796.3 % | no |
-| bw_zm1 | ss_1v98_m40C | schematic | 37.02 | 26.1 | -29.5 % | no |
-| bw_zm1 | ss_1v98_125C | schematic | 20.69 | 21.13 | +2.1 % | no |
-| bw_zm1 | ff_1v62_m40C | schematic | 35.89 | 8.906 | -75.2 % | no |
-| bw_zm1 | ff_1v62_125C | schematic | 2.645 | 22.01 | +732.1 % | no |
-| bw_zm1 | ff_1v98_m40C | schematic | 37.65 | 30.49 | -19.0 % | no |
-| bw_zm1 | ff_1v98_125C | schematic | 24.23 | 22.62 | -6.7 % | no |
-| bw_zm2 | tt_1v80_27C | schematic | 28.4 | 25.16 | -11.4 % | no |
-| bw_zm2 | ss_1v62_m40C | schematic | 32.98 | 4.057 | -87.7 % | no |
-| bw_zm2 | ss_1v62_125C | schematic | 1.074 | 20.37 | +1796.3 % | no |
-| bw_zm2 | ss_1v98_m40C | schematic | 37.02 | 26.1 | -29.5 % | no |
-| bw_zm2 | ss_1v98_125C | schematic | 20.69 | 21.13 | +2.1 % | no |
-| bw_zm2 | ff_1v62_m40C | schematic | 35.89 | 8.906 | -75.2 % | no |
-| bw_zm2 | ff_1v62_125C | schematic | 2.645 | 22.01 | +732.1 % | no |
-| bw_zm2 | ff_1v98_m40C | schematic | 37.65 | 30.49 | -19.0 % | no |
-| bw_zm2 | ff_1v98_125C | schematic | 24.23 | 22.62 | -6.7 % | no |
-| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 6.094 | 4.846 | -20.5 % | yes |
-| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 6.094 | 17.7 | +190.5 % | no |
+| bw_zp | tt_1v80_27C | schematic | 30.11 | 25.67 | -14.8 % | no |
+| bw_zp | ss_1v62_m40C | schematic | 35.85 | 4.098 | -88.6 % | no |
+| bw_zp | ss_1v62_125C | schematic | 24.13 | 20.03 | -17.0 % | no |
+| bw_zp | ss_1v98_m40C | schematic | 36.27 | 29.51 | -18.6 % | no |
+| bw_zp | ss_1v98_125C | schematic | 25.38 | 21.09 | -16.9 % | no |
+| bw_zp | ff_1v62_m40C | schematic | 36.4 | 9.04 | -75.2 % | no |
+| bw_zp | ff_1v62_125C | schematic | 25.26 | 21.79 | -13.7 % | no |
+| bw_zp | ff_1v98_m40C | schematic | 36.72 | 33.23 | -9.5 % | no |
+| bw_zp | ff_1v98_125C | schematic | 26.12 | 22.64 | -13.3 % | no |
+| bw_zm1 | tt_1v80_27C | schematic | 31.57 | 25.16 | -20.3 % | no |
+| bw_zm1 | ss_1v62_m40C | schematic | 38.04 | 4.057 | -89.3 % | no |
+| bw_zm1 | ss_1v62_125C | schematic | 25.59 | 20.37 | -20.4 % | no |
+| bw_zm1 | ss_1v98_m40C | schematic | 38.3 | 26.1 | -31.9 % | no |
+| bw_zm1 | ss_1v98_125C | schematic | 26.44 | 21.13 | -20.1 % | no |
+| bw_zm1 | ff_1v62_m40C | schematic | 38.54 | 8.906 | -76.9 % | no |
+| bw_zm1 | ff_1v62_125C | schematic | 26.55 | 22.01 | -17.1 % | no |
+| bw_zm1 | ff_1v98_m40C | schematic | 38.73 | 30.49 | -21.3 % | no |
+| bw_zm1 | ff_1v98_125C | schematic | 27.14 | 22.62 | -16.7 % | no |
+| bw_zm2 | tt_1v80_27C | schematic | 31.57 | 25.16 | -20.3 % | no |
+| bw_zm2 | ss_1v62_m40C | schematic | 38.04 | 4.057 | -89.3 % | no |
+| bw_zm2 | ss_1v62_125C | schematic | 25.59 | 20.37 | -20.4 % | no |
+| bw_zm2 | ss_1v98_m40C | schematic | 38.3 | 26.1 | -31.9 % | no |
+| bw_zm2 | ss_1v98_125C | schematic | 26.44 | 21.13 | -20.1 % | no |
+| bw_zm2 | ff_1v62_m40C | schematic | 38.54 | 8.906 | -76.9 % | no |
+| bw_zm2 | ff_1v62_125C | schematic | 26.55 | 22.01 | -17.1 % | no |
+| bw_zm2 | ff_1v98_m40C | schematic | 38.73 | 30.49 | -21.3 % | no |
+| bw_zm2 | ff_1v98_125C | schematic | 27.14 | 22.62 | -16.7 % | no |
+| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 6.094 | 6.428 | +5.5 % | no |
 | rx | tt_1v80_27C | schematic | 156 | 156.6 | +0.4 % | yes |
 | rx | ss_1v62_m40C | schematic | 129.1 | 140.4 | +8.7 % | yes |
 | rx | ss_1v62_125C | schematic | 242.1 | 233.7 | -3.5 % | no |
@@ -167,24 +166,24 @@ Each simulated value is listed below beside its prediction where the sizing pred
 | bw_spread | ff_1v62_125C | schematic |  | 0.9796 |  | yes |
 | bw_spread | ff_1v98_m40C | schematic |  | 8.976 |  | yes |
 | bw_spread | ff_1v98_125C | schematic |  | 0.09026 |  | yes |
-| offset_systematic | tt_1v80_27C | schematic | 1.341 | 11 | +720.4 % | no |
-| offset_systematic | ss_1v62_m40C | schematic | 1.299 | 12.39 | +853.8 % | no |
-| offset_systematic | ss_1v62_125C | schematic | 1.433 | 14.08 | +883.0 % | no |
-| offset_systematic | ss_1v98_m40C | schematic | 1.298 | 9.34 | +619.5 % | no |
-| offset_systematic | ss_1v98_125C | schematic | 1.424 | 12.88 | +804.3 % | no |
-| offset_systematic | ff_1v62_m40C | schematic | 1.17 | 11.88 | +915.0 % | no |
-| offset_systematic | ff_1v62_125C | schematic | 1.303 | 13.95 | +970.0 % | no |
-| offset_systematic | ff_1v98_m40C | schematic | 1.169 | 9.219 | +688.5 % | no |
-| offset_systematic | ff_1v98_125C | schematic | 1.295 | 12.86 | +892.5 % | no |
-| peaking | tt_1v80_27C | schematic | 3.416 | 27.83 | +714.7 % | no |
-| peaking | ss_1v62_m40C | schematic | 4.619 | 25.81 | +458.7 % | no |
-| peaking | ss_1v62_125C | schematic | 2.889 | 28.7 | +893.7 % | no |
-| peaking | ss_1v98_m40C | schematic | 4.578 | 27.74 | +506.0 % | no |
-| peaking | ss_1v98_125C | schematic | 2.919 | 28.68 | +882.6 % | no |
-| peaking | ff_1v62_m40C | schematic | 4.169 | 25.75 | +517.7 % | no |
-| peaking | ff_1v62_125C | schematic | 2.556 | 28.2 | +1003.4 % | no |
-| peaking | ff_1v98_m40C | schematic | 4.131 | 27.43 | +564.0 % | no |
-| peaking | ff_1v98_125C | schematic | 2.561 | 28.12 | +998.0 % | no |
+| offset_systematic | tt_1v80_27C | schematic | 11.36 | 11 | -3.2 % | no |
+| offset_systematic | ss_1v62_m40C | schematic | 9.802 | 12.39 | +26.4 % | no |
+| offset_systematic | ss_1v62_125C | schematic | 18.97 | 14.08 | -25.8 % | no |
+| offset_systematic | ss_1v98_m40C | schematic | 9.364 | 9.34 | -0.3 % | no |
+| offset_systematic | ss_1v98_125C | schematic | 14.61 | 12.88 | -11.8 % | no |
+| offset_systematic | ff_1v62_m40C | schematic | 9.254 | 11.88 | +28.3 % | no |
+| offset_systematic | ff_1v62_125C | schematic | 15.84 | 13.95 | -11.9 % | no |
+| offset_systematic | ff_1v98_m40C | schematic | 8.849 | 9.219 | +4.2 % | no |
+| offset_systematic | ff_1v98_125C | schematic | 13.44 | 12.86 | -4.3 % | no |
+| peaking | tt_1v80_27C | schematic | 3.328 | 27.83 | +736.2 % | no |
+| peaking | ss_1v62_m40C | schematic | 4.571 | 25.81 | +464.6 % | no |
+| peaking | ss_1v62_125C | schematic | 2.697 | 28.7 | +964.2 % | no |
+| peaking | ss_1v98_m40C | schematic | 4.552 | 27.74 | +509.4 % | no |
+| peaking | ss_1v98_125C | schematic | 2.816 | 28.68 | +918.4 % | no |
+| peaking | ff_1v62_m40C | schematic | 4.123 | 25.75 | +524.5 % | no |
+| peaking | ff_1v62_125C | schematic | 2.426 | 28.2 | +1062.4 % | no |
+| peaking | ff_1v98_m40C | schematic | 4.098 | 27.43 | +569.3 % | no |
+| peaking | ff_1v98_125C | schematic | 2.471 | 28.12 | +1038.2 % | no |
 | gm_zp_mc | tt_1v80_27C sample 1 | schematic |  | 11.45 |  | no |
 | gm_zp_mc | tt_1v80_27C sample 2 | schematic |  | 11.33 |  | no |
 | gm_zp_mc | tt_1v80_27C sample 3 | schematic |  | 11.4 |  | no |
@@ -452,7 +451,7 @@ The sign-off run missed 19 items on the schematic; each is listed with the run's
 
 ## 4 Predicted misses
 
-The prediction misses 217 figures at their corners.
+The prediction misses 226 figures at their corners.
 
 - gm_zp_us at tt_1v80_27C: 11.364 against 9.5 to 10.5
 - gm_zm1_us at tt_1v80_27C: -10.6951 against -10.5 to -9.5
@@ -461,6 +460,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA5.top at tt_1v80_27C: -304.648 against >= 50
 - headroom_mv at tt_1v80_27C: -304.648 against >= 50
 - offset_3sigma_mv at tt_1v80_27C: 6.09388 against <= 6
+- offset_systematic_mv at tt_1v80_27C: 11.3617 against -2 to 2
 - match_zp_pct at tt_1v80_27C: 15.0531 against <= 5
 - match_zm_pct at tt_1v80_27C: 7.94991 against <= 5
 - gm_zp_us at ss_1v62_m40C: 11.6428 against 9.5 to 10.5
@@ -470,6 +470,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA5.top at ss_1v62_m40C: -555.941 against >= 50
 - headroom_mv at ss_1v62_m40C: -555.941 against >= 50
 - offset_3sigma_mv at ss_1v62_m40C: 6.1465 against <= 6
+- offset_systematic_mv at ss_1v62_m40C: 9.80219 against -2 to 2
 - match_zp_pct at ss_1v62_m40C: 18.0479 against <= 5
 - match_zm_pct at ss_1v62_m40C: 9.52532 against <= 5
 - rx_ohm at ss_1v62_125C: 242.091 against <= 200
@@ -482,6 +483,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA2.bottom at ss_1v62_125C: -232.423 against >= 50
 - headroom_mv.MOA5.top at ss_1v62_125C: -272.092 against >= 50
 - headroom_mv at ss_1v62_125C: -272.092 against >= 50
+- offset_systematic_mv at ss_1v62_125C: 18.9693 against -2 to 2
 - match_zp_pct at ss_1v62_125C: 18.6657 against <= 5
 - match_zm_pct at ss_1v62_125C: 9.69816 against <= 5
 - gm_zp_us at ss_1v98_m40C: 11.492 against 9.5 to 10.5
@@ -491,6 +493,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA5.top at ss_1v98_m40C: -372.393 against >= 50
 - headroom_mv at ss_1v98_m40C: -372.393 against >= 50
 - offset_3sigma_mv at ss_1v98_m40C: 6.14836 against <= 6
+- offset_systematic_mv at ss_1v98_m40C: 9.3635 against -2 to 2
 - match_zp_pct at ss_1v98_m40C: 16.5405 against <= 5
 - match_zm_pct at ss_1v98_m40C: 8.734 against <= 5
 - gm_zp_us at ss_1v98_125C: 11.2074 against 9.5 to 10.5
@@ -499,6 +502,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA2.bottom at ss_1v98_125C: -1.45315 against >= 50
 - headroom_mv.MOA5.top at ss_1v98_125C: 5.27278 against >= 50
 - headroom_mv at ss_1v98_125C: -1.45315 against >= 50
+- offset_systematic_mv at ss_1v98_125C: 14.607 against -2 to 2
 - match_zp_pct at ss_1v98_125C: 13.2432 against <= 5
 - match_zm_pct at ss_1v98_125C: 6.96618 against <= 5
 - gm_zp_us at ff_1v62_m40C: 11.6236 against 9.5 to 10.5
@@ -510,6 +514,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA5.top at ff_1v62_m40C: -497.121 against >= 50
 - headroom_mv at ff_1v62_m40C: -497.121 against >= 50
 - offset_3sigma_mv at ff_1v62_m40C: 6.19427 against <= 6
+- offset_systematic_mv at ff_1v62_m40C: 9.25379 against -2 to 2
 - match_zp_pct at ff_1v62_m40C: 17.8926 against <= 5
 - match_zm_pct at ff_1v62_m40C: 9.47053 against <= 5
 - rx_ohm at ff_1v62_125C: 226.232 against <= 200
@@ -522,6 +527,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA2.bottom at ff_1v62_125C: -134.304 against >= 50
 - headroom_mv.MOA5.top at ff_1v62_125C: -197.053 against >= 50
 - headroom_mv at ff_1v62_125C: -197.053 against >= 50
+- offset_systematic_mv at ff_1v62_125C: 15.8374 against -2 to 2
 - match_zp_pct at ff_1v62_125C: 16.1421 against <= 5
 - match_zm_pct at ff_1v62_125C: 8.42995 against <= 5
 - gm_zp_us at ff_1v98_m40C: 11.5012 against 9.5 to 10.5
@@ -533,6 +539,7 @@ The prediction misses 217 figures at their corners.
 - headroom_mv.MOA5.top at ff_1v98_m40C: -313.23 against >= 50
 - headroom_mv at ff_1v98_m40C: -313.23 against >= 50
 - offset_3sigma_mv at ff_1v98_m40C: 6.19678 against <= 6
+- offset_systematic_mv at ff_1v98_m40C: 8.84937 against -2 to 2
 - match_zp_pct at ff_1v98_m40C: 16.6699 against <= 5
 - match_zm_pct at ff_1v98_m40C: 8.82651 against <= 5
 - gm_zp_us at ff_1v98_125C: 11.1496 against 9.5 to 10.5
@@ -540,6 +547,7 @@ The prediction misses 217 figures at their corners.
 - gm_zm2_us at ff_1v98_125C: -10.5837 against -10.5 to -9.5
 - headroom_mv.MOA2.bottom at ff_1v98_125C: 45.1561 against >= 50
 - headroom_mv at ff_1v98_125C: 45.1561 against >= 50
+- offset_systematic_mv at ff_1v98_125C: 13.438 against -2 to 2
 - match_zp_pct at ff_1v98_125C: 12.6898 against <= 5
 - match_zm_pct at ff_1v98_125C: 6.6808 against <= 5
 - bw_zp_mhz.bottom at tt_1v80_27C: 25.3983 against >= 50
@@ -674,43 +682,36 @@ The prediction misses 217 figures at their corners.
 
 ## 5 Predictions more than 20 % off
 
-35 simulated values differ from their prediction by more than 20 %.
+28 simulated values differ from their prediction by more than 20 %.
 
-- bw_zp at ss_1v62_m40C: predicted 27.8, simulated 4.098 (-85.3 %)
-- bw_zp at ss_1v62_125C: predicted 1.065, simulated 20.03 (+1780.9 %)
-- bw_zp at ss_1v98_125C: predicted 17.48, simulated 21.09 (+20.7 %)
-- bw_zp at ff_1v62_m40C: predicted 31.93, simulated 9.04 (-71.7 %)
-- bw_zp at ff_1v62_125C: predicted 2.521, simulated 21.79 (+764.5 %)
-- bw_zm1 at ss_1v62_m40C: predicted 32.98, simulated 4.057 (-87.7 %)
-- bw_zm1 at ss_1v62_125C: predicted 1.074, simulated 20.37 (+1796.3 %)
-- bw_zm1 at ss_1v98_m40C: predicted 37.02, simulated 26.1 (-29.5 %)
-- bw_zm1 at ff_1v62_m40C: predicted 35.89, simulated 8.906 (-75.2 %)
-- bw_zm1 at ff_1v62_125C: predicted 2.645, simulated 22.01 (+732.1 %)
-- bw_zm2 at ss_1v62_m40C: predicted 32.98, simulated 4.057 (-87.7 %)
-- bw_zm2 at ss_1v62_125C: predicted 1.074, simulated 20.37 (+1796.3 %)
-- bw_zm2 at ss_1v98_m40C: predicted 37.02, simulated 26.1 (-29.5 %)
-- bw_zm2 at ff_1v62_m40C: predicted 35.89, simulated 8.906 (-75.2 %)
-- bw_zm2 at ff_1v62_125C: predicted 2.645, simulated 22.01 (+732.1 %)
-- offset at tt_1v80_27C, 3sigma of 40 samples: predicted 6.094, simulated 4.846 (-20.5 %)
-- offset at tt_1v80_27C, 3sigma of 40 samples: predicted 6.094, simulated 17.7 (+190.5 %)
-- offset_systematic at tt_1v80_27C: predicted 1.341, simulated 11 (+720.4 %)
-- offset_systematic at ss_1v62_m40C: predicted 1.299, simulated 12.39 (+853.8 %)
-- offset_systematic at ss_1v62_125C: predicted 1.433, simulated 14.08 (+883.0 %)
-- offset_systematic at ss_1v98_m40C: predicted 1.298, simulated 9.34 (+619.5 %)
-- offset_systematic at ss_1v98_125C: predicted 1.424, simulated 12.88 (+804.3 %)
-- offset_systematic at ff_1v62_m40C: predicted 1.17, simulated 11.88 (+915.0 %)
-- offset_systematic at ff_1v62_125C: predicted 1.303, simulated 13.95 (+970.0 %)
-- offset_systematic at ff_1v98_m40C: predicted 1.169, simulated 9.219 (+688.5 %)
-- offset_systematic at ff_1v98_125C: predicted 1.295, simulated 12.86 (+892.5 %)
-- peaking at tt_1v80_27C: predicted 3.416, simulated 27.83 (+714.7 %)
-- peaking at ss_1v62_m40C: predicted 4.619, simulated 25.81 (+458.7 %)
-- peaking at ss_1v62_125C: predicted 2.889, simulated 28.7 (+893.7 %)
-- peaking at ss_1v98_m40C: predicted 4.578, simulated 27.74 (+506.0 %)
-- peaking at ss_1v98_125C: predicted 2.919, simulated 28.68 (+882.6 %)
-- peaking at ff_1v62_m40C: predicted 4.169, simulated 25.75 (+517.7 %)
-- peaking at ff_1v62_125C: predicted 2.556, simulated 28.2 (+1003.4 %)
-- peaking at ff_1v98_m40C: predicted 4.131, simulated 27.43 (+564.0 %)
-- peaking at ff_1v98_125C: predicted 2.561, simulated 28.12 (+998.0 %)
+- bw_zp at ss_1v62_m40C: predicted 35.85, simulated 4.098 (-88.6 %)
+- bw_zp at ff_1v62_m40C: predicted 36.4, simulated 9.04 (-75.2 %)
+- bw_zm1 at tt_1v80_27C: predicted 31.57, simulated 25.16 (-20.3 %)
+- bw_zm1 at ss_1v62_m40C: predicted 38.04, simulated 4.057 (-89.3 %)
+- bw_zm1 at ss_1v62_125C: predicted 25.59, simulated 20.37 (-20.4 %)
+- bw_zm1 at ss_1v98_m40C: predicted 38.3, simulated 26.1 (-31.9 %)
+- bw_zm1 at ss_1v98_125C: predicted 26.44, simulated 21.13 (-20.1 %)
+- bw_zm1 at ff_1v62_m40C: predicted 38.54, simulated 8.906 (-76.9 %)
+- bw_zm1 at ff_1v98_m40C: predicted 38.73, simulated 30.49 (-21.3 %)
+- bw_zm2 at tt_1v80_27C: predicted 31.57, simulated 25.16 (-20.3 %)
+- bw_zm2 at ss_1v62_m40C: predicted 38.04, simulated 4.057 (-89.3 %)
+- bw_zm2 at ss_1v62_125C: predicted 25.59, simulated 20.37 (-20.4 %)
+- bw_zm2 at ss_1v98_m40C: predicted 38.3, simulated 26.1 (-31.9 %)
+- bw_zm2 at ss_1v98_125C: predicted 26.44, simulated 21.13 (-20.1 %)
+- bw_zm2 at ff_1v62_m40C: predicted 38.54, simulated 8.906 (-76.9 %)
+- bw_zm2 at ff_1v98_m40C: predicted 38.73, simulated 30.49 (-21.3 %)
+- offset_systematic at ss_1v62_m40C: predicted 9.802, simulated 12.39 (+26.4 %)
+- offset_systematic at ss_1v62_125C: predicted 18.97, simulated 14.08 (-25.8 %)
+- offset_systematic at ff_1v62_m40C: predicted 9.254, simulated 11.88 (+28.3 %)
+- peaking at tt_1v80_27C: predicted 3.328, simulated 27.83 (+736.2 %)
+- peaking at ss_1v62_m40C: predicted 4.571, simulated 25.81 (+464.6 %)
+- peaking at ss_1v62_125C: predicted 2.697, simulated 28.7 (+964.2 %)
+- peaking at ss_1v98_m40C: predicted 4.552, simulated 27.74 (+509.4 %)
+- peaking at ss_1v98_125C: predicted 2.816, simulated 28.68 (+918.4 %)
+- peaking at ff_1v62_m40C: predicted 4.123, simulated 25.75 (+524.5 %)
+- peaking at ff_1v62_125C: predicted 2.426, simulated 28.2 (+1062.4 %)
+- peaking at ff_1v98_m40C: predicted 4.098, simulated 27.43 (+569.3 %)
+- peaking at ff_1v98_125C: predicted 2.471, simulated 28.12 (+1038.2 %)
 
 ## 6 Plots
 

@@ -8,7 +8,7 @@ The simulated figures are those of the last `signoff run signoff/moccii.toml -D 
 
 ## 2 Figures
 
-Each simulated value is listed below beside its prediction where the sizing predicts that figure, with the difference in % of the prediction and whether the value holds the row's limits. Mismatch samples, the linearity, startup, output resistance and noise rows have no prediction.
+Each simulated value is listed below beside its prediction where the sizing predicts that figure, with the difference in % of the prediction and whether the value holds the row's limits. A row judged as 3 sigma about the mean shows half the distance of its two ends, the random part that the sizing predicts, and holds when both ends do. Mismatch samples, the linearity, startup, output resistance and noise rows have no prediction.
 
 | row | corner | netlist | predicted | simulated | difference | holds |
 |---|---|---|---|---|---|---|
@@ -93,8 +93,7 @@ Each simulated value is listed below beside its prediction where the sizing pred
 | phase_margin | ff_1v62_125C | schematic | 52.66 | 16.06 | -69.5 % | no |
 | phase_margin | ff_1v98_m40C | schematic | 50.19 | 7.973 | -84.1 % | no |
 | phase_margin | ff_1v98_125C | schematic | 53.33 | 13.74 | -74.2 % | no |
-| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 3.192 | -3.278 | -202.7 % | yes |
-| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 3.192 | 3.573 | +11.9 % | yes |
+| offset | tt_1v80_27C, 3sigma of 40 samples | schematic | 3.192 | 3.426 | +7.3 % | yes |
 | startup | tt_1v80_27C | schematic |  | 1.246 |  | yes |
 | startup | ss_1v62_m40C | schematic |  | 1.395 |  | yes |
 | startup | ss_1v62_125C | schematic |  | 1.167 |  | yes |
@@ -683,7 +682,7 @@ The prediction misses 264 figures at their corners.
 
 ## 5 Predictions more than 20 % off
 
-13 simulated values differ from their prediction by more than 20 %.
+12 simulated values differ from their prediction by more than 20 %.
 
 - phase_margin at tt_1v80_27C: predicted 54.06, simulated 12.72 (-76.5 %)
 - phase_margin at ss_1v62_m40C: predicted 68.28, simulated 18.81 (-72.5 %)
@@ -694,14 +693,13 @@ The prediction misses 264 figures at their corners.
 - phase_margin at ff_1v62_125C: predicted 52.66, simulated 16.06 (-69.5 %)
 - phase_margin at ff_1v98_m40C: predicted 50.19, simulated 7.973 (-84.1 %)
 - phase_margin at ff_1v98_125C: predicted 53.33, simulated 13.74 (-74.2 %)
-- offset at tt_1v80_27C, 3sigma of 40 samples: predicted 3.192, simulated -3.278 (-202.7 %)
 - offset_systematic at ss_1v98_125C: predicted 0.1772, simulated 0.2196 (+23.9 %)
 - offset_systematic at ff_1v62_125C: predicted 0.1648, simulated 0.2028 (+23.0 %)
 - offset_systematic at ff_1v98_125C: predicted 0.1425, simulated 0.1872 (+31.3 %)
 
 ## 6 Plots
 
-The transconductance from Y to each output at tt_1v80_27C and at ss_1v62_125C (the corner of the lowest output bandwidth), from the ac bench of the same run.
+The transconductance from Y to each output at tt_1v80_27C and at ff_1v62_m40C (the corner of the lowest output bandwidth), from the ac bench of the same run.
 
 ![ac](moccii-wide-ac.svg)
 
