@@ -101,11 +101,17 @@ number in that record.
        and the numerical model against an ngspice AC run of the same linear
        elements. ``make size`` sizes CCOMP for the margin at every corner and
        Y. reports/moccii-wide.md puts loop.pm_deg beside the prediction at
-       every corner. The wide sign-off run of that report measures 3.1° to
-       19.0° against 50.2° to 54.1° predicted. The loop model holds G, X
-       and S only, and the OA's own nodes add poles near the 6 MHz crossing,
-       as the pending row of phase_margin states.
-     - equations covered now; the loop model misses the OA's poles
+       every corner. A model of G, X and S alone predicted 50° to 54°
+       where the bench measured 3.1° to 19.0°: the OA's mirror node, about
+       2.5 pF at 1/gm of about 21 kOhm, and its fold nodes put poles near
+       the 6 MHz crossing. The loop model now solves the wide OA's own
+       nodes and VB, broken as the bench breaks the loop, and CCOMP is
+       sized with it. In the wide sign-off run of that report the bench
+       measures 49.4° (ff_1v98_m40C) to 63.3° against 50.6° to 70.4°
+       predicted, 55.7° against 54.8° at tt_1v80_27C. The model runs 14°
+       high at ff_1v62_m40C, where a pair whose tail has left saturation
+       still conducts and the operating point takes it as off.
+     - covered now for the wide variant
    * - 2.6
      - g_ds of MN1 keeps the paper variant's ZP transconductance at 10.95 uS
        or more even at L = 8 um, and long devices put the second pole near
@@ -218,10 +224,9 @@ checked by the shortest run that shows it, where the part exists.
        gm of the two pairs.
      - The loop bench runs at Y = VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V at
        every corner and prints the smallest margin. In the wide sign-off run
-       of reports/moccii-wide.md at tt_1v80_27C the margins are 12.7°, 15.0°
-       and 24.2°, the smallest at the bottom of the sweep.
-     - covered now; the margin misses, as the pending row of phase_margin
-       states
+       of reports/moccii-wide.md at tt_1v80_27C the margins are 57.1°, 55.7°
+       and 61.3° from the bottom of the sweep up, the smallest at VDD/2.
+     - covered now
 
 4 Findings of the table build
 =============================
@@ -340,9 +345,11 @@ listed below by their number in that record.
        states. reports/moccii-wide.md puts the predicted margin, bandwidth
        and peaking of the chosen Miller placement beside the loop and ac
        benches at all nine corners, the loop bench taking the smallest
-       margin of three values of Y. Every output of the wide schematic
-       peaks near 6 MHz and never falls 3 dB inside 10 GHz.
-     - prediction and benches covered now, rows open
+       margin of three values of Y. The wide schematic's margin holds at
+       all nine corners. Every output rises 13.9 dB to 19.1 dB near 5 MHz
+       to 8 MHz and never falls 3 dB inside 10 GHz, since the outputs copy
+       the current into C_X, which holds the Miller CCOMP.
+     - prediction and benches covered now, bandwidth rows open
    * - 4.2
      - Each pair alone cannot cover the sweep, and long narrow pairs open a
        dead band at the bottom of the sweep.
@@ -368,6 +375,6 @@ listed below by their number in that record.
      - (Rx ∥ r_X)/(1 + T0), with Rx connected as in the zout bench.
      - tests/test_moccii_size.py, test_x_resistance_of_the_review_case:
        49 Ohm for r_X = 10 MOhm, A_OA = 100 and gm1 = 410 uS. In the wide
-       sign-off run of reports/moccii-wide.md, zout.rx_ohm is 1.26 Ohm at
-       tt_1v80_27C against 1.14 Ohm predicted, 11 % apart.
+       sign-off run of reports/moccii-wide.md, zout.rx_ohm is 1.48 Ohm at
+       tt_1v80_27C against 1.33 Ohm predicted, 11 % apart.
      - covered now

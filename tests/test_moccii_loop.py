@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from macro_conveyor import gmid, kit, spec, spice
+from macro_conveyor import gmid, kit, loop, spec, spice
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.blocks.moccii_loop import LoopModel
 from macro_conveyor.blocks.moccii_predict import Figure, Limit, PredictError
@@ -147,19 +147,60 @@ def test_output_that_gave_no_bandwidth_is_the_worst():
 # Second simulations
 # ---------------------------------------------------------------------------
 
+def network_lines(model, gate_net):
+    """Linear elements of the model's network, with the OA's input gates on GATE_NET."""
+    names = {"0": "0", "Y": "y", "G": "g", "X": "x", "S": "s", moccii_loop.OA_INPUT: gate_net}
+    names.update({node: f"n_{node.lower()}" for node in model.network.nodes})
+    lines = []
+    for device in model.network.devices:
+        drain, gate, source, body = (names[node] for node in
+                                     (device.drain, device.gate, device.source, device.body))
+        name = device.name
+        lines += [f"G{name} {drain} {source} {gate} {source} {device.gm:.6g}",
+                  f"G{name}b {drain} {source} {body} {source} {device.gmb:.6g}",
+                  f"R{name} {drain} {source} {1 / device.gds:.6g}"]
+
+        # The lag runs a copy of vgs across a capacitor and feeds its current from source to drain.
+        if device.lag > 0:
+            lines += [f"E{name}l l_{name} 0 {gate} {source} 1",
+                      f"V{name}l l_{name} c_{name} 0",
+                      f"C{name}l c_{name} 0 {device.lag:.6g}",
+                      f"F{name}l {source} {drain} V{name}l 1"]
+    for number, capacitor in enumerate(model.network.capacitors):
+        lines.append(f"Cn{number} {names[capacitor.first]} {names[capacitor.second]} {capacitor.value:.6g}")
+    return lines
+
+
 def linear_deck(model, analysis):
-    """ngspice deck of the loop model from linear elements."""
+    """ngspice deck of the loop model from linear elements.
+
+    A model with a network is probed in the loop as the loop bench probes
+    the conveyor: one voltage and one current injection at the OA's input.
+    """
     c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
     c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
     lines = ["* loop model from linear elements"]
-    if analysis == "loop":
-        lines += ["Vc c 0 dc 0 ac 1", "Vy y 0 0", "Ga 0 g c 0 {:.6g}".format(model.gm_a)]
+    sweep = f"ac dec {moccii_loop.PER_DECADE} {moccii_loop.START_HZ:g} {moccii_loop.STOP_HZ:g}"
+    if model.network is None:
+        if analysis == "loop":
+            lines += ["Vc c 0 dc 0 ac 1", "Vy y 0 0", "Ga 0 g c 0 {:.6g}".format(model.gm_a)]
+        else:
+            lines += ["Vy y 0 dc 0 ac 1", "Ga 0 g x y {:.6g}".format(model.gm_a)]
+        lines.append(f"Roa g 0 {1 / model.g_oa:.6g}")
+        control = [sweep, "wrdata result.txt v(x) i(vzp) i(vzm)"]
+    elif analysis == "loop":
+        lines += ["Vy y 0 0", "Vprobe xg x dc 0 ac 1", "Iprobe 0 xg dc 0 ac 0", *network_lines(model, "xg")]
+        control = []
+        for name, voltage, current in (("voltage", 1, 0), ("current", 0, 1)):
+            control += [f"alter @vprobe[acmag] = {voltage}", f"alter @iprobe[acmag] = {current}",
+                        sweep, f"wrdata {name}.txt v(xg) i(vprobe)"]
     else:
-        lines += ["Vy y 0 dc 0 ac 1", "Ga 0 g x y {:.6g}".format(model.gm_a)]
+        lines += ["Vy y 0 dc 0 ac 1", *network_lines(model, "x")]
+        control = [sweep, "wrdata result.txt v(x) i(vzp) i(vzm)"]
     lines += [
-        f"Roa g 0 {1 / model.g_oa:.6g}",
         f"Cg g 0 {c_g:.6g}",
         f"Cgx g x {c_gx if c_gx > 0 else 1e-21:.6g}",
+        f"Cgs g s {model.c_gs if model.c_gs > 0 else 1e-21:.6g}",
         f"Rx x 0 {1 / model.g_x:.6g}",
         f"Cout x 0 {model.c_out:.6g}",
         f"Ctail x y {model.c_tail if model.c_tail > 0 else 1e-21:.6g}",
@@ -167,29 +208,41 @@ def linear_deck(model, analysis):
         f"G1 x s g 0 {model.gm1:.6g}",
         f"G1s x s 0 s {model.gms1:.6g}",
         f"R1 x s {1 / model.g_stack if model.g_stack > 0 else 1e15:.6g}",
-        # MN2 into a 0 V output source, MN3 and MN4 from S
+        # MN2 into a 0 V output source, MN3 and MN4 from S and from VB
         "Vzp zp 0 0",
         f"G2 zp s g 0 {model.gm1:.6g}",
         f"G2s zp s 0 s {model.gms1:.6g}",
         f"R2 zp s {1 / model.g_stack if model.g_stack > 0 else 1e15:.6g}",
         "Vzm zm 0 0",
         f"G3 zm s 0 s {2 * model.gms3:.6g}",
+        *([f"G3v zm s n_vb 0 {2 * model.gm3:.6g}"] if model.gm3 else []),
         f"Cs s 0 {model.c_s:.6g}",
-        ".control",
-        f"ac dec {moccii_loop.PER_DECADE} {moccii_loop.START_HZ:g} {moccii_loop.STOP_HZ:g}",
-        "wrdata result.txt v(x) i(vzp) i(vzm)",
-        ".endc", ".end", ""]
+        ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(model, analysis, folder):
-    spice.run(linear_deck(model, analysis), folder)
+def _complex(rows, column):
+    return rows[:, column] + 1j * rows[:, column + 1]
+
+
+def simulate_loop(model, folder):
+    """Frequencies and loop gain of the linear deck."""
+    spice.run(linear_deck(model, "loop"), folder)
+    if model.network is None:
+        rows = np.loadtxt(folder / "result.txt")
+        return rows[:, 0], -_complex(rows, 1)
+    runs = []
+    for name in ("voltage", "current"):
+        rows = np.loadtxt(folder / f"{name}.txt")
+        runs.append((_complex(rows, 1), _complex(rows, 4)))
+    return rows[:, 0], loop.loop_gain(*runs)
+
+
+def simulate_closed(model, folder):
+    """Frequencies and the ZP and ZM currents of the linear deck, Y driven."""
+    spice.run(linear_deck(model, "closed"), folder)
     rows = np.loadtxt(folder / "result.txt")
-    freqs = rows[:, 0]
-    vx = rows[:, 1] + 1j * rows[:, 2]
-    zp = rows[:, 4] + 1j * rows[:, 5]
-    zm = rows[:, 7] + 1j * rows[:, 8]
-    return freqs, vx, zp, zm
+    return rows[:, 0], _complex(rows, 4), _complex(rows, 7)
 
 
 @pytest.fixture(scope="module")
@@ -210,21 +263,21 @@ def test_model_against_an_ac_run_of_linear_elements(wide_model, tmp_path, placem
     point, sizing, _ = wide_model
     side = sizing.compensation["sides"][placement]
     model = moccii_loop.with_ccomp(point.model, kit.mim_capacitance(side), placement)
-    freqs, vx, _, _ = simulate(model, "loop", tmp_path / "loop")
-    unity, phase = moccii_loop.margin(freqs, -vx)
+    freqs, gain = simulate_loop(model, tmp_path / "loop")
+    unity, phase = moccii_loop.margin(freqs, gain)
     found = moccii_loop.response_figures(model, freqs)
     assert found["pm"] == pytest.approx(phase, abs=2)
     assert found["ugf"] == pytest.approx(unity, rel=0.05)
 
-    freqs, _, zp, zm = simulate(model, "closed", tmp_path / "closed")
-    zm_found = moccii_loop.bandwidth(freqs, zm)[0]
-    assert found["bw_zm"] == pytest.approx(zm_found, rel=0.05)
-    try:
-        zp_found = moccii_loop.bandwidth(freqs, zp)[0]
-    except PredictError:
-        assert math.isnan(found["bw_zp"])
-    else:
-        assert found["bw_zp"] == pytest.approx(zp_found, rel=0.05)
+    # A response that never falls 3 dB, as CCOMP on X makes it, is NaN in the model.
+    freqs, zp, zm = simulate_closed(model, tmp_path / "closed")
+    for key, response in (("bw_zp", zp), ("bw_zm", zm)):
+        try:
+            expected = moccii_loop.bandwidth(freqs, response)[0]
+        except PredictError:
+            assert math.isnan(found[key])
+        else:
+            assert found[key] == pytest.approx(expected, rel=0.05)
 
 
 def test_pair_capacitance_at_x_against_an_ac_run(wide_model, tmp_path):

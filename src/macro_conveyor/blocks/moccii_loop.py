@@ -7,8 +7,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from macro_conveyor import kit
-from macro_conveyor.blocks import moccii_predict
+from macro_conveyor import kit, loop as probe
+from macro_conveyor.blocks import moccii, moccii_predict
 from macro_conveyor.blocks.moccii_predict import NO_LIMIT, Figure, Limit, PredictError
 
 TWO_PI = 2 * math.pi
@@ -62,9 +62,53 @@ def two_pole_margin(unity, second, zero=math.inf):
 # Small-signal model
 # ---------------------------------------------------------------------------
 
+# Supply and bias nodes that a network holds at AC ground. VB is not among
+# them, since its diode is slow against the gates of MN3 and MN4 on it.
+HELD_NODES = ("VDD", "VSS", "IBIAS", "PB", "PBO", "VCP", "VCN")
+
+# Share of a device's gate capacitance, other than to its drain, that BSIM4
+# moves with the drain charge, so that the drain current lags the gate. The
+# tables keep only cgd. The share fits the cdg that ngspice reports for the
+# wide OA at tt to 15 %, except on the pMOS pair deep in weak inversion,
+# where it is 2.7 times too large.
+LAG_SHARE = 0.28
+
+# The gate net of each pair's X device, which the loop bench splits from X.
+OA_INPUT = "input"
+
+
+@dataclass(frozen=True)
+class SmallSignal:
+    """One transistor of a network, between named nodes."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    gm: float
+    gmb: float
+    gds: float
+    lag: float = 0.0        # F, the drain's transcapacitance from the gate beyond cgd
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    first: str
+    second: str
+    value: float
+
+
+@dataclass(frozen=True)
+class Network:
+    """Devices and capacitances beyond nodes G, X and S, with the nodes to solve for."""
+    nodes: tuple
+    devices: tuple
+    capacitors: tuple
+
+
 @dataclass(frozen=True)
 class LoopModel:
-    """Nodes G, X and S of the conveyor with Y as the input."""
+    """Nodes G, X and S of the conveyor with Y as the input, and those of a network."""
     gm_a: float             # OA transconductance, into G as X rises
     g_oa: float             # OA output conductance at G
     gm1: float              # MN1 and MN2 gate transconductance
@@ -79,10 +123,18 @@ class LoopModel:
     c_s: float              # S to ground
     ccomp: float = 0.0
     placement: str = "ground"
+    c_gs: float = 0.0       # G to S, MN1 and MN2
+    gm3: float = 0.0        # MN3 and MN4 gate transconductance, where the network solves VB
+    network: Network | None = None      # the OA's own nodes and VB; None takes the OA as gm_a and g_oa
 
     @property
     def c_loop(self):
         return self.c_out + self.c_tail
+
+    @property
+    def c_gate(self):
+        """All capacitance at G but CCOMP, as the hand equations take it."""
+        return self.c_g + self.c_gs
 
 
 def frequencies(start=START_HZ, stop=STOP_HZ, per_decade=PER_DECADE):
@@ -90,42 +142,138 @@ def frequencies(start=START_HZ, stop=STOP_HZ, per_decade=PER_DECADE):
     return np.logspace(math.log10(start), math.log10(stop), count)
 
 
-def _solve(model, freqs, control=None):
-    """Node voltages G, X, S over FREQS, for Y = 1 V or for the OA driven by CONTROL with Y at 0."""
+def _stamp_device(device, matrix, source, where, s):
+    """Current from drain to source of one transistor, (gm - s·lag)·vgs + gmb·vbs + gds·vds."""
+    gate = device.gm - s * device.lag
+    terms = {}
+    for node, value in ((device.gate, gate), (device.body, device.gmb), (device.drain, device.gds),
+                        (device.source, -(gate + device.gmb + device.gds))):
+        terms[node] = terms.get(node, 0.0) + value
+    for end, sign in ((device.drain, 1.0), (device.source, -1.0)):
+        row = where[end][0]
+        if row is None:
+            continue
+        for node, value in terms.items():
+            column, known = where[node]
+            if column is not None:
+                matrix[:, row, column] += sign * value
+            source[:, row] -= sign * value * known
+
+
+def _stamp_capacitor(capacitor, matrix, source, where, s):
+    admittance = s * capacitor.value
+    for end, other in ((capacitor.first, capacitor.second), (capacitor.second, capacitor.first)):
+        row = where[end][0]
+        if row is None:
+            continue
+        for node, sign in ((end, 1.0), (other, -1.0)):
+            column, known = where[node]
+            if column is not None:
+                matrix[:, row, column] += sign * admittance
+            source[:, row] -= sign * admittance * known
+
+
+def _places(model, control, y):
+    """Each node a network names, as its column in the solution or None, and a known voltage.
+
+    The OA's input gates are solved with X, CONTROL volts above it.
+    """
+    where = {"0": (None, 0.0), "Y": (None, y), "G": (0, 0.0), "X": (1, 0.0), "S": (2, 0.0),
+             OA_INPUT: (1, 0.0 if control is None else control)}
+    for number, name in enumerate(model.network.nodes, start=3):
+        where[name] = (number, 0.0)
+    return where
+
+
+def _solve(model, freqs, control=None, current=0.0):
+    """Node voltages G, X and S over FREQS, then those of the network.
+
+    Without CONTROL, Y is 1 V and the loop is closed. With it, Y is at 0 and
+    the loop is broken at the OA's input. The ideal OA then takes CONTROL as
+    its input. A network has its OA input gates split from X, as the loop
+    bench's probe splits them, CONTROL volts above X and with CURRENT
+    amperes injected into them.
+    """
     s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
     count = len(s)
     c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
     c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
-    matrix = np.zeros((count, 3, 3), dtype=complex)
-    source = np.zeros((count, 3), dtype=complex)
+    size = 3 + (len(model.network.nodes) if model.network else 0)
+    matrix = np.zeros((count, size, size), dtype=complex)
+    source = np.zeros((count, size), dtype=complex)
     g, x, n = 0, 1, 2
     y = 0.0 if control is not None else 1.0
+    where = _places(model, control, y) if model.network else None
 
     # G: OA output, its load, and the capacitances
-    matrix[:, g, g] = model.g_oa + s * (c_g + c_gx)
+    matrix[:, g, g] = s * (c_g + c_gx + model.c_gs)
     matrix[:, g, x] = -s * c_gx
-    if control is None:
-        matrix[:, g, x] -= model.gm_a
-        source[:, g] -= model.gm_a * y
-    else:
-        source[:, g] += model.gm_a * control
+    matrix[:, g, n] = -s * model.c_gs
+    if model.network is None:
+        matrix[:, g, g] += model.g_oa
+        if control is None:
+            matrix[:, g, x] -= model.gm_a
+            source[:, g] -= model.gm_a * y
+        else:
+            source[:, g] += model.gm_a * control
 
     # X: Rx and the source, capacitances, and MN1 down to S
-    matrix[:, x, x] = model.g_x + s * (model.c_out + model.c_tail + c_gx) + model.g_stack
-    matrix[:, x, g] = -s * c_gx + model.gm1
-    matrix[:, x, n] = -model.gms1 - model.g_stack
+    matrix[:, x, x] += model.g_x + s * (model.c_out + model.c_tail + c_gx) + model.g_stack
+    matrix[:, x, g] += model.gm1 - s * c_gx
+    matrix[:, x, n] -= model.gms1 + model.g_stack
     source[:, x] += s * model.c_tail * y
 
     # S: MN1 to MN4 in, the sink's capacitance out
-    matrix[:, n, n] = 2 * (model.gms1 + model.g_stack) + 2 * model.gms3 + s * model.c_s
-    matrix[:, n, g] = -2 * model.gm1
-    matrix[:, n, x] = -model.g_stack
+    matrix[:, n, n] += 2 * (model.gms1 + model.g_stack) + 2 * model.gms3 + s * (model.c_s + model.c_gs)
+    matrix[:, n, g] -= 2 * model.gm1 + s * model.c_gs
+    matrix[:, n, x] -= model.g_stack
+    if model.gm3:
+        matrix[:, n, where["VB"][0]] -= 2 * model.gm3
+
+    # The network, and the probe's current into the OA's input gates
+    if model.network is not None:
+        for device in model.network.devices:
+            _stamp_device(device, matrix, source, where, s)
+        for capacitor in model.network.capacitors:
+            _stamp_capacitor(capacitor, matrix, source, where, s)
+        source[:, x] += current
     return np.linalg.solve(matrix, source[:, :, None])[:, :, 0]
 
 
+def _probe_current(model, freqs, voltages, control, current):
+    """Current through the probe from the OA's input gates to X.
+
+    It is the injected current less what the gates' capacitances draw.
+    """
+    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
+    where = _places(model, control, 0.0)
+
+    def voltage(node):
+        column, known = where[node]
+        return known + (voltages[:, column] if column is not None else 0.0)
+
+    flowing = np.full(len(s), complex(current))
+    for capacitor in model.network.capacitors:
+        for end, other in ((capacitor.first, capacitor.second), (capacitor.second, capacitor.first)):
+            if end == OA_INPUT:
+                flowing -= s * capacitor.value * (voltage(end) - voltage(other))
+    return flowing
+
+
 def loop_gain(model, freqs):
-    """T(f) of the X loop broken at the OA's input, positive at low frequency."""
-    return -_solve(model, freqs, control=1.0)[:, 1]
+    """T(f) of the X loop broken at the OA's input, positive at low frequency.
+
+    The ideal OA is driven straight. A network is broken as the loop bench
+    breaks it: the OA's input gates, with their capacitances, are split from
+    X, and Tian's gain comes from one voltage and one current injection.
+    """
+    if model.network is None:
+        return -_solve(model, freqs, control=1.0)[:, 1]
+    runs = []
+    for control, current in ((1.0, 0.0), (0.0, 1.0)):
+        voltages = _solve(model, freqs, control, current)
+        runs.append((voltages[:, 1] + control, _probe_current(model, freqs, voltages, control, current)))
+    return probe.loop_gain(*runs)
 
 
 def outputs(model, freqs):
@@ -134,6 +282,8 @@ def outputs(model, freqs):
     v_g, v_s = nodes[:, 0], nodes[:, 2]
     zp = -(model.gm1 * v_g - (model.gms1 + model.g_stack) * v_s)
     zm = model.gms3 * v_s
+    if model.gm3:
+        zm -= model.gm3 * nodes[:, _places(model, None, 1.0)["VB"][0]]
     return zp, zm
 
 
@@ -217,6 +367,67 @@ def _capacitance(point, size, name):
     return point[name] * size.width
 
 
+def _node(name):
+    """A node of the circuit as a network names it, held nodes as 0."""
+    return "0" if name in HELD_NODES else name
+
+
+def _gate_source(point, width):
+    """Gate capacitance other than to the drain, all taken to the source."""
+    return (point["cgg_w"] - point["cgd_w"]) * width
+
+
+def _device_capacitors(point, width, drain, gate, source, body):
+    """Capacitances of one device between its nodes.
+
+    The drain capacitance other than to the gate is taken to the body.
+    """
+    gate_drain = point["cgd_w"] * width
+    found = [Capacitor(gate, drain, gate_drain),
+             Capacitor(gate, source, _gate_source(point, width)),
+             Capacitor(drain, body, point["cdd_w"] * width - gate_drain)]
+    if source != body:
+        found.append(Capacitor(source, body, point["cjd_w"] * width))
+    return found
+
+
+def network(points, devices, variant):
+    """The wide OA and node VB as devices and capacitances between named nodes.
+
+    A pair that does not conduct at this Y is left out with its tail device.
+    MN3 and MN4 give VB only their gate capacitance, since the model takes
+    their currents at S.
+    """
+    elements, capacitors = [], []
+    circuit = moccii.circuit(variant)
+    names = [name for name in circuit if name.startswith("MOA")] + ["MNB9", "MPB13"]
+    for name in names:
+        if name not in points:
+            continue
+        device, point, width = circuit[name], points[name], devices[name].width
+        terminals = (device.drain, device.gate, device.source, device.body)
+        drain, gate, source, body = (_node(terminal) for terminal in terminals)
+        gate = OA_INPUT if gate == "X" else gate
+        elements.append(SmallSignal(name, drain, gate, source, body, point["gm"], point["gmb"], point["gds"],
+                                    LAG_SHARE * _gate_source(point, width)))
+        capacitors += _device_capacitors(point, width, drain, gate, source, body)
+    for name in ("MN3", "MN4"):
+        capacitors += _device_capacitors(points[name], devices[name].width, "0", "VB", "S", "0")
+
+    # Capacitors between two held nodes, or across one node, change nothing.
+    held = ("0", "Y")
+    capacitors = [capacitor for capacitor in capacitors if capacitor.first != capacitor.second
+                  and not (capacitor.first in held and capacitor.second in held)]
+
+    # Nodes to solve for, in the order met
+    nodes = []
+    for element in elements:
+        for node in (element.drain, element.source, element.body):
+            if node not in ("0", "X", "Y", "G", "S") and node not in nodes:
+                nodes.append(node)
+    return Network(tuple(nodes), tuple(elements), tuple(capacitors))
+
+
 def build_model(op, signal, sizing, variant, rx, wiring):
     """Loop model from the table points of one operating point."""
     devices, points, oa = sizing.devices, op["points"], op["oa"]
@@ -225,29 +436,39 @@ def build_model(op, signal, sizing, variant, rx, wiring):
         return _capacitance(points[device], devices[device], name)
 
     mn1, mn3 = points["MN1"], points["MN3"]
-
-    # The X device of each conducting pair: its gate to drain goes to ground,
-    # its gate to tail sees half of X, since the tail follows both gates.
-    pair_devices = ["MOA1"] if oa["pmos"] else []
-    if variant == "wide" and oa["nmos"]:
-        pair_devices.append("MOA6")
-    pair_drain = sum(cap(name, "cgd_w") for name in pair_devices)
-    pair_tail = sum(cap(name, "cgg_w") - cap(name, "cgd_w") for name in pair_devices) / 2
-
     source_drain = cap("MPB2", "cdd_w")
     if variant == "paper":
+        # The OA is taken as gm_a alone. The X device of its pair has its
+        # gate to drain to ground, and its gate to tail sees half of X,
+        # since the tail follows both gates.
+        pair_drain = cap("MOA1", "cgd_w") if oa["pmos"] else 0.0
+        pair_tail = (cap("MOA1", "cgg_w") - cap("MOA1", "cgd_w")) / 2 if oa["pmos"] else 0.0
         c_gx = cap("MN1", "cgd_w")
         drain = cap("MN1", "cdd_w") - c_gx
         outputs_g = cap("MOA2", "cdd_w") + cap("MOA4", "cdd_w")
-    else:
-        c_gx = 0.0
-        drain = cap("MC1", "cdd_w")
-        outputs_g = cap("MOA12", "cdd_w") + cap("MOA14", "cdd_w")
-    c_g = cap("MN1", "cgg_w") + cap("MN2", "cgg_w") - c_gx + outputs_g
+        c_g = cap("MN1", "cgg_w") + cap("MN2", "cgg_w") - c_gx + outputs_g
+        c_gs = gm3 = 0.0
+        solved = None
 
-    # Node S: the sources of MN1 to MN4, taken as their drains' junction and
-    # overlap, and the sink cascode's drain.
-    c_s = sum(cap(name, "cjd_w") + cap(name, "cgd_w") for name in ("MN1", "MN2", "MN3", "MN4"))
+        # Node S: the sources of MN1 to MN4, taken as their drains' junction
+        # and overlap, and the sink cascode's drain.
+        c_s = sum(cap(name, "cjd_w") + cap(name, "cgd_w") for name in ("MN1", "MN2", "MN3", "MN4"))
+    else:
+        # The OA and VB are solved node by node, and the network holds the
+        # pair gates at X and the OA's drains at G.
+        pair_drain = pair_tail = c_gx = 0.0
+        drain = cap("MC1", "cdd_w")
+        solved = network(points, devices, variant)
+        gm3 = mn3["gm"]
+
+        # MN1 and MN2 take their gate capacitance other than to the drain
+        # whole to S. S follows G by about half, so grounding that share
+        # would put twice its effect on G.
+        c_g = cap("MN1", "cgd_w") + cap("MN2", "cgd_w")
+        c_gs = sum(_gate_source(points[name], devices[name].width) for name in ("MN1", "MN2"))
+
+        # Node S: the sources' junctions, taken as their drains'
+        c_s = sum(cap(name, "cjd_w") for name in ("MN1", "MN2", "MN3", "MN4"))
     c_s += cap("MNB2", "cdd_w")
 
     return LoopModel(
@@ -263,6 +484,9 @@ def build_model(op, signal, sizing, variant, rx, wiring):
         c_out   = drain + source_drain + pair_drain + wiring,
         c_tail  = pair_tail,
         c_s     = c_s,
+        c_gs    = c_gs,
+        gm3     = gm3,
+        network = solved,
     )
 
 
@@ -272,10 +496,10 @@ def hand_figures(model, load):
     if model.placement == "miller":
         ccomp = model.ccomp + model.c_gx
         unity = miller_unity(model.gm_a, ccomp)
-        second = miller_second_pole(gm2, ccomp, model.c_g, model.c_loop)
+        second = miller_second_pole(gm2, ccomp, model.c_gate, model.c_loop)
         zero = miller_zero(gm2, ccomp)
     else:
-        unity = ground_unity(model.gm_a, gm2, load, model.c_g, model.ccomp)
+        unity = ground_unity(model.gm_a, gm2, load, model.c_gate, model.ccomp)
         second = ground_second_pole(load, model.c_loop)
         zero = math.inf
     return {"ugf": unity, "p2": second, "zero": zero, "pm": two_pole_margin(unity, second, zero)}
@@ -299,6 +523,13 @@ class LoopPoint:
     load: float             # Rx in parallel with r_X
 
 
+def _bias_points(model, op, currents, vdd):
+    """Table points of VB's diode and source, which the DC prediction does not keep."""
+    vb = op["nodes"]["VB"]
+    return {"MNB9":  model.point("MNB9", currents["MNB9"], vb, 0.0),
+            "MPB13": model.point("MPB13", currents["MPB13"], vdd - vb, 0.0)}
+
+
 def loop_points(sizing, specification, conditions, choices, tables):
     """Loop models of a sizing at every corner and at three values of Y."""
     variant = sizing.variant
@@ -312,6 +543,8 @@ def loop_points(sizing, specification, conditions, choices, tables):
         for label in Y_POINTS:
             op = moccii_predict.operating_point(model, variant, conditions, currents, corner.vdd, levels[label])
             signal = moccii_predict.small_signal(op, variant, rx)
+            if variant == "wide":
+                op["points"].update(_bias_points(model, op, currents, corner.vdd))
             points.append(LoopPoint(corner, label, build_model(op, signal, sizing, variant, rx, choices.wiring),
                                     signal["load"]))
     return points
@@ -401,7 +634,7 @@ def loop_figures(points, side, placement, specification, prefix=""):
             figures.append(Figure(f"{prefix}hand_zero_mhz.{point.label}", name, hand["zero"] / 1e6, NO_LIMIT))
         figures.append(Figure(f"{prefix}c_loop_ff.{point.label}", name, model.c_loop * 1e15, NO_LIMIT))
         figures.append(Figure(f"{prefix}c_out_ff.{point.label}", name, model.c_out * 1e15, NO_LIMIT))
-        figures.append(Figure(f"{prefix}c_g_ff.{point.label}", name, model.c_g * 1e15, NO_LIMIT))
+        figures.append(Figure(f"{prefix}c_g_ff.{point.label}", name, model.c_gate * 1e15, NO_LIMIT))
     for (key, name), rows in by_corner.items():
         least = moccii_predict.worst(rows)
         figures.append(Figure(f"{prefix}{key}", name, least.value, least.limit, least.note))
