@@ -5,6 +5,7 @@
 import dataclasses
 import math
 import statistics
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -464,3 +465,9 @@ def test_paper_systematic_offset_against_an_operating_point(predictions, header,
     simulated = spice.parse_values(spice.run(deck, tmp_path))["offset_mv"]
     assert simulated == pytest.approx(11.0, rel=0.1)
     assert predicted == pytest.approx(simulated, rel=0.15)
+
+
+def test_bias_fraction_of_one_sixth_reads_back_as_one_over_six():
+    line = moccii_size._line("bias_fraction", 1 / 6)
+    value = tomllib.loads(line)["bias_fraction"]
+    assert abs(1 / value - 6) < 1e-9

@@ -95,13 +95,13 @@ def test_worst_bandwidth_corner_in_both_orders(first, second):
     simulated = {"bw_zp": [("tt_1v80_27C", first, "schematic")],
                  "bw_zm2": [("ss_1v62_125C", second, "schematic")]}
     expected = "tt_1v80_27C" if first < second else "ss_1v62_125C"
-    assert report.worst_bandwidth_corner(simulated, {}) == expected
+    assert report.worst_bandwidth_corner(simulated, {}) == (expected, "simulated")
 
 
 def test_worst_bandwidth_corner_falls_back_on_the_prediction():
     predicted = {("bw_zm1_mhz.middle", "ff_1v62_125C"): 59.0, ("bw_zm1_mhz.middle", "tt_1v80_27C"): 105.0,
                  ("bw_zp_mhz.middle", "tt_1v80_27C"): math.nan}
-    assert report.worst_bandwidth_corner({}, predicted) == "ff_1v62_125C"
+    assert report.worst_bandwidth_corner({}, predicted) == ("ff_1v62_125C", "predicted")
 
 
 def test_report_lists_the_misses_and_names_the_run(tmp_path):
@@ -115,7 +115,7 @@ def test_report_lists_the_misses_and_names_the_run(tmp_path):
     assert "- nonlin_zp/schematic: 0.6 % (at most 0.5) at tt_1v80_27C" in text
     assert "- bw_zp_mhz.middle at tt_1v80_27C: nan against >= 50" in text
     assert "- bw_zm1 at ss_1v62_125C: predicted 80, simulated 48 (-40.0 %)" in text
-    assert "at tt_1v80_27C and at ss_1v62_125C (the corner of the lowest output bandwidth)" in text
+    assert "at tt_1v80_27C and at ss_1v62_125C (the corner of the lowest simulated output bandwidth)" in text
     for kind in ("ac", "dc"):
         plot = tmp_path / "reports" / f"moccii-wide-{kind}.svg"
         assert plot.read_text().lstrip().startswith("<?xml")

@@ -204,13 +204,14 @@ def _columns(folder, name, vectors):
 
 
 def worst_bandwidth_corner(simulated, predicted):
-    """The corner of the lowest output bandwidth, simulated first, else predicted."""
+    """The corner of the lowest output bandwidth and whether it was simulated or predicted."""
     found = [(value, _corner(where)) for name in BANDWIDTHS for where, value, _ in simulated.get(name, [])
              if not SAMPLE.search(where) and not math.isnan(value)]
-    if not found:
-        found = [(value, corner) for (figure, corner), value in predicted.items()
-                 if figure in (PREDICTED[name] for name in BANDWIDTHS) and not math.isnan(value)]
-    return min(found)[1] if found else None
+    if found:
+        return min(found)[1], "simulated"
+    found = [(value, corner) for (figure, corner), value in predicted.items()
+             if figure in (PREDICTED[name] for name in BANDWIDTHS) and not math.isnan(value)]
+    return (min(found)[1], "predicted") if found else (None, None)
 
 
 def plot_ac(folder, corners, path):
@@ -298,7 +299,7 @@ def write(variant, root, out):
 
     # Plots
     out.mkdir(parents=True, exist_ok=True)
-    worst = worst_bandwidth_corner(simulated, predicted)
+    worst, source = worst_bandwidth_corner(simulated, predicted)
     corners = [TYPICAL] + ([worst] if worst and worst != TYPICAL else [])
     ac_plot = out / PLOT_NAME.format(variant=variant, kind="ac")
     dc_plot = out / PLOT_NAME.format(variant=variant, kind="dc")
@@ -366,7 +367,7 @@ def write(variant, root, out):
         "## 6 Plots",
         "",
         f"The transconductance from Y to each output at {' and at '.join(corners)}"
-        + (" (the corner of the lowest output bandwidth)" if len(corners) > 1 else "")
+        + (f" (the corner of the lowest {source} output bandwidth)" if len(corners) > 1 else "")
         + f", from the ac bench of the same run.",
         "",
         f"![ac]({ac_plot.name})",

@@ -408,7 +408,8 @@ CHOICE_NOTES = {
 
 
 def _line(key, value, note=None, width=16):
-    text = f'"{value}"' if isinstance(value, str) else f"{value:g}"
+    # Fifteen digits, so that a choice such as 1/6 reads back as one.
+    text = f'"{value}"' if isinstance(value, str) else f"{value:.15g}"
     line = f"{key:<{width}} = {text}"
     return f"{line:<36} # {note}" if note else line
 

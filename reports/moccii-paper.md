@@ -715,7 +715,7 @@ The prediction misses 226 figures at their corners.
 
 ## 6 Plots
 
-The transconductance from Y to each output at tt_1v80_27C and at ss_1v62_m40C (the corner of the lowest output bandwidth), from the ac bench of the same run.
+The transconductance from Y to each output at tt_1v80_27C and at ss_1v62_m40C (the corner of the lowest simulated output bandwidth), from the ac bench of the same run.
 
 ![ac](moccii-paper-ac.svg)
 

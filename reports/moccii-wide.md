@@ -747,7 +747,7 @@ The prediction misses 321 figures at their corners.
 
 ## 6 Plots
 
-The transconductance from Y to each output at tt_1v80_27C and at ss_1v62_m40C (the corner of the lowest output bandwidth), from the ac bench of the same run.
+The transconductance from Y to each output at tt_1v80_27C and at ss_1v62_m40C (the corner of the lowest predicted output bandwidth), from the ac bench of the same run.
 
 ![ac](moccii-wide-ac.svg)
 
