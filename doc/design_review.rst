@@ -56,12 +56,14 @@ number in that record.
        IBIAS and predicts supply_ua by named branch. The dc bench prints
        idd_ua, the sink current and the cascode margins at every corner in
        sign-off; the wide schematic meets supply_current at all nine. In the
-       wide sign-off run of reports/moccii-wide.md the sink carries 102.8 uA at
-       ss_1v62_m40C and 103.0 uA at ff_1v98_125C. The sink is sized for
+       wide sign-off run of reports/moccii-wide.md the sink carries 101.8 uA at
+       ss_1v62_m40C and 102.5 uA at ff_1v98_125C. The sink is sized for
        4·IBIAS plus the 3.125 uA of the VC diode, which returns into node S,
-       so MN1 to MN4 share 99.7 uA and 99.8 uA. The margins of MNB3, MPB1
-       and MPB9 are 69 mV, 67 mV and 69 mV at ss_1v62_m40C, and 104 mV,
-       110 mV and 109 mV at ff_1v98_125C.
+       so MN1 to MN4 share 98.7 uA and 99.4 uA, within 2 % of 100 uA. The
+       margins of MNB3, MPB1 and MPB9 are 31 mV, 73 mV and 75 mV at
+       ss_1v62_m40C, and 62 mV, 114 mV and 113 mV at ff_1v98_125C. The sink
+       is aimed at 35 mV at tt, so that MN1 and MC1 keep their room at
+       125 °C (finding 2.8).
      - covered now
    * - 2.3
      - Both variants were built into the same paths, so one variant's run
@@ -107,8 +109,8 @@ number in that record.
        the 6 MHz crossing. The loop model now solves the wide OA's own
        nodes and VB, broken as the bench breaks the loop, and CCOMP is
        sized with it. In the wide sign-off run of that report the bench
-       measures 49.4° (ff_1v98_m40C) to 63.3° against 50.6° to 70.4°
-       predicted, 55.7° against 54.8° at tt_1v80_27C. The model runs 14°
+       measures 49.2° (ff_1v98_m40C) to 62.1° against 50.8° to 69.0°
+       predicted, 55.5° against 54.9° at tt_1v80_27C. The model runs 14°
        high at ff_1v62_m40C, where a pair whose tail has left saturation
        still conducts and the operating point takes it as off.
      - covered now for the wide variant
@@ -144,19 +146,25 @@ number in that record.
      - medium
      - The headroom inequality, body effect included, is a hard sizing check
        for every stacked device at both ends of the sweep. VC comes from a
-       replica stack.
+       diode on node S. VB comes from a copy of MN3 at MN3's current
+       density on a foot in triode, so that S no longer rises by the fall
+       of MN3's V_GS from -40 °C to 125 °C. MC1 to MC4 are 2 um long.
      - tests/test_moccii_size.py, test_headroom_is_judged_with_x_at_0v51_at_every_1v62_corner:
        the prediction judges MN1 (paper) and MC1 (wide) with X at 0.51 V at
-       all four 1.62 V corners. The wide sizing still misses this
-       inequality, as the reason of the pending row brief:sizing:moccii
-       states. The dc bench prints the margins of MN1, MC1, MNB1 and MNB2
+       all four 1.62 V corners. tests/test_moccii_size.py,
+       test_vb_stack_against_an_operating_point and
+       test_node_s_rises_less_than_mn3_falls_from_cold_to_hot cover the VB
+       stack. The dc bench prints the margins of MN1, MC1, MNB1 and MNB2
        at the sweep bottom in every sign-off run. In the wide sign-off run
-       of reports/moccii-wide.md, MC1's margin is -107 mV at ss_1v62_125C and -79 mV at
-       ff_1v62_125C against -103 mV and -72 mV predicted, and those two
-       corners miss gm_zp and the three linearity rows. At the two 1.62 V
-       corners at -40 °C the margins of MN1 and MC1 are 81 mV and 80 mV
-       (ss) and 76 mV and 101 mV (ff), and the rows hold.
-     - covered now, inequality open at 125 °C
+       of reports/moccii-wide.md they are 73 mV, 59 mV, 52 mV and 34 mV at
+       ss_1v62_125C, 65 mV, 85 mV, 53 mV and 19 mV at ff_1v62_125C, 68 mV,
+       193 mV, 26 mV and 49 mV at ss_1v62_m40C, and 60 mV, 215 mV, 28 mV
+       and 35 mV at ff_1v62_m40C. Node S is 0.153 V at ss_1v62_m40C and
+       0.219 V at ss_1v62_125C, where it was 0.233 V and 0.340 V with a
+       lone VB diode. Every transconductance and linearity row holds at all
+       nine corners. The sink keeps under 50 mV at several corners, which
+       the prediction lists and brief:sizing:moccii states.
+     - covered now; the 50 mV aim is short on the sink
    * - 2.9
      - A prototype settled with X at VDD and MN1 off at several 125 °C
        corners, and gave 1.5 % nonlinearity on ZP at ss 1.62 V, -40 °C.
@@ -171,7 +179,7 @@ number in that record.
        diode was fed from PB, whose branch VCN cascodes, and that loop held
        VCN near 0.35 V with the IBIAS pin far above VDD. The VCN diode is
        now fed from VCP. In the wide sign-off run of reports/moccii-wide.md the wide
-       schematic settles in 0.96 us to 1.49 us at all nine corners, and its
+       schematic settles in 1.87 us to 2.28 us at all nine corners, and its
        dc sweep follows the line at every corner. The paper schematic
        settles 9.2 mV to 14.1 mV from Y, its systematic offset, so its
        startup row has no figure, as signoff/pending states.
@@ -211,7 +219,7 @@ checked by the shortest run that shows it, where the part exists.
        gm/ID at 25 uA is 15.8 /V, so the miss is larger than stated.
        The six _mc rows run the dc bench over the 40 seeds in sign-off. In
        the wide sign-off run of reports/moccii-wide.md every sample holds, gm_zp from
-       9.97 uS to 10.37 uS and nonlin_zp at most 0.46 %. Every sample of
+       9.96 uS to 10.35 uS and nonlin_zp at most 0.23 %. Every sample of
        the paper variant misses, as signoff/pending states.
      - covered now
    * - 2
@@ -224,8 +232,8 @@ checked by the shortest run that shows it, where the part exists.
        gm of the two pairs.
      - The loop bench runs at Y = VDD/2 - 0.3 V, VDD/2 and VDD/2 + 0.3 V at
        every corner and prints the smallest margin. In the wide sign-off run
-       of reports/moccii-wide.md at tt_1v80_27C the margins are 57.1°, 55.7°
-       and 61.3° from the bottom of the sweep up, the smallest at VDD/2.
+       of reports/moccii-wide.md at tt_1v80_27C the margins are 56.7°, 55.5°
+       and 60.6° from the bottom of the sweep up, the smallest at VDD/2.
      - covered now
 
 4 Findings of the table build
@@ -375,6 +383,6 @@ listed below by their number in that record.
      - (Rx ∥ r_X)/(1 + T0), with Rx connected as in the zout bench.
      - tests/test_moccii_size.py, test_x_resistance_of_the_review_case:
        49 Ohm for r_X = 10 MOhm, A_OA = 100 and gm1 = 410 uS. In the wide
-       sign-off run of reports/moccii-wide.md, zout.rx_ohm is 1.48 Ohm at
-       tt_1v80_27C against 1.33 Ohm predicted, 11 % apart.
+       sign-off run of reports/moccii-wide.md, zout.rx_ohm is 2.37 Ohm at
+       tt_1v80_27C against 2.03 Ohm predicted, 16 % apart.
      - covered now

@@ -471,3 +471,75 @@ def test_bias_fraction_of_one_sixth_reads_back_as_one_over_six():
     line = moccii_size._line("bias_fraction", 1 / 6)
     value = tomllib.loads(line)["bias_fraction"]
     assert abs(1 / value - 6) < 1e-9
+
+
+# ---------------------------------------------------------------------------
+# VB stack of the wide variant
+# ---------------------------------------------------------------------------
+
+def test_vb_stack_against_an_operating_point(tables, specification, predictions, header, tmp_path):
+    entry = predictions["wide"]
+    op, _ = typical_point(tables, specification, entry["sizing"], entry["conditions"])
+    deck = "\n".join([
+        "* VB stack of the wide variant",
+        f'.include "{header}"',
+        f'.include "{ROOT / "cells" / "wide" / "moccii.spice"}"',
+        *loop.bench_lines(moccii.PORTS, "moccii", 1.8, 0.9),
+        ".control",
+        "op",
+        "let foot = v(xdut.sb)",
+        "let gate = v(xdut.vb)",
+        "let node = v(xdut.s)",
+        "print foot gate node",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    simulated = spice.parse_values(spice.run(deck, tmp_path))
+    assert op["nodes"]["SB"] == pytest.approx(simulated["foot"], abs=0.01)
+    assert op["nodes"]["VB"] == pytest.approx(simulated["gate"], abs=0.01)
+    assert op["nodes"]["S"] == pytest.approx(simulated["node"], abs=0.01)
+
+
+def test_node_s_rises_less_than_mn3_falls_from_cold_to_hot(tables, specification, predictions):
+    # A lone strong-inversion diode held VB within 10 mV over temperature,
+    # so S rose by the 100 mV that V_GS of MN3 fell. The foot's drop rises
+    # too, as the sink's V_DS,sat does, but by well under that.
+    entry = predictions["wide"]
+    sizing, conditions = entry["sizing"], entry["conditions"]
+    currents = moccii_predict.branch_currents(sizing, conditions, "wide")
+    rx = moccii_predict.load_resistance(specification)
+    nodes = {}
+    for name in ("ss_1v62_m40C", "ss_1v62_125C"):
+        case = corner(specification, name)
+        model = moccii_predict.CornerModel(tables, sizing, case, rx)
+        op = moccii_predict.operating_point(model, "wide", conditions, currents, case.vdd, case.vdd / 2)
+        nodes[name] = op["nodes"]
+    cold, hot = nodes["ss_1v62_m40C"], nodes["ss_1v62_125C"]
+    gate_fall = (cold["VB"] - cold["S"]) - (hot["VB"] - hot["S"])
+    rise = hot["S"] - cold["S"]
+    assert gate_fall > 0.08
+    assert rise < 0.7 * gate_fall
+
+
+def test_vb_foot_without_a_crossing_fails(tmp_path, tables, specification):
+    text = moccii.sizing_path(ROOT, "wide").read_text()
+    start = text.index("[device.MNB11]")
+    stop = text.index("\n\n", start)
+    block = text[start:stop].replace("length       = 8", "length       = 0.5").replace(
+        "fingers      = 10", "fingers      = 200")
+    assert block != text[start:stop]
+    path = tmp_path / "moccii-wide.toml"
+    path.write_text(text[:start] + block + text[stop:])
+    sizing = moccii.load_sizing(path)
+    _, conditions, _ = inputs("wide")
+    model = moccii_predict.CornerModel(tables, sizing, corner(specification, "tt_1v80_27C"),
+                                       moccii_predict.load_resistance(specification))
+    with pytest.raises(moccii_predict.PredictError, match="the VB foot finds no drain voltage"):
+        moccii_predict.vb_foot(model, conditions.bias_current / 8)
+
+
+def test_vb_foot_too_narrow_for_the_grid_fails(tmp_path, tables, specification):
+    path = edited(tmp_path, "wide", "[choices.vb_foot]\nlength       = 8", "[choices.vb_foot]\nlength       = 0.5")
+    conditions, choices = moccii_size.load_choices(path, "wide")
+    with pytest.raises(SizingError, match="the VB foot of L = 0.5 um needs W = "):
+        moccii_size.size("wide", conditions, choices, tables, corner(specification, "tt_1v80_27C").vdd)

@@ -165,8 +165,15 @@ def _oa(variant):
 
 
 def _wide_bias():
-    """VC of the MC cascodes, and the gate of the OA's folded-cascode sources."""
+    """VB from a replica of MN3, VC of the MC cascodes, and the OA sources' gate."""
     return [
+        # VB is a copy of MN3 at MN3's current density standing on a foot
+        # in triode, so that S sits near the foot's drop at every corner. A
+        # lone diode in strong inversion moves VB by about 10 mV from -40 C
+        # to 125 C while V_GS of MN3 falls by 100 mV, and S rose with it.
+        _nfet("MNB9",  "vb_replica", "VB",  "VB",  "SB"),
+        _nfet("MNB11", "vb_foot",    "SB",  "VB",  "VSS"),
+
         # A diode of reduced W/L from VC to node S keeps MN's drains a
         # fixed step above S over the corners.
         _pfet("MPB14", "source",    "VC",  "PB",  "VDD"),
@@ -201,7 +208,8 @@ def circuit(variant):
                for device in _current_amplifier(variant).devices]
     devices += _oa(variant) + _bias() + _latch_guard()
     if variant == "wide":
-        devices += _wide_bias()
+        replaced = {device.name for device in _wide_bias()}
+        devices = [device for device in devices if device.name not in replaced] + _wide_bias()
     return {device.name: device for device in devices}
 
 

@@ -400,7 +400,7 @@ def network(points, devices, variant):
     """
     elements, capacitors = [], []
     circuit = moccii.circuit(variant)
-    names = [name for name in circuit if name.startswith("MOA")] + ["MNB9", "MPB13"]
+    names = [name for name in circuit if name.startswith("MOA")] + ["MNB9", "MNB11", "MPB13"]
     for name in names:
         if name not in points:
             continue
@@ -524,9 +524,10 @@ class LoopPoint:
 
 
 def _bias_points(model, op, currents, vdd):
-    """Table points of VB's diode and source, which the DC prediction does not keep."""
-    vb = op["nodes"]["VB"]
-    return {"MNB9":  model.point("MNB9", currents["MNB9"], vb, 0.0),
+    """Table points of VB's replica, foot and source, which the DC prediction does not keep."""
+    vb, foot = op["nodes"]["VB"], op["nodes"]["SB"]
+    return {"MNB9":  model.point("MNB9", currents["MNB9"], vb - foot, foot),
+            "MNB11": model.point("MNB11", currents["MNB11"], foot, 0.0),
             "MPB13": model.point("MPB13", currents["MPB13"], vdd - vb, 0.0)}
 
 

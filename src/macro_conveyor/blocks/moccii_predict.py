@@ -21,6 +21,9 @@ PASSES = 6
 DRAIN_BOUNDS = (gmid.DRAIN_VOLTAGES[0], gmid.DRAIN_VOLTAGES[-1])
 BODY_BOUNDS  = (gmid.BODY_VOLTAGES[0], gmid.BODY_VOLTAGES[-1])
 
+# Range in which the drain of the VB foot is sought, in V.
+FOOT_RANGE = (0.10, 0.50)
+
 
 class PredictError(Exception):
     """A prediction cannot be made from the sizing and the tables."""
@@ -125,6 +128,7 @@ def branch_currents(sizing, conditions, variant):
             currents[name] = bias * ratio(name, "MNB3")
         currents["MPB14"] = reference_p * ratio("MPB14", "MPB9")
         currents["MNB10"] = currents["MPB14"]
+        currents["MNB11"] = currents["MNB9"]
         currents["MPB15"] = currents["MNB12"]
         for name in ("MOA9", "MOA10"):
             currents[name] = currents["MPB15"] * ratio(name, "MPB15")
@@ -204,6 +208,29 @@ class CornerModel:
         return voltage
 
 
+def vb_foot(model, current):
+    """Drain voltage of the VB foot, whose gate is VB above MN3's replica.
+
+    The foot needs less V_GS as its drain rises while VB rises with it, so
+    the one crossing is found by bisection.
+    """
+    def excess(drop):
+        foot = model.point("MNB11", current, drop, 0.0)["vgs"]
+        return foot - drop - model.diode("MNB9", current, drop)
+
+    low, high = FOOT_RANGE
+    if excess(low) < 0 or excess(high) > 0:
+        raise PredictError(f"the VB foot finds no drain voltage between {low:g} V and {high:g} V at "
+                           f"{model.corner.name}")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def operating_point(model, variant, conditions, currents, vdd, y):
     """Node voltages and device points with Y at the given voltage."""
     middle = vdd / 2
@@ -230,7 +257,11 @@ def operating_point(model, variant, conditions, currents, vdd, y):
     nodes.update(VCN=vcn, NR=nr, IBIAS=v_ibias)
 
     # Bias of MN3, MN4 and the cascodes
-    vb = model.diode("MNB9", currents["MNB9"])
+    if variant == "paper":
+        vb = model.diode("MNB9", currents["MNB9"])
+    else:
+        nodes["SB"] = vb_foot(model, currents["MNB9"])
+        vb = nodes["SB"] + model.diode("MNB9", currents["MNB9"], nodes["SB"])
     vcp = vdd - model.diode("MPB11", currents["MPB11"])
     nodes.update(VB=vb, VCP=vcp)
     # Node S, VC, the MN drains and G

@@ -25,7 +25,7 @@ GM_ID_GROUPS = {
 }
 DIODE_GROUPS = {
     "paper": ("diode_vcn", "diode_vcp", "diode_vb"),
-    "wide":  ("diode_vcn", "diode_vcp", "diode_vb", "diode_vc"),
+    "wide":  ("diode_vcn", "diode_vcp", "vb_foot", "diode_vc"),
 }
 
 # Drain and body voltages, in V, at which a group's width is found. The
@@ -67,8 +67,9 @@ class Choices:
     tail_current: float     # A, each OA pair
     fold_current: float     # A, each folded-cascode source (wide)
     bias_fraction: float    # of IBIAS, in each bias branch
-    margin: float           # V, VDS - VDSsat aimed for at tt on MN and the sink cascode
+    margin: float           # V, VDS - VDSsat aimed for at tt on MN, and on the paper sink cascode
     bias_margin: float      # V, the same on the bottom device of each low-voltage cascode
+    sink_margin: float      # V, the same on both devices of the 4·IBIAS sink at tt (wide)
     overlap: float          # V, least overlap of the two pairs (wide)
     phase_margin: float     # degrees, aimed for at every corner and Y
     placement: str          # "miller" (G to X), "ground" (G to VSS) or "either"
@@ -134,6 +135,7 @@ def load_choices(path, variant):
         bias_fraction = _number(table, "bias_fraction", where),
         margin        = _number(table, "margin_v", where),
         bias_margin   = _number(table, "bias_margin_v", where),
+        sink_margin   = _number(table, "sink_margin_v", where) if wide else 0.0,
         overlap       = _number(table, "overlap_v", where, positive=False) if wide else 0.0,
         phase_margin  = _number(table, "phase_margin_deg", where),
         placement     = placement,
@@ -180,7 +182,7 @@ def design_currents(variant, conditions, choices):
             "MOA6": tail / 2, "MOA7": tail / 2, "MOA8": tail,
             "MOA9": fold, "MOA10": fold, "MOA11": fold - tail / 2, "MOA12": fold - tail / 2,
             "MOA13": fold - tail / 2, "MOA14": fold - tail / 2, "MOA3": fold, "MOA4": fold,
-            "MPB14": branch, "MNB10": branch, "MNB12": branch, "MPB15": branch,
+            "MPB14": branch, "MNB10": branch, "MNB12": branch, "MPB15": branch, "MNB11": branch,
         })
     return currents
 
@@ -195,9 +197,6 @@ RATIO_ERROR = 0.1
 # Fingers of a central-cell device come in these steps, so that the rows
 # of the placement repeat whole.
 FINGER_STEP = {"mn": 4, "mc": 4, "pair_p": 8}
-
-# Passes of the split of X's room between MN1 and MC1.
-CASCODE_PASSES = 3
 
 # Length of the latch guard's pull-down, in um.
 GUARD_PULL_LENGTH = 0.5
@@ -249,6 +248,21 @@ def _diode(tables, device_type, group, current, voltage, body=0.0):
                           "choose a longer L")
     finger_width, fingers = _fit(width, group.finger_width)
     return DeviceSize(device_type, finger_width, group.length, fingers)
+
+
+def _vb_stack(tables, mirror, foot, current, bias, targets):
+    """Replica of MN3 at MN3's density on a foot in triode that drops S at tt."""
+    fingers = _even(mirror.fingers * current / bias)
+    replica = DeviceSize(mirror.type, mirror.finger_width, mirror.length, fingers)
+    point = tables.lookup("nfet_01v8", *NOMINAL, foot.length, foot.finger_width, targets["S"], 0.0,
+                          vgs=targets["VB"])
+    width = current / point["id_w"]
+    smallest = 2 * min(FINGER_WIDTHS)
+    if width < smallest:
+        raise SizingError(f"the VB foot of L = {foot.length:g} um needs W = {width:.3g} um, under the "
+                          f"smallest {smallest:g} um; choose a longer L")
+    finger_width, count = _fit(width, foot.finger_width)
+    return replica, DeviceSize("nfet_01v8", finger_width, foot.length, count)
 
 
 def _operating(tables, size, current, vds, vsb):
@@ -306,8 +320,13 @@ def size(variant, conditions, choices, tables, vdd):
     bias = conditions.bias_current
     branch = choices.bias_fraction * bias
     targets = {}
+    # The wide sink is aimed low at tt. S follows the VB foot, whose drop
+    # rises with temperature as the sink's V_DS,sat does, so the margin
+    # grows back at 125 C, where MN1 and MC1 need the room.
+    wide = variant == "wide"
+    sink_margin = choices.sink_margin if wide else choices.bias_margin
     sink = _operating(tables, devices["MNB3"], bias, 0.2, 0.0)
-    targets["NR"] = sink["vdsat"] + choices.bias_margin
+    targets["NR"] = sink["vdsat"] + sink_margin
     cascode = _operating(tables, devices["MNB4"], bias, 0.4, targets["NR"])
     targets["VCN"] = targets["NR"] + cascode["vgs"]
 
@@ -318,27 +337,25 @@ def size(variant, conditions, choices, tables, vdd):
     targets["VCP"] = vdd - source_gate
 
     tail = _operating(tables, devices["MNB2"], 4 * bias, 0.2, targets["NR"])
-    targets["S"] = targets["NR"] + tail["vdsat"] + margin
+    targets["S"] = targets["NR"] + tail["vdsat"] + (choices.sink_margin if wide else margin)
     mirror = _operating(tables, devices["MN3"], bias, conditions.output - targets["S"], targets["S"])
     targets["VB"] = targets["S"] + mirror["vgs"]
 
     devices["MNB5"] = _diode(tables, "nfet_01v8", groups["diode_vcn"], branch, targets["VCN"])
     devices["MPB11"] = _diode(tables, "pfet_01v8", groups["diode_vcp"], branch, source_gate)
     devices["MPB12"] = devices["MPB11"]
-    devices["MNB9"] = _diode(tables, "nfet_01v8", groups["diode_vb"], branch, targets["VB"])
+    if not wide:
+        devices["MNB9"] = _diode(tables, "nfet_01v8", groups["diode_vb"], branch, targets["VB"])
+    else:
+        devices["MNB9"], devices["MNB11"] = _vb_stack(tables, devices["MN3"], groups["vb_foot"], branch, bias,
+                                                      targets)
 
-    if variant == "wide":
-        # VC sits a diode's VGS above S. It splits the room under X at the
-        # sweep bottom evenly between MN1 and MC1: MN1's V_DS moves with X
-        # through MC1's output resistance, and the ZP line bows most where
-        # either device nears the edge of saturation.
-        bottom = vdd / 2 - conditions.sweep
+    if wide:
+        # VC sits a diode's VGS above S and keeps MN1 its margin at tt. MN1's
+        # current follows its V_DS through g_ds, which MN2 does not copy, so
+        # MN1 is served first; MC1 takes what is left of X's room.
         stack = _operating(tables, devices["MN1"], bias, 0.2, targets["S"])
         drain = targets["S"] + stack["vdsat"] + margin
-        for _ in range(CASCODE_PASSES):
-            cascode = _operating(tables, devices["MC1"], bias, bottom - drain, drain)
-            spare = bottom - targets["S"] - stack["vdsat"] - cascode["vdsat"]
-            drain = targets["S"] + stack["vdsat"] + spare / 2
         cascode = _operating(tables, devices["MC1"], bias, 0.4, drain)
         targets["VC"] = drain + cascode["vgs"]
         devices["MNB10"] = _diode(tables, "nfet_01v8", groups["diode_vc"], branch, targets["VC"] - targets["S"],
@@ -397,8 +414,9 @@ CHOICE_NOTES = {
     "tail_current_ua": "tail of each OA input pair",
     "fold_current_ua": "each folded-cascode source of the OA",
     "bias_fraction":   "current of each bias branch, of IBIAS",
-    "margin_v":        "VDS - VDSsat aimed for at tt on MN and the sink cascode",
+    "margin_v":        "VDS - VDSsat aimed for at tt on MN, and on the paper sink cascode",
     "bias_margin_v":   "the same on the bottom device of each low-voltage cascode",
+    "sink_margin_v":   "the same on both devices of the 4·IBIAS sink",
     "overlap_v":       "least overlap of the two input pairs",
     "phase_margin_deg": "aimed for at every corner and Y when CCOMP is sized",
     "ccomp_placement": "miller (G to X), ground (G to VSS) or either",
@@ -445,6 +463,8 @@ def sizing_text(path, variant, conditions, choices, design, generator):
         _line("margin_v", choices.margin, CHOICE_NOTES["margin_v"]),
         _line("bias_margin_v", choices.bias_margin, CHOICE_NOTES["bias_margin_v"]),
     ]
+    if wide:
+        lines.append(_line("sink_margin_v", choices.sink_margin, CHOICE_NOTES["sink_margin_v"]))
     if wide:
         lines.append(_line("overlap_v", choices.overlap, CHOICE_NOTES["overlap_v"]))
     lines += [
