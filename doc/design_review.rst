@@ -354,9 +354,13 @@ listed below by their number in that record.
        and peaking of the chosen Miller placement beside the loop and ac
        benches at all nine corners, the loop bench taking the smallest
        margin of three values of Y. The wide schematic's margin holds at
-       all nine corners. Every output rises 13.9 dB to 19.1 dB near 5 MHz
-       to 8 MHz and never falls 3 dB inside 10 GHz, since the outputs copy
-       the current into C_X, which holds the Miller CCOMP.
+       all nine corners. ZP rises 15.3 dB to 20.6 dB near 5.6 MHz to
+       7.9 MHz and never falls 3 dB inside 10 GHz, since the outputs copy
+       the current into C_X, which holds the Miller CCOMP. The record of
+       attempts on the wide variant's output bandwidth runs both placements
+       on the schematic: CCOMP from G to VSS leaves the loop unstable at
+       every corner, and with the OA's tails at a sixth its margin stays
+       under 21°.
      - prediction and benches covered now, bandwidth rows open
    * - 4.2
      - Each pair alone cannot cover the sweep, and long narrow pairs open a
