@@ -124,10 +124,13 @@ def test_unequal_bandwidths_give_their_spread_and_worst(order):
     assert figures["bw_spread_pct"] == pytest.approx((100 - 60) / 60 * 100, rel=2 * BANDWIDTH_TOLERANCE)
 
 
-def test_peaking_is_the_largest_of_the_outputs():
+@pytest.mark.parametrize("peaked", ["zp", "zm2"])
+def test_peaking_is_the_largest_of_the_outputs(peaked):
     quality = 2.0
     peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
-    figures, _ = ac.ac_figures(FREQUENCY, vectors(single_pole(80e6), zm2=second_order(60e6, quality)))
+    flat, ringing = single_pole(80e6), second_order(60e6, quality)
+    columns = vectors(ringing, zm2=flat) if peaked == "zp" else vectors(flat, zm2=ringing)
+    figures, _ = ac.ac_figures(FREQUENCY, columns)
     assert figures["peak_db"] == pytest.approx(peak, abs=PEAK_TOLERANCE)
 
 

@@ -95,6 +95,55 @@ def test_loop_that_never_crosses_unity_fails():
         loop.margins(frequency, 100 / (1 + 1j * frequency / 1e15))
 
 
+def twice_crossing(first_phase, second_phase):
+    """A loop gain that falls through unity, rises over it and falls again.
+
+    The phase turns from 0 at 1 kHz to FIRST_PHASE at 10 kHz, is held there
+    up to the rise and at SECOND_PHASE after. No point sits at 0 dB exactly.
+    """
+    frequency = np.logspace(3, 10, 701)
+    decade = np.log10(frequency)
+    decibels = np.interp(decade, [3, 5, 6, 7, 10], [40, -9, 11, -20, -60])
+    phase = np.where(decade < 6, first_phase, second_phase) * np.clip(decade - 3, 0, 1)
+    return frequency, 10 ** (decibels / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(-120, -150), (-150, -120)], ids=["worse_last", "worse_first"])
+def test_smallest_margin_of_several_crossings_counts(first, second):
+    figures = loop.margins(*twice_crossing(first, second))
+    assert figures["crossings"] == 3
+    assert figures["pm_deg"] == pytest.approx(30, abs=1e-6)
+
+
+@pytest.mark.parametrize("margins", [(62.0, 41.0, 55.0), (41.0, 62.0, 55.0)], ids=["middle_worst", "low_worst"])
+def test_bench_takes_the_step_of_y_with_the_smallest_margin(tmp_path, monkeypatch, margins):
+    # The probe runs are stood in for: each step of Y gets a loop gain that
+    # falls 20 dB a decade to unity at 1 MHz, its phase turning from 0 there
+    # to the margin asked for.
+    steps = {name: margin for (_, _, name), margin in zip(loop.Y_STEPS, margins)}
+    frequency = np.logspace(3, 10, 701)
+
+    def runs(folder, prefix="", part="sweep"):
+        return frequency if part == "sweep" else np.array([loop.LOW_HZ]), (prefix, part), None
+
+    def gain(tagged, _):
+        prefix, part = tagged
+        if part == "low":
+            return np.array([1000.0 + 0j])
+        turn = np.clip(np.log10(frequency) - 3, 0, 3) / 3
+        phase = -(180 - steps[prefix.rstrip("_")]) * turn
+        return 1e6 / frequency * np.exp(1j * np.radians(phase))
+
+    log = "\n".join(f"{name}_offset_mv = 0.2" for _, _, name in loop.Y_STEPS)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder: log)
+    monkeypatch.setattr(loop, "read_runs", runs)
+    monkeypatch.setattr(loop, "loop_gain", gain)
+    figures = loop.run_bench(tmp_path, tmp_path / "header.spice", WIDE, VDD, on_line=lambda line: None)
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["t0_db"] == pytest.approx(60.0)
+
+
 # ---------------------------------------------------------------------------
 # Netlist split
 # ---------------------------------------------------------------------------

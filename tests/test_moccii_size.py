@@ -543,3 +543,31 @@ def test_vb_foot_too_narrow_for_the_grid_fails(tmp_path, tables, specification):
     conditions, choices = moccii_size.load_choices(path, "wide")
     with pytest.raises(SizingError, match="the VB foot of L = 0.5 um needs W = "):
         moccii_size.size("wide", conditions, choices, tables, corner(specification, "tt_1v80_27C").vdd)
+
+
+class LinearFoot:
+    """A stand-in corner model: the foot needs 1.2 V - drop, the replica 0.6 V."""
+
+    def __init__(self, foot_top=1.2, replica=0.6):
+        self.corner = spec.Corner("tt_1v80_27C", "tt", 1.8, 27)
+        self.foot_top, self.replica = foot_top, replica
+
+    def point(self, name, current, vds, vsb):
+        assert name == "MNB11"
+        return {"vgs": self.foot_top - vds}
+
+    def diode(self, name, current, vsb=0.0):
+        assert name == "MNB9"
+        return self.replica
+
+
+def test_vb_foot_finds_the_crossing_by_hand():
+    # 1.2 - drop = drop + 0.6 at drop = 0.3 V
+    assert moccii_predict.vb_foot(LinearFoot(), 1e-6) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("foot_top", [0.79, 1.61], ids=["under_the_range", "over_the_range"])
+def test_vb_foot_past_either_end_of_its_range_fails(foot_top):
+    # The crossing (foot_top - 0.6) / 2 lies just under 0.10 V or just over 0.50 V.
+    with pytest.raises(moccii_predict.PredictError, match="the VB foot finds no drain voltage"):
+        moccii_predict.vb_foot(LinearFoot(foot_top), 1e-6)

@@ -2,6 +2,8 @@
 # test_post.py  figures of the dc and startup benches
 # ---------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -143,3 +145,10 @@ def test_garbled_data_fails(tmp_path, monkeypatch, capsys):
 
 def test_unknown_bench_fails():
     assert post.main(["ac"]) == 2
+
+
+def test_figure_that_is_not_finite_fails_the_bench(capsys):
+    assert post.print_figures({"gm_zp_us": 10.1, "nonlin_zp_pct": math.nan}) == 1
+    output = capsys.readouterr()
+    assert "nonlin_zp_pct is not a finite number" in output.err
+    assert "gm_zp_us = 10.1" in output.out and "nonlin_zp_pct =" not in output.out

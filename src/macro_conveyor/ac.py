@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from macro_conveyor import spice
-from macro_conveyor.post import PostError
+from macro_conveyor.post import PostError, print_figures
 
 AC_FILE    = "ac.txt"
 AC_VECTORS = ("gm_zp", "gm_zm1", "gm_zm2")
@@ -116,14 +116,7 @@ def main(argv=None):
         return 1
 
     # Figures that exist are printed even when another output has failed.
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            failures.append(f"{name} is not a finite number")
-            continue
-        print(f"{name} = {value:.6g}")
-    for failure in failures:
-        print(f"error: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return print_figures(figures, failures)
 
 
 if __name__ == "__main__":

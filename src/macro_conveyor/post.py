@@ -112,14 +112,21 @@ def _folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def print_figures(figures):
-    """Prints each figure as 'name = number'; returns the exit code of a bench."""
+def print_figures(figures, failures=()):
+    """Prints each finite figure as 'name = number' and every failure; returns the exit code of a bench.
+
+    A bench that fails keeps its exit code 1 whatever it printed, so sign-off
+    takes none of its figures.
+    """
+    failures = list(failures)
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"error: {name} is not a finite number", file=sys.stderr)
-            return 1
+            failures.append(f"{name} is not a finite number")
+            continue
         print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from macro_conveyor import spec, spice
+from macro_conveyor.blocks.moccii_predict import Limit
 
 REPORT_NAME = "moccii-{variant}.md"
 PLOT_NAME   = "moccii-{variant}-{kind}.svg"
@@ -119,9 +120,7 @@ def load_limits(root):
 
 def holds(row, value):
     """True when VALUE lies within the row's limits."""
-    if math.isnan(value):
-        return False
-    return (row.minimum is None or value >= row.minimum) and (row.maximum is None or value <= row.maximum)
+    return not math.isnan(value) and Limit(row.minimum, row.maximum).holds(value)
 
 
 def difference(predicted, simulated):

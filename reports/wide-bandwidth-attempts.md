@@ -92,8 +92,10 @@ does not hold. The startup bench finds no settled V(X) at any corner.
 ### 4.3 Analysis
 
 With CCOMP at G, X is the loop's second pole, 1/(2π·Rx·C_loop). The sizing
-predicts C_loop of 261 fF to 991 fF, so that pole lies between 1.7 MHz and
-6.2 MHz (ground/hand_p2_mhz of the prediction). MC1's drain alone gives
+predicts 261 fF to 991 fF from X to ground (c_loop_ff of the prediction), so
+that pole lies between 1.7 MHz and 6.2 MHz (ground/hand_p2_mhz). The figure
+leaves out the pairs' gates, which the loop model of the wide variant solves
+with the OA's own nodes, so the pole lies lower still. MC1's drain alone gives
 283 fF at tt_1v80_27C at VDD/2. The OA's mirror node, the gates of MOA3 and
 MOA4 at about 2.5 pF, puts a further pole near 3 MHz. The loop's unity-gain
 frequency with 3.2 pF at G is 4.1 MHz to 8.9 MHz by the model, above both,
