@@ -2,23 +2,35 @@
 # Makefile  main job, cells and tests of macro-conveyor
 # ---------------------------------------------------------------------------
 
-PYTHON   ?= python3
-MACRO    := PYTHONPATH=src $(PYTHON) -m macro_conveyor
-VARIANTS := paper wide
-TABLES   := build/gmid/build.json
+BASE_PYTHON ?= python3
+VENV        ?= build/venv
+PYTHON      := $(VENV)/bin/python
+READY       := $(VENV)/ready
+MACRO       := PYTHONPATH=src $(PYTHON) -m macro_conveyor
+VARIANTS    := paper wide
+TABLES      := build/gmid/build.json
 
-.PHONY: all size predict report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: size cells check-layout signoff report
 
+# Python environment of every step, made again when requirements.txt is newer
+venv: $(READY)
+
+$(READY): requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Schematic netlists and layouts of both variants
 cells: schematic layout
 
-schematic:
+schematic: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) schematic moccii --variant $$variant || exit 1; done
 
-layout:
+layout: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) layout moccii --variant $$variant || exit 1; done
 
 check-layout: layout
@@ -29,30 +41,30 @@ signoff: cells
 	for variant in $(VARIANTS); do signoff run signoff/moccii.toml -D variant=$$variant || exit 1; done
 
 # gm/ID tables of both devices at every corner, with reports/gmid.md
-tables:
+tables: $(READY)
 	$(MACRO) tables
 
 # The same tables without the report, for the steps that read them
-$(TABLES):
+$(TABLES): | $(READY)
 	$(MACRO) tables --no-report
 
 # Sizing files and DC predictions of both variants
-size: $(TABLES)
+size: $(READY) $(TABLES)
 	for variant in $(VARIANTS); do $(MACRO) size moccii --variant $$variant || exit 1; done
 
-predict: $(TABLES)
+predict: $(READY) $(TABLES)
 	for variant in $(VARIANTS); do $(MACRO) predict moccii --variant $$variant || exit 1; done
 
 # Slices of the built tables that the tests read
-tables-cut:
+tables-cut: $(READY)
 	$(MACRO) tables --cut tests/cases/gmid
 
 # Predicted beside simulated figures, from the last sign-off of each variant
-report:
+report: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) report moccii --variant $$variant || exit 1; done
 
 # Tests; the sizing tests read the full tables
-check: $(TABLES)
+check: $(READY) $(TABLES)
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 # Mirror mismatch study of the second design review, case 1

@@ -12,7 +12,7 @@ import pytest
 from macro_conveyor import kit
 
 ROOT = Path(__file__).resolve().parents[1]
-COPIED = ("Makefile", "src", "sizing", "cells")
+COPIED = ("Makefile", "requirements.txt", "src", "sizing", "cells")
 
 
 @pytest.fixture(scope="session")
@@ -25,7 +25,9 @@ def built(tmp_path_factory):
             shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
         else:
             shutil.copy2(source, copy / name)
-    result = subprocess.run(["make", "cells"], cwd=copy, capture_output=True, text=True)
+    # The copy runs on the project's own environment, so that no second one is made.
+    result = subprocess.run(["make", "cells", f"VENV={ROOT / 'build' / 'venv'}"], cwd=copy,
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return copy
 

@@ -10,7 +10,30 @@ every sizing in ngspice, in layout and after extraction. The first block is
 the multiple-output second-generation current conveyor (MOCCII), built in two
 variants, paper and wide.
 
-2 Commands
+2 Set-up
+--------
+
+Every Python step runs in a virtual environment under build/venv, made by
+`make` itself. Any target that runs Python makes the environment first when
+build/venv is missing or older than requirements.txt. It is made with
+`python3 -m venv` from the first python3 on PATH, or from BASE_PYTHON when
+that is given, and requirements.txt is then installed into it from PyPI. No
+package is installed outside build/venv, so a system Python that is
+externally managed serves as well. On Debian the module venv comes with the
+package python3-venv, which .ci/run installs when it is missing.
+
+The table below names the make variables of the environment.
+
+| variable | default | meaning |
+|---|---|---|
+| BASE_PYTHON | python3 | the interpreter that makes the environment |
+| VENV | build/venv | the environment's folder |
+| PYTHON | $(VENV)/bin/python | the interpreter of every Python step |
+
+The sign-off configuration runs its bench scripts with build/venv/bin/python
+too, so `make check` or `make venv` comes before a first `signoff run`.
+
+3 Commands
 ----------
 
 Two commands set up and run everything on a fresh machine.
@@ -29,16 +52,17 @@ The commands below are parts of the main job, run alone while working.
 | `make predict` | predicts the same figures for the committed sizing files without rewriting them |
 | `make report` | writes reports/moccii-VARIANT.md, the simulated figures of the last sign-off of each variant beside their predictions |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
+| `make venv` | makes the Python environment under build/venv, when it is missing or older than requirements.txt |
 | `make cells` | rebuilds the xschem schematics, the netlists and the layouts of both variants from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants |
 | `make study-mismatch` | runs the mirror mismatch study of the design review table |
 | `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and signs off both variants |
 
-The package installs the command `macro-conveyor` with `pip install -e .`.
-Without installing, `PYTHONPATH=src python3 -m macro_conveyor` is the same
-command.
+The package installs the command `macro-conveyor` into the environment with
+`build/venv/bin/python -m pip install -e .`. Without installing,
+`PYTHONPATH=src build/venv/bin/python -m macro_conveyor` is the same command.
 
-3 Tools the project needs
+4 Tools the project needs
 -------------------------
 
 The flow uses the tools below, which are not installed by this project.
@@ -46,6 +70,7 @@ The flow uses the tools below, which are not installed by this project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification runs and planted faults |
+| Python 3.11 or newer, with venv | the interpreter that makes build/venv |
 | xschem 3.4 | netlisting the MOCCII schematic, in batch mode |
 | Magic 8.3 | the kit's device generators, in batch mode |
 | KLayout 0.30 | placement, wiring and the own layout check, through klayout.db |
@@ -57,7 +82,7 @@ Sign-off is `signoff run signoff/moccii.toml -D variant=paper` and the same
 with `variant=wide`. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
-4 Layout
+5 Layout
 --------
 
 | path | holds |
