@@ -259,7 +259,7 @@ def test_sweep_deck_draws_one_finger_of_every_width():
     deck = gmid.sweep_deck("pfet_01v8", "ss", -40, 0.15)
     assert kit.SIMULATOR_OPTIONS in deck
     assert ".temp -40" in deck
-    for width in gmid.FINGER_WIDTHS:
+    for width in kit.FINGER_WIDTHS:
         assert f"W={width:g} L=0.15 nf=1 " in deck
     assert "dc Vgate 0 -1.98 -0.02" in deck
     assert "foreach vds 0.05 " in deck and " 1.98\n" in deck
@@ -275,7 +275,7 @@ def test_table_command_rebuilds_a_slice_of_the_cut(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     sweeps = len(gmid.BODY_VOLTAGES)
-    points = sweeps * len(gmid.FINGER_WIDTHS) * len(gmid.DRAIN_VOLTAGES) * len(gmid.GATE_VOLTAGES)
+    points = sweeps * len(kit.FINGER_WIDTHS) * len(gmid.DRAIN_VOLTAGES) * len(gmid.GATE_VOLTAGES)
     assert sum(line.startswith("swept nfet_01v8 tt_27C L = 8 um") for line in lines) == sweeps
     assert lines[-1].startswith(f"built 1 tables: 1 ngspice runs, {sweeps} sweeps, {points} points")
 
@@ -299,7 +299,7 @@ def test_unknown_pair_on_the_command_line_fails(tmp_path):
 
 
 def test_table_from_a_truncated_sweep_fails(tmp_path):
-    names = gmid.saved_vectors("nfet_01v8", gmid.FINGER_WIDTHS)
+    names = gmid.saved_vectors("nfet_01v8", kit.FINGER_WIDTHS)
     path = tmp_path / gmid.WRDATA_NAME
     path.write_text(" v-sweep " + " ".join(names) + "\n 0 " + " ".join(["1"] * (len(names) - 1)) + "\n")
     with pytest.raises(gmid.TableError, match="line 2 has"):

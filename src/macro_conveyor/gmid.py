@@ -16,7 +16,7 @@ import numpy as np
 import pandas as pd
 
 from macro_conveyor import kit, spice
-from macro_conveyor.layout.devices import FINGER_WIDTHS
+from macro_conveyor.kit import FINGER_WIDTHS
 
 # ---------------------------------------------------------------------------
 # Grid

@@ -249,7 +249,7 @@ def write(tables, out):
     lines += _table(["axis", "points"], [
         ["process and temperature", ", ".join(name for _, _, name in pairs())],
         ["L (um)", ", ".join(f"{value:g}" for value in gmid.LENGTHS)],
-        ["finger width (um)", ", ".join(f"{value:g}" for value in gmid.FINGER_WIDTHS)],
+        ["finger width (um)", ", ".join(f"{value:g}" for value in kit.FINGER_WIDTHS)],
         ["VSB (V)", ", ".join(f"{value:g}" for value in gmid.BODY_VOLTAGES)],
         ["VDS (V)", ", ".join(f"{value:g}" for value in gmid.DRAIN_VOLTAGES)],
         ["VGS (V)", f"0 to {gmid.GATE_TOP:g} in steps of {gmid.GATE_STEP:g}"],

@@ -32,6 +32,13 @@ DEVICES = {
     "pfet_01v8": {"polarity": "p", "min_width": 0.42, "min_length": 0.15},
 }
 
+# Finger widths in um that the layout generator draws; the gm/ID tables hold each.
+FINGER_WIDTHS = (0.5, 1.0, 2.0, 5.0)
+
+# Below this length Magic interleaves the gate contacts of a two-finger unit,
+# top and bottom, and the bottom ones would meet the source and drain wires.
+SHORTEST_LENGTH = 0.26
+
 
 class KitError(Exception):
     """The kit or one of its files is not where the flow expects it."""

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from macro_conveyor import kit
 from macro_conveyor.gmid import LENGTHS, TOLERANCE
-from macro_conveyor.layout.devices import FINGER_WIDTHS
+from macro_conveyor.kit import FINGER_WIDTHS
 
 VARIANTS = ("paper", "wide")
 CELLS = ("moccii_mn_array", "moccii_oa_pair")

@@ -8,7 +8,7 @@ from pathlib import Path
 from macro_conveyor import gmid, kit
 from macro_conveyor.blocks import moccii, moccii_loop
 from macro_conveyor.blocks.moccii import DeviceSize, Placement, SizingError
-from macro_conveyor.layout.devices import FINGER_WIDTHS, SHORTEST_LENGTH
+from macro_conveyor.kit import FINGER_WIDTHS, SHORTEST_LENGTH
 
 # ---------------------------------------------------------------------------
 # Choices

@@ -7,16 +7,10 @@ import subprocess
 from pathlib import Path
 
 from macro_conveyor import kit
+from macro_conveyor.kit import FINGER_WIDTHS, SHORTEST_LENGTH
 
 SCRIPT = Path(__file__).with_name("devices.tcl")
 UNIT_FINGERS = 2
-
-# Finger widths in um that the generator draws; the gm/ID tables hold each.
-FINGER_WIDTHS = (0.5, 1.0, 2.0, 5.0)
-
-# Below this length Magic interleaves the gate contacts of a two-finger unit,
-# top and bottom, and the bottom ones would meet the source and drain wires.
-SHORTEST_LENGTH = 0.26
 
 
 class DeviceError(Exception):
