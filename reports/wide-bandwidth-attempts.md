@@ -150,7 +150,7 @@ the rows it traded.
 | offset | 6 mV or less | 4.4 mV, met | 4.4 mV, met | 18.3 mV |
 | peaking (stretch) | 3 dB or less | 20.6 dB | 27.4 dB | 24.7 dB |
 
-### 6.2 Why the rows are out of reach
+### 6.2 Why the three attempts miss the rows
 
 An output row of 50 MHz needs the output zero 1/(2π·Rx·C_out) at 50 MHz or
 above, that is C_out of 32 fF or less, or a closed loop that cancels the zero
@@ -191,3 +191,14 @@ Attempts 2 and 3 were run on the schematic only, without DRC, LVS or
 extraction. No topology other than the architecture's was drawn: the
 current conveyor with a different input stage, a second supply or a
 smaller Rx lies outside the specification and the architecture.
+
+## 7 Rows reopened
+
+Revision 5 of the architecture reopens the three bandwidth rows as the
+bandwidth study of its section 2.7. None of the three attempts above moved
+the spread of the OA transconductance or the gate capacitance at G, and the
+two-node model of its section 2.6 finds these to be the binding figures. The
+rows bw_zp, bw_zm1 and bw_zm2 are therefore open under that study, not out
+of reach, and their best figures stay those of section 6.1. Attempt 4, the
+search over the choices of today's circuit with every held row kept, is the
+next attempt and will be recorded here.
