@@ -29,6 +29,12 @@ let vb_v = v(xdut.vb)
 let node_s_v = v(xdut.s)
 print idd_ua sink_ua margin_mnb3_mv margin_mpb1_mv margin_mpb9_mv vcn_v vcp_v vb_v node_s_v
 
+* Quiescent currents out of the outputs, which no row judges
+let iq_zp_ua = i(vzp) * 1e6
+let iq_zm1_ua = i(vzm1) * 1e6
+let iq_zm2_ua = i(vzm2) * 1e6
+print iq_zp_ua iq_zm1_ua iq_zm2_ua
+
 * Sweep of Y over VDD/2 +-0.3 V in 5 mV steps
 let bottom = v(y) - 0.3
 let top = v(y) + 0.3

@@ -27,7 +27,18 @@ let vcn_v = v(xdut.vcn)
 let vcp_v = v(xdut.vcp)
 let vb_v = v(xdut.vb)
 let node_s_v = v(xdut.s)
-print idd_ua sink_ua margin_mnb3_mv margin_mpb1_mv margin_mpb9_mv vcn_v vcp_v vb_v node_s_v
+let vc_v = v(xdut.vc)
+print idd_ua sink_ua margin_mnb3_mv margin_mpb1_mv margin_mpb9_mv vcn_v vcp_v vb_v node_s_v vc_v
+
+* Quiescent currents out of the outputs, which no row judges
+let iq_zp_ua = i(vzp) * 1e6
+let iq_zm1_ua = i(vzm1) * 1e6
+let iq_zm2_ua = i(vzm2) * 1e6
+print iq_zp_ua iq_zm1_ua iq_zm2_ua
+
+* Fold current left when the nMOS pair steers its whole tail into one side
+let fold_margin_ua = (abs(@m.xdut.xmoa9.msky130_fd_pr__pfet_01v8[id]) - @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[id]) * 1e6
+print fold_margin_ua
 
 * Sweep of Y over VDD/2 +-0.3 V in 5 mV steps
 let bottom = v(y) - 0.3

@@ -94,6 +94,6 @@ means that everything that failed is listed in signoff/pending.
 | signoff/ | sign-off configuration, the locked specification and the open items |
 | benches/ | ngspice decks |
 | doc/ | the design review table |
-| reports/ | short reports with their plots: the gm/ID report written by `make tables`, predicted beside simulated figures written by `make report`, the recorded attempts on the paper variant, and those on the wide variant's output bandwidth |
+| reports/ | short reports with their plots: the gm/ID report written by `make tables`, predicted beside simulated figures written by `make report`, the recorded attempts on the paper variant, those on the wide variant's output bandwidth, and the answers to the fault draws that survived on the wide schematic |
 | tests/ | pytest tests, own cases in tests/cases and planted faults in tests/faults |
 | build/ | everything generated and not committed, GDS included |
