@@ -9,8 +9,9 @@ READY       := $(VENV)/ready
 MACRO       := PYTHONPATH=src $(PYTHON) -m macro_conveyor
 VARIANTS    := paper wide
 TABLES      := build/gmid/build.json
+SETS        ?= 500
 
-.PHONY: all venv size predict report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict search report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: size cells check-layout signoff report
@@ -54,6 +55,10 @@ size: $(READY) $(TABLES)
 
 predict: $(READY) $(TABLES)
 	for variant in $(VARIANTS); do $(MACRO) predict moccii --variant $$variant || exit 1; done
+
+# Search over the wide variant's choices inside the bounds of its [search] table
+search: $(READY) $(TABLES)
+	$(MACRO) size moccii --variant wide --search $(SETS)
 
 # Slices of the built tables that the tests read
 tables-cut: $(READY)

@@ -19,7 +19,8 @@ def test_tests_run_on_the_environments_interpreter():
 
 def test_every_python_step_of_the_makefile_uses_the_environment():
     # A dry run of every target, as if nothing were built, lists each recipe line.
-    result = subprocess.run(["make", "-n", "-B", "all", "check", "tables", "tables-cut", "predict"],
+    result = subprocess.run(["make", "-n", "-B", "all", "check", "tables", "tables-cut", "predict",
+                             "search"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     steps = [line for line in result.stdout.splitlines() if "python" in line]

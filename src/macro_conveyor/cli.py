@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from macro_conveyor import gmid, gmid_report, kit, netlist, report, spec, xschem
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size
 from macro_conveyor.layout import assemble, check, devices
 
 
@@ -47,13 +47,6 @@ def run_tables(arguments):
 SPEC_PATH = Path("signoff") / "moccii.limits.toml"
 
 
-def _typical(specification):
-    for corner in specification.corners:
-        if corner.process == "tt":
-            return corner
-    raise spec.SpecError(f"{specification.path}: no corner of process tt")
-
-
 def _design_inputs(arguments):
     root = Path(arguments.root)
     specification = spec.load(root / SPEC_PATH)
@@ -66,13 +59,43 @@ def _design_inputs(arguments):
 
 def run_size(arguments):
     root, specification, tables, path, conditions, choices = _design_inputs(arguments)
-    design = moccii_size.size(arguments.variant, conditions, choices, tables, _typical(specification).vdd)
+    search = moccii_search.load_search(path, arguments.variant)
+    search_lines = moccii_search.search_text(search) if search else ()
+    if arguments.search is not None:
+        return _search(arguments, root, specification, tables, path, conditions, choices, search)
+    design = moccii_size.size(arguments.variant, conditions, choices, tables, specification.typical().vdd)
     moccii_size.compensate(design, path, specification, conditions, choices, tables)
     generator = f"macro-conveyor size moccii --variant {arguments.variant}"
-    moccii_size.write_sizing(path, arguments.variant, conditions, choices, design, generator)
+    moccii_size.write_sizing(path, arguments.variant, conditions, choices, design, generator, search_lines)
     print(f"wrote {path}: {len(design.devices)} devices from {tables.lookups} table lookups, "
           "no simulation")
     return _predict(root, specification, tables, path, conditions, choices, arguments.variant)
+
+
+def _search(arguments, root, specification, tables, path, conditions, choices, search):
+    variant, count = arguments.variant, arguments.search
+    if search is None:
+        raise moccii.SizingError(f"{path}: [search] is missing, so the search has no bounds")
+    out = root / "build" / variant / "search.csv"
+    kept, held, open_rows, results = moccii_search.run(path, variant, conditions, choices, search, count,
+                                                       specification, tables.root, tables.kit_name, out)
+    print(f"rows held by the committed choices, each a hard constraint: {', '.join(held)}")
+    print(f"open rows, whose smallest normalised margin is the score: {', '.join(open_rows)}")
+    valid = [result for result in results[1:] if result.status in ("valid", "kept")]
+    print(f"{len(valid)} of {count} sets keep every held row; the committed choices score "
+          f"{results[0].score:.4g}")
+    if kept is None:
+        best = max(valid, key=lambda result: result.score)
+        print(f"no set scores above the committed choices (best: set {best.index}, {best.score:.4g}), "
+              f"so {path} is left as it is")
+        return 0
+    print(f"kept set {kept.index}, score {kept.score:.4g}: " +
+          ", ".join(f"{key} {value}" for key, value in kept.drawn.items()))
+    generator = f"macro-conveyor size moccii --variant {variant} --search {count}"
+    moccii_size.write_sizing(path, variant, conditions, kept.choices, kept.design, generator,
+                             moccii_search.search_text(search))
+    print(f"wrote {path} with the kept set")
+    return _predict(root, specification, tables, path, conditions, kept.choices, variant)
 
 
 def run_predict(arguments):
@@ -83,16 +106,14 @@ def run_predict(arguments):
 def _predict(root, specification, tables, path, conditions, choices, variant):
     sizing = moccii.load_sizing(path)
     before = tables.lookups
-    figures, branches, clamped = moccii_predict.predict(sizing, specification, conditions, choices, tables)
-    if sizing.compensation:
-        points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
-        chosen = sizing.compensation["placement"]
-        for placement, side in sizing.compensation["sides"].items():
-            prefix = "" if placement == chosen else f"{placement}/"
-            figures += moccii_loop.loop_figures(points, side, placement, specification, prefix)
+    figures, branches, clamped = moccii_loop.predicted_figures(sizing, specification, conditions, choices, tables)
     out = moccii_predict.write_csv(figures, root / "build" / variant / "predicted.csv")
-    typical = _typical(specification)
+    typical = specification.typical()
     print(moccii_predict.summary(figures, variant, typical.name))
+    if variant == "wide" and sizing.compensation:
+        print("")
+        print("Budget figures of architecture 2.6 at every corner and Y, chosen placement")
+        print(moccii_loop.budget_table(figures))
     print("")
     print(f"Operating point at {typical.name}, Y = VDD/2, from the tables")
     model = moccii_predict.CornerModel(tables, sizing, typical, moccii_predict.load_resistance(specification))
@@ -179,6 +200,9 @@ def parser():
         stage.add_argument("--variant", required=True, choices=moccii.VARIANTS)
         stage.add_argument("--root", default=".", help="project folder")
         stage.add_argument("--tables", help="folder of the gm/ID tables; build/gmid by default")
+        if name == "size":
+            stage.add_argument("--search", type=int, metavar="N",
+                               help="evaluates N sets drawn inside the [search] bounds and keeps the best")
         stage.set_defaults(handler=handler)
 
     for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),

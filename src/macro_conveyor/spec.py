@@ -48,6 +48,13 @@ class Specification:
             raise SpecError(f"{self.path}: the specification has no row {name}")
         return self.rows[name]
 
+    def typical(self):
+        """The corner of process tt."""
+        for corner in self.corners:
+            if corner.process == "tt":
+                return corner
+        raise SpecError(f"{self.path}: no corner of process tt")
+
     def limit(self, name, side):
         """The row's min or max; a row without that side fails."""
         value = getattr(self.row(name), side)

@@ -287,6 +287,50 @@ def outputs(model, freqs):
     return zp, zm
 
 
+def oa_nodes(model):
+    """The OA's own nodes of a network, in the order met."""
+    nodes = []
+    for device in model.network.devices:
+        if device.name.startswith("MOA"):
+            for node in (device.drain, device.source, device.body):
+                if node in model.network.nodes and node not in nodes:
+                    nodes.append(node)
+    return nodes
+
+
+def oa_poles(model):
+    """Poles of the OA's own nodes in Hz, lowest first, each with the node that takes part most.
+
+    X, Y, G, S and the bias nodes are held at AC ground, so the poles are
+    those of the OA's inner nodes alone. A doublet shows as its pole. A
+    node's part in a pole is its participation factor, the product of the
+    pole's right and left eigenvectors there.
+    """
+    nodes = oa_nodes(model)
+    where = {name: (None, 0.0) for name in ("0", "X", "Y", "G", "S", OA_INPUT, *model.network.nodes)}
+    for number, name in enumerate(nodes):
+        where[name] = (number, 0.0)
+    stamped = []
+    for s in (0.0, 1.0):
+        matrix = np.zeros((1, len(nodes), len(nodes)), dtype=complex)
+        source = np.zeros((1, len(nodes)), dtype=complex)
+        for device in model.network.devices:
+            _stamp_device(device, matrix, source, where, np.array([s]))
+        for capacitor in model.network.capacitors:
+            _stamp_capacitor(capacitor, matrix, source, where, np.array([s]))
+        stamped.append(matrix[0])
+    conductance, capacitance = stamped[0], stamped[1] - stamped[0]
+    values, right = np.linalg.eig(np.linalg.solve(capacitance, -conductance))
+    if (values.real >= 0).any():
+        raise PredictError("the OA's inner nodes have a pole in the right half plane")
+    participation = np.abs(right * np.linalg.inv(right).T)
+    poles = []
+    for index in np.argsort(np.abs(values)):
+        leading = nodes[int(np.argmax(participation[:, index]))]
+        poles.append((float(np.abs(values[index])) / TWO_PI, leading))
+    return poles
+
+
 # ---------------------------------------------------------------------------
 # Figures of a response
 # ---------------------------------------------------------------------------
@@ -514,6 +558,15 @@ CAP_SIDES = tuple(round(2.0 + 0.5 * step, 1) for step in range(77))
 
 Y_POINTS = ("bottom", "middle", "top")
 
+# Budgets of the wide variant (architecture, section 2.6).
+SPREAD_BUDGET = 1.3         # f_u, largest over smallest over the corners and Y
+C_OUT_BUDGET  = 60e-15      # F, at X to ground, compensation at X included
+C_G_BUDGET    = 700e-15     # F, at G, CCOMP excluded
+POLE_BUDGET   = 8           # every pole inside the OA over f_u
+
+# Corner of a figure taken over every corner and Y.
+EVERY_CORNER = "all"
+
 
 @dataclass
 class LoopPoint:
@@ -521,6 +574,7 @@ class LoopPoint:
     label: str              # bottom, middle or top of the Y sweep
     model: LoopModel
     load: float             # Rx in parallel with r_X
+    gm_half: float = math.nan   # MN1's share of its gm with node S, gm1/2 of architecture 2.6
 
 
 def _bias_points(model, op, currents, vdd):
@@ -547,7 +601,7 @@ def loop_points(sizing, specification, conditions, choices, tables):
             if variant == "wide":
                 op["points"].update(_bias_points(model, op, currents, corner.vdd))
             points.append(LoopPoint(corner, label, build_model(op, signal, sizing, variant, rx, choices.wiring),
-                                    signal["load"]))
+                                    signal["load"], signal["gm_loop"]))
     return points
 
 
@@ -597,8 +651,37 @@ def size_ccomp(points, placement, target):
     return CAP_SIDES[high]
 
 
-def loop_figures(points, side, placement, specification, prefix=""):
-    """Margin, bandwidth and peaking at every point, and the worst of each corner."""
+def x_capacitance(model):
+    """C_out of architecture 2.6: X to ground, a capacitor from G to X counted whole."""
+    return model.c_out + model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
+
+
+def g_capacitance(model):
+    """C_G of architecture 2.6: every capacitance on G but CCOMP and those to X."""
+    total = model.c_g + model.c_gs
+    if model.network is not None:
+        for capacitor in model.network.capacitors:
+            if "G" in (capacitor.first, capacitor.second):
+                total += capacitor.value
+    return total
+
+
+def spread(values):
+    """Largest over smallest of VALUES, each a (value, where); NaN where any is not a positive number."""
+    numbers = [value for value, _ in values]
+    if not numbers or any(not value > 0 for value in numbers):
+        return math.nan, "a point has no value"
+    largest = max(values, key=lambda item: item[0])
+    smallest = min(values, key=lambda item: item[0])
+    return largest[0] / smallest[0], f"{largest[1]} over {smallest[1]}"
+
+
+def loop_figures(points, side, placement, specification, prefix="", budgets=False):
+    """Margin, bandwidth and peaking at every point, and the worst of each corner.
+
+    With BUDGETS the figures of architecture 2.6 are judged against their
+    budgets, and the spreads over every corner and Y are added.
+    """
     freqs = frequencies()
     pm_row = specification.row("phase_margin")
     limits = {
@@ -607,9 +690,13 @@ def loop_figures(points, side, placement, specification, prefix=""):
         "bw_zm1_mhz": Limit(specification.row("bw_zm1").minimum, None),
         "bw_zm2_mhz": Limit(specification.row("bw_zm2").minimum, None),
         "peak_db":    Limit(None, specification.row("peaking").maximum),
+        "c_out_ff":   Limit(None, C_OUT_BUDGET * 1e15) if budgets else NO_LIMIT,
+        "c_g_ff":     Limit(None, C_G_BUDGET * 1e15) if budgets else NO_LIMIT,
+        "oa_pole_ratio": Limit(POLE_BUDGET, None),
     }
     figures = []
     by_corner = {}
+    spreads = {"fu_spread": [], "gm_a_spread": [], "gm_half_spread": []}
     for point in points:
         ccomp = _ccomp(side, point.corner)
         model = with_ccomp(point.model, ccomp, placement)
@@ -618,15 +705,22 @@ def loop_figures(points, side, placement, specification, prefix=""):
         values = {
             "pm_deg": found["pm"], "bw_zp_mhz": found["bw_zp"] / 1e6, "bw_zm1_mhz": found["bw_zm"] / 1e6,
             "bw_zm2_mhz": found["bw_zm"] / 1e6, "peak_db": found["peak"],
+            "c_out_ff": x_capacitance(model) * 1e15, "c_g_ff": g_capacitance(model) * 1e15,
         }
-        sources = {"pm_deg": "pm", "bw_zp_mhz": "bw_zp", "bw_zm1_mhz": "bw_zm", "bw_zm2_mhz": "bw_zm",
-                   "peak_db": "peak"}
+        notes = {"pm_deg": "pm", "bw_zp_mhz": "bw_zp", "bw_zm1_mhz": "bw_zm", "bw_zm2_mhz": "bw_zm",
+                 "peak_db": "peak"}
         name = point.corner.name
+        where = f"{name} {point.label}"
+        if budgets and model.network is not None:
+            lowest, leading = oa_poles(model)[0]
+            values["oa_pole_ratio"] = lowest / found["ugf"]
+            figures.append(Figure(f"{prefix}oa_pole_mhz.{point.label}", name, lowest / 1e6, NO_LIMIT, leading))
         for key, value in values.items():
-            note = found["notes"].get(sources[key], "")
+            note = found["notes"].get(notes.get(key), "")
             figures.append(Figure(f"{prefix}{key}.{point.label}", name, value, limits[key], note))
-            by_corner.setdefault((key, name), []).append(
-                Figure(key, name, value, limits[key], f"{point.label} {note}".strip()))
+            if limits[key] != NO_LIMIT:
+                by_corner.setdefault((key, name), []).append(
+                    Figure(key, name, value, limits[key], f"{point.label} {note}".strip()))
         figures.append(Figure(f"{prefix}ugf_mhz.{point.label}", name, found["ugf"] / 1e6, NO_LIMIT,
                               found["notes"].get("ugf", "")))
         figures.append(Figure(f"{prefix}hand_ugf_mhz.{point.label}", name, hand["ugf"] / 1e6, NO_LIMIT))
@@ -634,12 +728,72 @@ def loop_figures(points, side, placement, specification, prefix=""):
         if placement == "miller":
             figures.append(Figure(f"{prefix}hand_zero_mhz.{point.label}", name, hand["zero"] / 1e6, NO_LIMIT))
         figures.append(Figure(f"{prefix}c_loop_ff.{point.label}", name, model.c_loop * 1e15, NO_LIMIT))
-        figures.append(Figure(f"{prefix}c_out_ff.{point.label}", name, model.c_out * 1e15, NO_LIMIT))
-        figures.append(Figure(f"{prefix}c_g_ff.{point.label}", name, model.c_gate * 1e15, NO_LIMIT))
+        if budgets:
+            figures.append(Figure(f"{prefix}gm_a_us.{point.label}", name, model.gm_a * 1e6, NO_LIMIT))
+            figures.append(Figure(f"{prefix}gm_half_us.{point.label}", name, point.gm_half * 1e6, NO_LIMIT))
+            spreads["fu_spread"].append((found["ugf"], where))
+            spreads["gm_a_spread"].append((model.gm_a, where))
+            spreads["gm_half_spread"].append((point.gm_half, where))
     for (key, name), rows in by_corner.items():
         least = moccii_predict.worst(rows)
         figures.append(Figure(f"{prefix}{key}", name, least.value, least.limit, least.note))
+    if budgets:
+        for key, values in spreads.items():
+            value, note = spread(values)
+            limit = Limit(None, SPREAD_BUDGET) if key == "fu_spread" else NO_LIMIT
+            figures.append(Figure(f"{prefix}{key}", EVERY_CORNER, value, limit, note))
     return figures
+
+
+def predicted_figures(sizing, specification, conditions, choices, tables, points=None):
+    """Every predicted figure of a sizing: the DC figures, then the loop of each placement.
+
+    POINTS are the sizing's loop points where they are already at hand.
+    """
+    figures, branches, clamped = moccii_predict.predict(sizing, specification, conditions, choices, tables)
+    if sizing.compensation:
+        if points is None:
+            points = loop_points(sizing, specification, conditions, choices, tables)
+        chosen = sizing.compensation["placement"]
+        for placement, side in sizing.compensation["sides"].items():
+            prefix = "" if placement == chosen else f"{placement}/"
+            figures += loop_figures(points, side, placement, specification, prefix,
+                                    budgets=sizing.variant == "wide")
+    return figures, branches, clamped
+
+
+# Columns of the budget table, each a figure of one point and its heading.
+BUDGET_COLUMNS = (("ugf_mhz", "f_u MHz"), ("gm_a_us", "gm_a uS"), ("gm_half_us", "gm1/2 uS"),
+                  ("c_out_ff", "C_out fF"), ("c_g_ff", "C_G fF"), ("oa_pole_mhz", "OA pole MHz"),
+                  ("oa_pole_ratio", "pole/f_u"))
+
+
+def budget_table(figures):
+    """Text table of the budget figures of architecture 2.6 at every corner and Y."""
+    values = {(figure.name, figure.corner): figure for figure in figures}
+    corners = []
+    for figure in figures:
+        if figure.name.startswith("ugf_mhz.") and figure.corner not in corners:
+            corners.append(figure.corner)
+    header = f"{'corner':<14} {'Y':<7}" + "".join(f" {heading:>12}" for _, heading in BUDGET_COLUMNS)
+    lines = [header, "-" * len(header)]
+    for corner in corners:
+        for label in Y_POINTS:
+            cells = []
+            for key, _ in BUDGET_COLUMNS:
+                figure = values.get((f"{key}.{label}", corner))
+                cells.append(f" {figure.value:>12.4g}" if figure else f" {'':>12}")
+            lines.append(f"{corner:<14} {label:<7}" + "".join(cells))
+    budgets = (("C_out", f"{C_OUT_BUDGET * 1e15:g} fF or less"), ("C_G", f"{C_G_BUDGET * 1e15:g} fF or less"),
+               ("OA poles", f"{POLE_BUDGET:g}·f_u or more"))
+    lines.append("")
+    lines.append("Budgets: " + ", ".join(f"{name} {text}" for name, text in budgets) + ".")
+    for key, text in (("fu_spread", f"budget {SPREAD_BUDGET:g} or less"), ("gm_a_spread", "no budget"),
+                      ("gm_half_spread", "no budget")):
+        figure = values.get((key, EVERY_CORNER))
+        if figure is not None:
+            lines.append(f"{key:<15} {figure.value:8.4g}  {text}, {figure.note}")
+    return "\n".join(lines)
 
 
 def binding_misses(figures):

@@ -727,13 +727,16 @@ def summary(figures, variant, typical):
     lines += [header, "-" * len(header)]
     for name in names:
         rows = [figure for figure in figures if figure.name == name]
-        at_typical = next(figure for figure in rows if figure.corner == typical)
+        # A figure over every corner and Y, such as a spread, has no typical value.
+        at_typical = next((figure for figure in rows if figure.corner == typical), None)
+        typical_text = f"{at_typical.value:>14.4g}" if at_typical else f"{'':>14}"
         if rows[0].limit == NO_LIMIT:
-            lines.append(f"{name:<22} {'':>14} {at_typical.value:>14.4g} {'':>14} {'':>10}")
+            worst_text = f"{rows[0].corner:>14} {rows[0].value:>10.4g}" if not at_typical else f"{'':>14} {'':>10}"
+            lines.append(f"{name:<22} {'':>14} {typical_text} {worst_text}")
             continue
         bad = worst(rows)
         misses = sum(1 for figure in rows if figure.holds is False)
-        lines.append(f"{name:<22} {rows[0].limit.text():>14} {at_typical.value:>14.4g} "
+        lines.append(f"{name:<22} {rows[0].limit.text():>14} {typical_text} "
                      f"{bad.corner:>14} {bad.value:>10.4g}  {misses}")
     missed = [figure for figure in figures if figure.holds is False and "." not in figure.name]
     lines += ["", f"{len(missed)} predicted misses, each the worst of its corner" + (":" if missed else ".")]

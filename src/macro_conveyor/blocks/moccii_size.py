@@ -238,16 +238,21 @@ def _fit(width, preferred):
 
 
 def _diode(tables, device_type, group, current, voltage, body=0.0):
-    """Size of a diode that gives VOLTAGE at CURRENT at tt, its source BODY above its body."""
-    point = tables.lookup(device_type, *NOMINAL, group.length, group.finger_width, voltage, body, vgs=voltage)
-    width = current / point["id_w"]
+    """Size of a diode that gives VOLTAGE at CURRENT at tt, its source BODY above its body.
+
+    A diode that would need less than the smallest width at its chosen
+    length takes the next longer length of the grid, which carries less
+    current at the same voltage.
+    """
     smallest = 2 * min(FINGER_WIDTHS)
-    if width < smallest:
-        raise SizingError(f"a {device_type} diode of L = {group.length:g} um needs W = {width:.3g} um for "
-                          f"{voltage:.3f} V at {current * 1e6:.3g} uA, under the smallest {smallest:g} um; "
-                          "choose a longer L")
-    finger_width, fingers = _fit(width, group.finger_width)
-    return DeviceSize(device_type, finger_width, group.length, fingers)
+    for length in (length for length in gmid.LENGTHS if length >= group.length - gmid.TOLERANCE):
+        point = tables.lookup(device_type, *NOMINAL, length, group.finger_width, voltage, body, vgs=voltage)
+        width = current / point["id_w"]
+        if width >= smallest:
+            finger_width, fingers = _fit(width, group.finger_width)
+            return DeviceSize(device_type, finger_width, length, fingers)
+    raise SizingError(f"a {device_type} diode needs under the smallest W of {smallest:g} um for {voltage:.3f} V "
+                      f"at {current * 1e6:.3g} uA even at L = {gmid.LENGTHS[-1]:g} um")
 
 
 def _vb_stack(tables, mirror, foot, current, bias, targets):
@@ -376,13 +381,18 @@ def size(variant, conditions, choices, tables, vdd):
 
 
 def compensate(design, path, specification, conditions, choices, tables):
-    """CCOMP of each allowed placement, and the placement the predictions favour."""
+    """CCOMP of each allowed placement, and the placement the predictions favour.
+
+    Returns the sizing in memory and its loop points, which the
+    predictions take again.
+    """
     sizing = moccii.Sizing(Path(path), design.variant, dict(design.devices), dict(design.placements))
     points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
     allowed = ("miller", "ground") if choices.placement == "either" else (choices.placement,)
     chosen, sides = moccii_loop.choose_placement(points, allowed, choices.phase_margin, specification)
     design.compensation = {"placement": chosen, "sides": sides}
-    return design
+    sizing.compensation = design.compensation
+    return sizing, points
 
 
 def placements(variant, devices):
@@ -432,7 +442,7 @@ def _line(key, value, note=None, width=16):
     return f"{line:<36} # {note}" if note else line
 
 
-def sizing_text(path, variant, conditions, choices, design, generator):
+def sizing_text(path, variant, conditions, choices, design, generator, search_lines=()):
     rule = "# " + "-" * 75
     wide = variant == "wide"
     lines = [
@@ -480,6 +490,8 @@ def sizing_text(path, variant, conditions, choices, design, generator):
             lines.append(_line("gm_id", group.gm_id, width=12))
         lines += [_line("length", group.length, width=12), _line("finger_width", group.finger_width, width=12)]
 
+    lines += list(search_lines)
+
     lines += ["", "# Bias voltages aimed for at tt_1v80_27C, in V.", "", "[targets]"]
     lines += [_line(name, round(value, 4), width=6) for name, value in design.targets.items()]
 
@@ -516,8 +528,8 @@ def sizing_text(path, variant, conditions, choices, design, generator):
     return "\n".join(lines) + "\n"
 
 
-def write_sizing(path, variant, conditions, choices, design, generator):
-    text = sizing_text(path, variant, conditions, choices, design, generator)
+def write_sizing(path, variant, conditions, choices, design, generator, search_lines=()):
+    text = sizing_text(path, variant, conditions, choices, design, generator, search_lines)
     Path(path).write_text(text)
     moccii.load_sizing(path)
     return Path(path)
