@@ -390,3 +390,88 @@ listed below by their number in that record.
        sign-off run of reports/moccii-wide.md, zout.rx_ohm is 2.37 Ohm at
        tt_1v80_27C against 2.03 Ohm predicted, 16 % apart.
      - covered now
+
+6 Review of revision 5
+======================
+
+The findings of the review of revision 5 in the design review record are
+listed below by their number in that record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 5.1
+     - The constant-gm input stage cannot meet its own budget. gm/ID of the
+       nMOS pair falls from 31.6 /V to 19.7 /V over temperature while that
+       of the pMOS pair stays near 21 /V, so gm_a spreads by 1.58 against
+       1.3.
+     - high
+     - Attempt 5 gives the nMOS tail a scaled copy of the steered current
+       and tail laws chosen from the tables, predicted before the stage is
+       drawn.
+     - Not built yet. The input stage is the work of the issue
+       "Constant-transconductance input stage of the wide variant,
+       attempt 5 on its bandwidth". ``make predict`` already prints
+       gm_a_spread at every corner and Y: 2.89 for the committed wide
+       sizing.
+     - open
+   * - 5.2
+     - Poles inside the OA at 3·f_u cost too much bandwidth: the two-node
+       model gives 60.0 MHz without them and 43.0 MHz with a mirror doublet
+       at 3·f_u.
+     - high
+     - The budget is 8·f_u or more, and the loop model solves every node of
+       the OA, so the budget only reports.
+     - tests/test_budgets.py: the pole of a diode node and the two poles of
+       a mirror by hand, nodes outside the OA held, a pole in the right
+       half plane failing by name; the full loop model's f_u and margin at
+       tt within 20 % of the loop bench on the wide schematic, and a CCOMP
+       twice as large outside it. In that test's loop bench run the
+       smallest margin is 55.5° at 3.40 MHz, at Y = VDD/2, against 54.9° at
+       3.02 MHz by the model, at the bottom of the sweep. ``make predict`` prints oa_pole_ratio at
+       every corner and Y: 1.87 at worst for the committed wide sizing, a
+       predicted miss.
+     - covered now; the budget is missed
+   * - 5.3
+     - The spread budget left out MN1, whose gm1/2 spreads by 1.40 on its
+       own, so a flat gm_a still spreads the product by 1.80.
+     - high
+     - The budget is on f_u at every corner and value of Y, and the
+       prediction fails it past 1.3.
+     - tests/test_budgets.py: spreads just past and just inside 1.3 in both
+       orders, and a point without a value. ``make predict`` prints
+       fu_spread 4.37, gm_a_spread 2.89 and gm_half_spread 1.40 for the
+       committed wide sizing, the last as the review found.
+     - covered now; the budget is missed
+   * - 5.4
+     - Attempt 4's C_out budget conflicts with the headroom and the ZP
+       window: 23 fF is left for MC1's drain, which costs 3 % to 7 % of ZP
+       or 29 mV to 57 mV of headroom.
+     - medium
+     - Architecture 2.6 names the C_out floor, and attempt 4 becomes the
+       search over today's circuit with every held row kept.
+     - Attempt 4 of the record of attempts on the wide variant's output
+       bandwidth, section 8: the search of 500 sets, the kept set signed
+       off on the schematic, and the binding budget named.
+     - covered now
+   * - 5.5
+     - The search could trade a held row for the open one, or rank a set
+       with no figure above one with a number.
+     - medium
+     - Every row that the committed choices are predicted to hold is a hard
+       constraint, the search maximises the smallest normalised margin of
+       the open rows, a figure with no value ranks below every number, and
+       ties keep the earlier set.
+     - tests/test_moccii_search.py: a best set known by hand, equal sets in
+       both orders, a set that wins on bandwidth but loses a DC row, a
+       figure with no value in both orders, bounds that no set meets
+       failing by name, garbled bounds, and a search of 8 sets on the wide
+       variant.
+     - covered now

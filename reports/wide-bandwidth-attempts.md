@@ -15,7 +15,7 @@ and CCOMP from the gm/ID tables, and `make cells` rebuilds the netlists.
 
 ## 2 Runs
 
-The figures below come from three sign-off runs of
+The figures below come from four sign-off runs of
 `signoff run signoff/moccii.toml -D variant=wide`, one an attempt.
 
 | attempt | where it ran | spec check |
@@ -23,6 +23,7 @@ The figures below come from three sign-off runs of
 | 1 | the committed project, the run of the wide report (MOCCII, wide variant: predicted beside simulated, section 1) | 93 s |
 | 2 | a copy of the project with the choices of 4.1 | 113 s |
 | 3 | a copy of the project with the choices of 5.1 | 100 s |
+| 4 | the project with the sizing file that the search of 8.1 kept, after `make cells` | 106 s |
 
 The predicted figures are those that `make size` printed for the same choices.
 A range gives the worst and the best of the nine corners.
@@ -200,5 +201,192 @@ the spread of the OA transconductance or the gate capacitance at G, and the
 two-node model of its section 2.6 finds these to be the binding figures. The
 rows bw_zp, bw_zm1 and bw_zm2 are therefore open under that study, not out
 of reach, and their best figures stay those of section 6.1. Attempt 4, the
-search over the choices of today's circuit with every held row kept, is the
-next attempt and will be recorded here.
+search over the choices of today's circuit with every held row kept, is
+recorded in section 8.
+
+## 8 Attempt 4: search over today's circuit
+
+### 8.1 Search
+
+The search of architecture section 6.4 ran as `make search SETS=500`, that
+is `macro-conveyor size moccii --variant wide --search 500`, from the
+committed choices of attempt 1 and seed 1. It made 501 predictions, the
+committed choices and 500 drawn sets, on 8 processes, in 694 s by its last
+progress line. A second run of the same command gave the same sets and the
+same kept set.
+
+Every row that the committed choices are predicted to hold at every corner
+and value of Y was a hard constraint: t0, gain_yx, rx_ohm, the three
+transconductances, pair_overlap_mv, fold_margin_ua, input_top_v,
+input_bottom_v, offset_3sigma_mv, offset_systematic_mv, match_zp_pct,
+match_zm_pct, supply_ua and pm_deg. The open rows, whose smallest normalised
+margin is a set's score, were the three bandwidths, peak_db, headroom_mv,
+crossover_3sigma_mv and the budgets c_out_ff, c_g_ff, oa_pole_ratio and
+fu_spread.
+
+The table below gives the bounds of the [search] table. A choice that is not
+named kept its committed value, so the input pairs, the bias sink and
+sources and the diodes stayed as in attempt 1.
+
+| choice | committed | bound |
+|---|---|---|
+| tail_current_ua | 1.5 | 1.4 to 1.7 |
+| fold_current_ua | 2 | 1.9 to 2.3 |
+| phase_margin_deg | 50 | 45 to 60 |
+| ccomp_placement | either | miller or either |
+| mn, gm/ID and L | 22, 1 um | 20 to 23, 1 um or 2 um |
+| mc, gm/ID and L | 24, 2 um | 16 to 24, 0.5 um, 1 um or 2 um |
+| oa_source, gm/ID | 12 | 11.5 to 13 |
+| oa_sink, gm/ID and L | 24, 1 um | 23 to 26, 1 um or 2 um |
+
+Wider bounds, which also drew the input pairs, the OA currents down to
+0.75 uA and every device group, were tried first in searches of 8 and 24
+sets that were not kept. Nearly every set there lost offset_3sigma_mv or
+pair_overlap_mv, which the committed choices hold by 0.7 mV and 14 mV.
+
+### 8.2 Outcome
+
+334 of the 500 sets lost a held row: match_zp_pct in 190, pair_overlap_mv
+in 176, supply_ua in 100, pm_deg in 65 and offset_3sigma_mv in 21, a set
+often losing several. 166 sets kept every held row. In 162 of them an
+output had no 3 dB point at some corner and Y, so they ranked below every
+number, as the committed choices do. The other 4 all had MN at L = 2 um.
+Set 363 scored best among them, its smallest normalised margin being that
+of c_out_ff, -58.6, and the search kept it and rewrote the sizing file with
+it.
+
+The kept set has tail_current_ua 1.42, fold_current_ua 2.19 and
+phase_margin_deg 48 with the Miller placement, MN at gm/ID 23 and L = 2 um,
+MC at 23.6 and 0.5 um, oa_source at 12.4, and oa_sink at 25.6 and 1 um.
+CCOMP is 2990 fF (a side of 38.5 um) against 1643 fF.
+
+The table below gives the budget figures of architecture section 2.6, each
+the worst over the nine corners and three values of Y, for the committed
+choices, for the best of the 166 sets that kept every held row, and for the
+kept set.
+
+| figure | budget | attempt 1 | best of the 166 sets | kept set 363 |
+|---|---|---|---|---|
+| fu_spread | 1.3 or less | 4.37 | 2.45 (set 32) | 3.42 |
+| gm_a_spread | none | 2.89 | 2.66 (set 382) | 2.66 |
+| gm_half_spread | none | 1.40 | 1.39 (set 155) | 1.54 |
+| c_out_ff | 60 fF or less | 2834 fF | 1753 fF (set 120) | 3573 fF |
+| c_g_ff | 700 fF or less | 1744 fF | 1243 fF (set 155) | 7518 fF |
+| oa_pole_ratio | 8 or more | 1.87 | 4.32 (set 279) | 2.52 |
+
+### 8.3 Kept set on the schematic
+
+The table below sets the predicted beside the simulated figures of the kept
+set, from the sign-off run of attempt 4 in section 2. The margin is the
+smallest of three values of Y. The simulated peaking is the largest rise at
+any frequency up to 10 GHz, which lies at 10 GHz at every corner.
+
+| corner | margin, predicted | margin, simulated | bw_zp, predicted | bw_zp, simulated | bw_zm1 and bw_zm2, predicted | bw_zm1 and bw_zm2, simulated | peaking, predicted | peaking, simulated |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 51.6° | 51.8° | 7.29 MHz | no figure | 7.42 MHz | 16.8 MHz | 13.8 dB | 23.0 dB |
+| ss_1v62_m40C | 68.5° | 60.7° | 9.50 MHz | no figure | 9.64 MHz | 15.0 MHz | 8.1 dB | 22.8 dB |
+| ss_1v62_125C | 55.1° | 56.0° | 4.41 MHz | no figure | 4.43 MHz | 9.87 MHz | 11.8 dB | 22.5 dB |
+| ss_1v98_m40C | 54.5° | 54.5° | 9.87 MHz | no figure | 10.2 MHz | 24.2 MHz | 14.5 dB | 23.3 dB |
+| ss_1v98_125C | 55.0° | 54.8° | 11.7 MHz | no figure | 12.0 MHz | 10.4 MHz | 11.9 dB | 22.7 dB |
+| ff_1v62_m40C | 64.1° | 50.6° | 9.61 MHz | no figure | 9.75 MHz | 19.0 MHz | 8.4 dB | 23.5 dB |
+| ff_1v62_125C | 49.6° | 49.3° | 4.72 MHz | no figure | 4.73 MHz | 10.7 MHz | 12.2 dB | 23.1 dB |
+| ff_1v98_m40C | 48.4° | 46.9° | 10.6 MHz | no figure | 11.2 MHz | 29.3 MHz | 14.9 dB | 23.8 dB |
+| ff_1v98_125C | 49.5° | 48.3° | 13.2 MHz | no figure | 14.8 MHz | 11.2 MHz | 12.4 dB | 23.3 dB |
+
+ZP peaks by 11.7 dB to 16.1 dB near 2 MHz to 3.2 MHz. Once back under
+3 dB, near 6 MHz to 14 MHz, it stays between -2.4 dB and +3.0 dB of its
+1 kHz value up to 100 MHz, and it rises again beyond, by 2.3 dB to 4.8 dB
+at 1 GHz and by 22.5 dB to 23.8 dB at 10 GHz, so it never falls 3 dB. The
+loop model predicts that ZP falls 3 dB after its peak. Its output currents
+are the channel currents of MN2, MN3 and MN4 alone, while the schematic's
+outputs also carry the currents of the devices' capacitances, and the two
+part above the loop's unity-gain frequency. That difference was not traced
+further.
+
+Every row that holds at attempt 1 held in that run. The table below sets
+them beside the figures of attempt 1, which come from the run of the wide
+report (MOCCII, wide variant: predicted beside simulated).
+
+| row | limit | attempt 1 | kept set 363 |
+|---|---|---|---|
+| supply_current | 160 uA or less | 153.12 uA | 153.53 uA |
+| gain_yx | 0.995 or more | 0.9999 | 0.99986 |
+| gm_zp | 9.5 uS to 10.5 uS | 10.118 uS to 10.177 uS | 10.103 uS to 10.163 uS |
+| gm_zm1, gm_zm2 | -10.5 uS to -9.5 uS | -10.05 uS at worst | -10.049 uS at worst |
+| nonlin_zp | 0.5 % or less | 0.408 % | 0.453 % |
+| nonlin_zm1, nonlin_zm2 | 0.5 % or less | 0.172 % | 0.190 % |
+| phase_margin | 45° or more | 49.2° | 46.9° |
+| offset, 3 sigma | 6 mV or less | 4.11 mV | 4.26 mV |
+| startup | 10 us or less | 2.28 us | 4.43 us |
+| _mc rows | as their rows | every sample | every sample |
+| noise_zp (stretch) | 5 pA/rtHz or less | 7.24 pA/rtHz | 8.00 pA/rtHz |
+
+The central array moccii_mn_array covers 36472 um2 in that run, against
+20748 um2 at attempt 1, since MN is twice as long and 2.15 times as wide.
+The OA pair covers 1408 um2 against 1591 um2.
+
+### 8.4 Analysis
+
+C_out is the budget farthest from its limit, and CCOMP makes it. At
+tt_1v80_27C and Y = VDD/2, C_out of attempt 1 is 1949 fF, of which 1643 fF
+is CCOMP and 306 fF the devices at X and the wiring allowance. Set 120, the
+C_out floor of the search, brings the devices and wiring down to 59 fF with
+MC1 of 0.5 um fingers at L = 0.5 um and every held row kept, so MC1's drain
+does not bind. Its CCOMP of 1476 fF still leaves C_out at 1753 fF at worst,
+29 times the budget. These shares come from the loop model of the two sets
+at that point, evaluated for this record.
+
+CCOMP is sized for the margin aim with every node in the loop model, and
+the nodes beyond the two of architecture section 2.6 set it. At the point
+that sizes it, ff_1v98_m40C at the bottom of the sweep, the hand equations
+of the two-pole Miller loop give f_u = 4.2 MHz, p2 = 22.9 MHz and the
+right-half-plane zero at 37.6 MHz, that is 73° of margin, while the full
+model gives 50.9° at 3.9 MHz. The table below gives the margin won back at
+that point when one node's capacitances, or the transistors' current lag,
+are taken to a hundredth in the model, CCOMP held.
+
+| node or effect | what it is | margin won back |
+|---|---|---|
+| MIRROR | gates of the OA's fold mirror, MOA3 and MOA4 | 9.8° |
+| S and VB | the sources of MN1 to MN4, and the gates of MN3 and MN4 | 5.5° each |
+| FN2 | the fold node on the output side | 4.4° |
+| current lag | the drain charge's share of each gate's capacitance | 4.1° |
+| input | the gates of both input pairs at X | 2.8° |
+| TAILP, FN1, FP1, FP2 | the pMOS tail and the other fold nodes | 1.6° to 2.2° each |
+
+No single node sets CCOMP. With the capacitances of one of the nodes TAILP,
+MIRROR, FN1, FN2, TAILN or the pairs' gates at a tenth, the sizing for 50°
+still needs 1317 fF or more, and with those of every OA node at a tenth it
+needs 939 fF. The budget that binds is therefore the one on the poles and
+doublets at 8·f_u or more, read to take in S and VB as well: the mirror
+doublet first, then S and VB, each cost several degrees at f_u, and while
+they do CCOMP stays near 1 pF or more and C_out far above its budget,
+whatever the spread. The f_u spread binds next. Its least over the 166 sets is 2.45
+against 1.3, and at a spread of 0.6 to 1.6 the two-node model already gives
+only 17 MHz. The oa_pole_ratio of the prediction, which takes the lowest
+pole of the OA's inner nodes with X, Y, G and S held, finds the pMOS tail
+node at 1.9 to 2.3 times f_u, but that pole lies mostly in the common-mode
+path and costs only 2.2° of margin.
+
+The kept set ranks first only because its prediction gives every output a
+bandwidth. It gets that from MN at L = 2 um, whose C_G of 7.0 pF to 7.5 pF
+slows the loop to 1.5 MHz at tt, and its simulated ZP still has no figure
+at any corner.
+
+### 8.5 Sizing left in place
+
+The kept set meets every row that holds at attempt 1, the condition for
+keeping an attempt, but it is not committed. On the schematic it gains no
+open row: ZP has no figure at any corner, as before, and ZM1 and ZM2 now
+fall 3 dB at 9.9 MHz to 29.3 MHz, against 50 MHz. It spends margin on held
+rows, 46.9° of phase margin against 49.2° and 0.453 % of ZP linearity
+against 0.408 %. It also starts up in twice the time, and its central array
+is 76 % larger. The committed sizing therefore stays at attempt 1, and a
+rerun of `make search SETS=500` gives the kept set again.
+
+### 8.6 Next attempt
+
+Attempt 5 of architecture section 2.7 changes the input stage and its bias.
+By this analysis it must also move the OA's fold mirror and the nodes S and
+VB well above f_u, or CCOMP and with it C_out stay near 1 pF or more,
+whatever the spread.
