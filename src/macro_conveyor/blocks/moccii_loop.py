@@ -685,13 +685,13 @@ def loop_figures(points, side, placement, specification, prefix="", budgets=Fals
     freqs = frequencies()
     pm_row = specification.row("phase_margin")
     limits = {
-        "pm_deg":     Limit(pm_row.minimum, None),
-        "bw_zp_mhz":  Limit(specification.row("bw_zp").minimum, None),
-        "bw_zm1_mhz": Limit(specification.row("bw_zm1").minimum, None),
-        "bw_zm2_mhz": Limit(specification.row("bw_zm2").minimum, None),
-        "peak_db":    Limit(None, specification.row("peaking").maximum),
-        "c_out_ff":   Limit(None, C_OUT_BUDGET * 1e15) if budgets else NO_LIMIT,
-        "c_g_ff":     Limit(None, C_G_BUDGET * 1e15) if budgets else NO_LIMIT,
+        "pm_deg":        Limit(pm_row.minimum, None),
+        "bw_zp_mhz":     Limit(specification.row("bw_zp").minimum, None),
+        "bw_zm1_mhz":    Limit(specification.row("bw_zm1").minimum, None),
+        "bw_zm2_mhz":    Limit(specification.row("bw_zm2").minimum, None),
+        "peak_db":       Limit(None, specification.row("peaking").maximum),
+        "c_out_ff":      Limit(None, C_OUT_BUDGET * 1e15) if budgets else NO_LIMIT,
+        "c_g_ff":        Limit(None, C_G_BUDGET * 1e15) if budgets else NO_LIMIT,
         "oa_pole_ratio": Limit(POLE_BUDGET, None),
     }
     figures = []

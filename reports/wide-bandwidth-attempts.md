@@ -300,7 +300,7 @@ at 1 GHz and by 22.5 dB to 23.8 dB at 10 GHz, so it never falls 3 dB. The
 loop model predicts that ZP falls 3 dB after its peak. Its output currents
 are the channel currents of MN2, MN3 and MN4 alone, while the schematic's
 outputs also carry the currents of the devices' capacitances, and the two
-part above the loop's unity-gain frequency. That difference was not traced
+differ above the loop's unity-gain frequency. That difference was not traced
 further.
 
 Every row that holds at attempt 1 held in that run. The table below sets
@@ -337,8 +337,9 @@ does not bind. Its CCOMP of 1476 fF still leaves C_out at 1753 fF at worst,
 at that point, evaluated for this record.
 
 CCOMP is sized for the margin aim with every node in the loop model, and
-the nodes beyond the two of architecture section 2.6 set it. At the point
-that sizes it, ff_1v98_m40C at the bottom of the sweep, the hand equations
+the nodes beyond the two of architecture section 2.6 set it. At
+ff_1v98_m40C at the bottom of the sweep, one of the two points that size it
+(50.9° against 50.8° at ff_1v62_125C), the hand equations
 of the two-pole Miller loop give f_u = 4.2 MHz, p2 = 22.9 MHz and the
 right-half-plane zero at 37.6 MHz, that is 73° of margin, while the full
 model gives 50.9° at 3.9 MHz. The table below gives the margin won back at
@@ -361,9 +362,9 @@ needs 939 fF. The budget that binds is therefore the one on the poles and
 doublets at 8·f_u or more, read to take in S and VB as well: the mirror
 doublet first, then S and VB, each cost several degrees at f_u, and while
 they do CCOMP stays near 1 pF or more and C_out far above its budget,
-whatever the spread. The f_u spread binds next. Its least over the 166 sets is 2.45
-against 1.3, and at a spread of 0.6 to 1.6 the two-node model already gives
-only 17 MHz. The oa_pole_ratio of the prediction, which takes the lowest
+whatever the spread. The f_u spread binds next. Its least over the 166 sets
+is 2.45 against 1.3, and at a spread of 0.6 to 1.6 the two-node model
+already gives only 17 MHz. The oa_pole_ratio of the prediction, which takes the lowest
 pole of the OA's inner nodes with X, Y, G and S held, finds the pMOS tail
 node at 1.9 to 2.3 times f_u, but that pole lies mostly in the common-mode
 path and costs only 2.2° of margin.
@@ -377,8 +378,9 @@ at any corner.
 
 The kept set meets every row that holds at attempt 1, the condition for
 keeping an attempt, but it is not committed. On the schematic it gains no
-open row: ZP has no figure at any corner, as before, and ZM1 and ZM2 now
-fall 3 dB at 9.9 MHz to 29.3 MHz, against 50 MHz. It spends margin on held
+open row: ZP has no figure at any corner, as before, and ZM1 and ZM2 fall
+3 dB at 9.9 MHz to 29.3 MHz, against 50 MHz, where attempt 1 gives them no
+figure at five corners and about 200 MHz at the four 125 °C corners. It spends margin on held
 rows, 46.9° of phase margin against 49.2° and 0.453 % of ZP linearity
 against 0.408 %. It also starts up in twice the time, and its central array
 is 76 % larger. The committed sizing therefore stays at attempt 1, and a
