@@ -90,6 +90,41 @@ def test_capacitance_at_x_just_past_its_budget_is_a_miss(total, holds):
     assert spreads["gm_half_spread"].value == pytest.approx(1.0)
 
 
+@pytest.fixture(scope="module")
+def wide_budgets():
+    """Budget figures of the committed wide sizing at tt, three values of Y."""
+    if not (TABLES / gmid.SUMMARY_NAME).is_file():
+        pytest.fail("the loop model reads the full gm/ID tables; 'make check' builds them first")
+    specification = spec.load(SPEC_PATH)
+    specification = replace(specification, corners=(specification.typical(),))
+    path = moccii.sizing_path(ROOT, "wide")
+    conditions, choices = moccii_size.load_choices(path, "wide")
+    sizing = moccii.load_sizing(path)
+    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    placement = sizing.compensation["placement"]
+    found = moccii_loop.loop_figures(points, sizing.compensation["sides"][placement], placement, specification,
+                                     budgets=True)
+    return {figure.name: figure for figure in found if figure.corner == specification.typical().name}
+
+
+@pytest.mark.parametrize("name, just_past, just_inside", [
+    ("c_g_ff", 700.5, 699.5), ("oa_pole_ratio", 7.95, 8.05), ("c_out_ff", 60.5, 59.5),
+], ids=["c_g", "oa_pole_ratio", "c_out"])
+def test_budget_limits_of_the_wide_prediction_just_past_and_inside(wide_budgets, name, just_past, just_inside):
+    figure = wide_budgets[name]
+    assert Figure(name, figure.corner, just_past, figure.limit).holds is False
+    assert Figure(name, figure.corner, just_inside, figure.limit).holds is True
+
+
+def test_oa_pole_ratio_is_the_lowest_pole_over_f_u_at_each_y(wide_budgets):
+    for label in moccii_loop.Y_POINTS:
+        pole = wide_budgets[f"oa_pole_mhz.{label}"].value
+        unity = wide_budgets[f"ugf_mhz.{label}"].value
+        assert wide_budgets[f"oa_pole_ratio.{label}"].value == pytest.approx(pole / unity)
+    worst = min(wide_budgets[f"oa_pole_ratio.{label}"].value for label in moccii_loop.Y_POINTS)
+    assert wide_budgets["oa_pole_ratio"].value == pytest.approx(worst)
+
+
 def test_budget_table_names_every_corner_and_y():
     specification = spec.load(SPEC_PATH)
     found = moccii_loop.loop_figures(budget_points(specification, 40e-15), moccii_loop.CAP_SIDES[0], "miller",

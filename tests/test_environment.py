@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import subprocess
-import tomllib
 import sys
+import tomllib
 from pathlib import Path
 
 from conftest import ROOT

@@ -17,7 +17,6 @@ from macro_conveyor import gmid, spec
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.blocks.moccii import SizingError
 from macro_conveyor.blocks.moccii_predict import NO_LIMIT
-from macro_conveyor.kit import FINGER_WIDTHS, SHORTEST_LENGTH
 
 # ---------------------------------------------------------------------------
 # Bounds
@@ -86,15 +85,9 @@ def _group_bound(variant, group, key, value, where):
         if isinstance(option, bool) or not isinstance(option, (int, float)):
             raise SizingError(f"{where}: {option!r} is not a number")
         if key == "length":
-            try:
-                gmid.check_length(option)
-            except gmid.TableError as error:
-                raise SizingError(f"{where}: {error}") from error
-            if group in moccii_size.FINGER_STEP and option < SHORTEST_LENGTH:
-                raise SizingError(f"{where}: L = {option:g} um is under the {SHORTEST_LENGTH:g} um that the "
-                                  "layout generator draws for a central cell")
-        elif not any(abs(option - width) < gmid.TOLERANCE for width in FINGER_WIDTHS):
-            raise SizingError(f"{where}: finger width {option:g} um is not one the layout generator draws")
+            moccii_size.check_length(group, option, where)
+        else:
+            moccii_size.check_finger_width(option, where)
     return Bound(f"{group}.{key}", options=tuple(float(option) for option in options))
 
 
@@ -310,6 +303,9 @@ def evaluate(variant, conditions, choices, tables, specification, path):
     return design, figures
 
 
+# Errors that void one set and no other.
+SET_ERRORS = (SizingError, moccii_predict.PredictError, gmid.TableError)
+
 # Inputs of a worker process of the pool, set once by its initializer.
 _WORKER = {}
 
@@ -326,7 +322,7 @@ def _worker_evaluate(index, choices):
         with np.errstate(invalid="ignore", divide="ignore"):
             design, figures = evaluate(_WORKER["variant"], _WORKER["conditions"], choices, _WORKER["tables"],
                                        _WORKER["specification"], _WORKER["path"])
-    except (SizingError, moccii_predict.PredictError, gmid.TableError) as error:
+    except SET_ERRORS as error:
         return index, None, None, str(error)
     return index, design, figures, ""
 
@@ -358,7 +354,7 @@ def evaluate_all(results, evaluator, workers, progress, inputs=()):
         for result in pending:
             try:
                 result.design, result.figures = evaluator(result.choices)
-            except (SizingError, moccii_predict.PredictError) as error:
+            except SET_ERRORS as error:
                 result.error = str(error)
             report(result)
         return

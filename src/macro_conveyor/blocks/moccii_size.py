@@ -81,6 +81,24 @@ def _number(table, key, where, positive=True):
     return moccii.number(table, key, where, float, positive)
 
 
+def check_length(group, length, where):
+    """Fails unless LENGTH is a length of the tables that the generator draws for GROUP."""
+    try:
+        gmid.check_length(length)
+    except gmid.TableError as error:
+        raise SizingError(f"{where}: {error}") from error
+    if group in FINGER_STEP and length < SHORTEST_LENGTH:
+        raise SizingError(f"{where}: L = {length:g} um is under the {SHORTEST_LENGTH:g} um that the "
+                          "layout generator draws for a central cell")
+
+
+def check_finger_width(finger_width, where):
+    """Fails unless FINGER_WIDTH is one that the layout generator draws."""
+    if not any(abs(finger_width - width) < gmid.TOLERANCE for width in FINGER_WIDTHS):
+        raise SizingError(f"{where}: finger width {finger_width:g} um is not one the layout "
+                          f"generator draws ({', '.join(f'{width:g}' for width in FINGER_WIDTHS)} um)")
+
+
 def load_choices(path, variant):
     """Conditions and choices of a sizing file; a missing or garbled key fails."""
     if variant not in moccii.VARIANTS:
@@ -110,16 +128,8 @@ def load_choices(path, variant):
         gm_id = _number(entry, "gm_id", group_where) if name in GM_ID_GROUPS[variant] else None
         length = _number(entry, "length", group_where)
         finger_width = _number(entry, "finger_width", group_where)
-        try:
-            gmid.check_length(length)
-        except gmid.TableError as error:
-            raise SizingError(f"{group_where}: {error}") from error
-        if not any(abs(finger_width - width) < gmid.TOLERANCE for width in FINGER_WIDTHS):
-            raise SizingError(f"{group_where}: finger width {finger_width:g} um is not one the layout "
-                              f"generator draws ({', '.join(f'{width:g}' for width in FINGER_WIDTHS)} um)")
-        if name in FINGER_STEP and length < SHORTEST_LENGTH:
-            raise SizingError(f"{group_where}: L = {length:g} um is under the {SHORTEST_LENGTH:g} um that the "
-                              "layout generator draws for a central cell")
+        check_length(name, length, group_where)
+        check_finger_width(finger_width, group_where)
         groups[name] = Group(gm_id, length, finger_width)
 
     placement = table.get("ccomp_placement")
