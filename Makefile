@@ -10,8 +10,9 @@ MACRO       := PYTHONPATH=src $(PYTHON) -m macro_conveyor
 VARIANTS    := paper wide
 TABLES      := build/gmid/build.json
 SETS        ?= 500
+CANDIDATES  := miller nulling complementary
 
-.PHONY: all venv size predict search report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict search candidates report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: size cells check-layout signoff report
@@ -59,6 +60,12 @@ predict: $(READY) $(TABLES)
 # Search over the wide variant's choices inside the bounds of its [search] table
 search: $(READY) $(TABLES)
 	$(MACRO) size moccii --variant wide --search $(SETS)
+
+# Searches over the candidates of the bandwidth study, each on its own file
+candidates: $(READY) $(TABLES)
+	for candidate in $(CANDIDATES); do \
+		$(MACRO) size moccii --variant wide --search $(SETS) --candidate sizing/candidates/moccii-wide-$$candidate.toml || exit 1; \
+	done
 
 # Slices of the built tables that the tests read
 tables-cut: $(READY)

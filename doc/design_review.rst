@@ -434,10 +434,11 @@ listed below by their number in that record.
        half plane failing by name; the full loop model's f_u and margin at
        tt within 20 % of the loop bench on the wide schematic, and a CCOMP
        twice as large outside it. In that test's loop bench run the
-       smallest margin is 55.5° at 3.40 MHz, at Y = VDD/2, against 54.9° at
-       3.02 MHz by the model, at the bottom of the sweep. ``make predict`` prints oa_pole_ratio at
-       every corner and Y: 1.87 at worst for the committed wide sizing, a
-       predicted miss.
+       smallest margin is 55.5° at 3.40 MHz, at Y = VDD/2, against 54.5° at
+       3.50 MHz by the corrected model of revision 6 with the CCOMP of
+       28.5 um that the netlist of that run holds, at the same Y.
+       ``make predict`` prints oa_pole_ratio at every corner and Y: 1.80 at
+       worst for the committed wide sizing, a predicted miss.
      - covered now; the budget is missed
    * - 5.3
      - The spread budget left out MN1, whose gm1/2 spreads by 1.40 on its
@@ -447,8 +448,9 @@ listed below by their number in that record.
        prediction fails it past 1.3.
      - tests/test_budgets.py: spreads just past and just inside 1.3 in both
        orders, and a point without a value. ``make predict`` prints
-       fu_spread 4.37, gm_a_spread 2.89 and gm_half_spread 1.40 for the
-       committed wide sizing, the last as the review found.
+       fu_spread 5.08, gm_a_spread 3.22 and gm_half_spread 1.39 for the
+       committed wide sizing with the corrected model of revision 6. The
+       model of revision 5 printed 4.37, 2.89 and 1.40.
      - covered now; the budget is missed
    * - 5.4
      - Attempt 4's C_out budget conflicts with the headroom and the ZP
@@ -475,3 +477,83 @@ listed below by their number in that record.
        failing by name, garbled bounds, and a search of 8 sets on the wide
        variant.
      - covered now
+
+7 Review of revision 6
+======================
+
+The findings of the review of revision 6 in the design review record are
+listed below by their number in that record. The figures of the committed
+wide sizing come from ``make predict`` on the change that added these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 6.1
+     - Attempt 5 aimed at an f_u that the model cannot reach and does not
+       need. The Miller estimate reads 55.7 MHz for a loop that crosses at
+       19 MHz to 24 MHz.
+     - high
+     - The placement row compares p2,max, from C_G, C_X and C_loop at each
+       corner's own gm1/2, with the model's own loop crossing.
+     - tests/test_budgets.py: p2,max against a hand calculation (57.66 MHz),
+       and placement ratios just past and just inside 1.2. ``make predict``
+       prints p2_max_mhz and placement_ratio at every corner and Y: 4.53 at
+       worst for the committed wide sizing.
+     - covered now
+   * - 6.2
+     - The node budget was set per node and did not add up: two mirror
+       doublets at 8·f_u take the model from 60 MHz to 46 MHz.
+     - high
+     - One budget of excess phase at f_u for every node beyond G and X
+       together, 3.5° or less, all nodes solved at once and their
+       capacitances taken to a hundredth together.
+     - tests/test_budgets.py: one inner pole at 20 MHz and at 80 MHz
+       against atan(f_u/p) - atan(f_u/100p), a phase just past and just
+       inside 3.5°, and the scaling that keeps a coupled node its
+       capacitance to ground. ``make predict`` prints excess_phase_deg:
+       16.2° to 29.5° for the committed wide sizing.
+     - covered now; the budget is missed
+   * - 6.3
+     - The decoupling rule for bias nodes was inverted: a capacitor only
+       lowers VB's pole.
+     - high
+     - Each bias node that signal couples into gets a capacitor sized
+       against that coupling, with its charging time predicted at
+       ss_1v62_m40C.
+     - Not built yet. The corrected loop model solves VB, VC, VCN, VCP, PB,
+       PBO and IBIAS as nodes of their own, which the sizing of the
+       capacitors needs, and the comparison with the ac bench in
+       tests/test_budgets.py covers them. No capacitor, charging time or
+       start-up prediction exists yet.
+     - open
+   * - 6.4
+     - The nulling resistor law did not raise the ceiling, and the p2 form
+       of 6.2 lacked the Rx term (20 MHz against 46.8 MHz).
+     - medium
+     - 6.2 takes p2 from the determinant with the Rx term, and the model
+       predicts the resistor's pole pair.
+     - tests/test_budgets.py: the Miller pole with and without the Rx term
+       against the review's 46.8 MHz and 20 MHz. The resistor, its replica
+       and its pole pair are not built yet.
+     - open for the resistor
+   * - 6.5
+     - The current budget had no room for the resistor's replica: eight
+       branches at IBIAS/16 leave 2.5 uA of margin against 4 uA.
+     - medium
+     - Every branch is named and judged: IBIAS/16 or less each, 11 uA or
+       less together, the OA 20 uA or less, 156 uA or less on the
+       schematic.
+     - tests/test_budgets.py: each row just past and just inside, the
+       largest branch in both orders, a missing OA branch failing by name,
+       and a current with no value judged a miss. ``make predict`` prints
+       branch_ua, bias_ua, oa_ua and supply_schematic_ua at every corner,
+       from mirror currents at each device's own drain voltage. The
+       committed wide sizing, at IBIAS/8, misses the branch row.
+     - covered now; the branch row is missed

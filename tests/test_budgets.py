@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from macro_conveyor import gmid, kit, loop, spec
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_size
+from macro_conveyor import ac, gmid, kit, loop, spec, spice
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.blocks.moccii_loop import Capacitor, LoopModel, LoopPoint, Network, SmallSignal
 from macro_conveyor.blocks.moccii_predict import Figure, PredictError
 
@@ -185,7 +185,7 @@ def worst_bandwidth(gm_a, ccomp, spread, **changes):
     freqs = moccii_loop.frequencies()
     found = []
     for factor in np.linspace(*spread, 7):
-        zp, _ = moccii_loop.outputs(two_node(gm_a * factor, ccomp, **changes), freqs)
+        zp, _, _ = moccii_loop.outputs(two_node(gm_a * factor, ccomp, **changes), freqs)
         found.append(moccii_loop.bandwidth(freqs, zp, "ZP"))
     return min(bandwidth for bandwidth, _ in found), max(peak for _, peak in found)
 
@@ -263,3 +263,203 @@ def test_factor_of_two_in_ccomp_leaves_the_loop_bench(bench_at_typical):
     figures, _ = bench_at_typical
     _, unity, _ = model_at_typical(ccomp_scale=2.0)
     assert abs(unity / 1e6 / figures["ugf_mhz"] - 1) > 0.20
+
+
+# ---------------------------------------------------------------------------
+# Comparison of architecture 2.6: the model against the ac bench at tt
+# ---------------------------------------------------------------------------
+
+AC_BENCH   = ROOT / "benches" / "ac.sp"
+BELOW_HZ   = 1e9        # the two agree within AGREE_DB below this frequency
+AGREE_DB   = 2.0
+CORNER_GAP = 0.10       # first 3 dB points within this fraction, or both absent
+
+
+@pytest.fixture(scope="module")
+def ac_at_typical(header, tmp_path_factory):
+    """Frequencies and output magnitudes of the project's ac bench on the wide netlist at tt."""
+    deck = "\n".join(["* ac bench at tt_1v80_27C", f".include {header}", f".include {WIDE}",
+                      AC_BENCH.read_text()])
+    folder = tmp_path_factory.mktemp("ac")
+    spice.run(deck, folder)
+    names = [vector for _, vector in ac.OUTPUTS]
+    scale, vectors = spice.read_columns(folder / "ac.txt", names)
+    return np.asarray(scale), [np.asarray(vectors[name]) for name in names]
+
+
+def model_outputs_at_typical(freqs, ccomp_scale=1.0):
+    """The corrected model's three outputs at tt_1v80_27C with Y at VDD/2."""
+    specification = spec.load(SPEC_PATH)
+    specification = replace(specification, corners=(specification.typical(),))
+    path = moccii.sizing_path(ROOT, "wide")
+    conditions, choices = moccii_size.load_choices(path, "wide")
+    sizing = moccii.load_sizing(path)
+    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    point = next(item for item in points if item.label == "middle")
+    placement = sizing.compensation["placement"]
+    ccomp = kit.mim_capacitance(sizing.compensation["sides"][placement]) * ccomp_scale
+    return moccii_loop.outputs(moccii_loop.with_ccomp(point.model, ccomp, placement), freqs)
+
+
+def first_fall(freqs, magnitude, name):
+    try:
+        return ac.bandwidth(freqs, magnitude, name)
+    except ac.PostError:
+        return None
+
+
+def level_gaps(freqs, bench, model):
+    """Largest gap in dB below BELOW_HZ between the two responses, each against its 1 kHz value."""
+    below = freqs < BELOW_HZ
+    bench_db = 20 * np.log10(bench / bench[0])
+    model_db = 20 * np.log10(np.abs(model) / np.abs(model[0]))
+    return float(np.max(np.abs(bench_db - model_db)[below]))
+
+
+def test_model_agrees_with_the_ac_bench_at_tt(ac_at_typical):
+    freqs, bench = ac_at_typical
+    if not (TABLES / gmid.SUMMARY_NAME).is_file():
+        pytest.fail("the loop model reads the full gm/ID tables; 'make check' builds them first")
+    model = model_outputs_at_typical(freqs)
+    for (name, _), measured, predicted in zip(ac.OUTPUTS, bench, model):
+        assert level_gaps(freqs, measured, predicted) <= AGREE_DB, name
+        simulated, found = first_fall(freqs, measured, name), first_fall(freqs, np.abs(predicted), name)
+        if simulated is None or found is None:
+            assert simulated is None and found is None, (name, simulated, found)
+        else:
+            assert found == pytest.approx(simulated, rel=CORNER_GAP), name
+
+
+def test_factor_of_two_in_ccomp_leaves_the_ac_agreement(ac_at_typical):
+    freqs, bench = ac_at_typical
+    model = model_outputs_at_typical(freqs, ccomp_scale=2.0)
+    assert max(level_gaps(freqs, measured, predicted) for measured, predicted in zip(bench, model)) > AGREE_DB
+
+
+# ---------------------------------------------------------------------------
+# p2,max, the placement row and the Miller pole with the Rx term
+# ---------------------------------------------------------------------------
+
+def test_miller_pole_from_the_determinant_against_the_hand_figures():
+    # Architecture 6.2: 46.8 MHz with the Rx term, 20 MHz without it.
+    assert moccii_loop.miller_second_pole(0.25e-3, 20e-15, 650e-15, 40e-15, 1e5) == pytest.approx(46.8e6, rel=0.01)
+    assert moccii_loop.miller_second_pole(0.25e-3, 20e-15, 650e-15, 40e-15) == pytest.approx(19.99e6, rel=0.01)
+
+
+def test_p2_ceiling_against_a_hand_calculation():
+    # 0.25 mS over 2π·(650 fF + 40 fF) is 57.66 MHz.
+    model = two_node(7e-6, 20e-15)
+    assert moccii_loop.p2_ceiling(model, 0.25e-3) == pytest.approx(57.66e6, rel=0.005)
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.19, False), (1.21, True)], ids=["just_past", "just_inside"])
+def test_placement_ratio_just_past_its_budget_is_a_miss(ratio, holds):
+    limit = moccii_loop.Limit(moccii_loop.PLACEMENT_BUDGET, None)
+    assert Figure("placement_ratio", "tt", ratio, limit).holds is holds
+
+
+# ---------------------------------------------------------------------------
+# Excess phase of the nodes beyond G and X
+# ---------------------------------------------------------------------------
+
+def one_pole_model(pole_hz, node_capacitance=100e-15):
+    """Two-node loop whose OA drives G through one inner node N with a pole at POLE_HZ.
+
+    N is a transconductor of 10 uS into a conductance chosen for the pole.
+    S is tied to ground through 1 S.
+    """
+    conductance = TWO_PI * pole_hz * node_capacitance
+    devices = (SmallSignal("MOA1", "N", moccii_loop.OA_INPUT, "0", "0", 10e-6, 0.0, conductance),
+               SmallSignal("MOA2", "G", "N", "0", "0", -7e-6 * conductance / 10e-6, 0.0, 1e-12),
+               SmallSignal("MN1", "X", "G", "0", "0", 0.25e-3, 0.0, 0.0),
+               SmallSignal("R", "S", "0", "0", "0", 0.0, 0.0, 1.0))
+    capacitors = (Capacitor("N", "0", node_capacitance), Capacitor("G", "0", 650e-15), Capacitor("X", "0", 40e-15))
+    network = Network(("N",), devices, capacitors)
+    return LoopModel(gm_a=7e-6, g_oa=1e-12, gm1=0.25e-3, gms1=0.25e-3, g_stack=0.0, gms3=1.0, g_x=1e-5,
+                     c_g=650e-15, c_gx=0.0, c_out=40e-15, c_tail=0.0, c_s=1e-18, ccomp=20e-15,
+                     placement="miller", network=network, complete=True)
+
+
+@pytest.mark.parametrize("pole_hz", [20e6, 80e6])
+def test_excess_phase_of_one_inner_pole_against_a_hand_calculation(pole_hz):
+    model = one_pole_model(pole_hz)
+    freqs = moccii_loop.frequencies()
+    unity, _ = moccii_loop.margin(freqs, moccii_loop.loop_gain(model, freqs))
+    expected = math.degrees(math.atan(unity / pole_hz) - math.atan(unity / (100 * pole_hz)))
+    assert moccii_loop.excess_phase(model, unity) == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("excess, holds", [(3.51, False), (3.49, True)], ids=["just_past", "just_inside"])
+def test_excess_phase_just_past_its_budget_is_a_miss(excess, holds):
+    limit = moccii_loop.Limit(None, moccii_loop.EXCESS_BUDGET)
+    assert Figure("excess_phase_deg", "tt", excess, limit).holds is holds
+
+
+def test_scaling_keeps_a_coupled_node_its_capacitance_to_ground():
+    capacitance = np.array([[3.0, -1.0, -2.0], [-1.0, 1.5, 0.0], [-2.0, 0.0, 2.5]])
+    scaled, charge = moccii_loop.scale_beyond(capacitance, np.array([0.0, 0.0, 1.0]), share=0.5)
+    assert scaled[0].sum() == pytest.approx(capacitance[0].sum())
+    assert scaled[2] == pytest.approx(capacitance[2] * 0.5)
+    assert charge[2] == pytest.approx(0.5)
+
+
+# ---------------------------------------------------------------------------
+# Current budget of architecture 2.8
+# ---------------------------------------------------------------------------
+
+def budget_branches(bias=(1.5e-6,) * 7, oa=15e-6, sources=25e-6):
+    named = [("IBIAS input", 25e-6)] + [(f"{name} source", sources) for name in ("X", "ZP", "ZM1", "ZM2")]
+    named += [(f"branch {index}", current) for index, current in enumerate(bias)]
+    return named + [("OA", oa)]
+
+
+def budget_figures(branches):
+    conditions = moccii_size.Conditions(bias_current=25e-6, sweep=0.3, output=0.9)
+    return {name: Figure(name, "tt", value, limit) for name, value, limit, *_ in
+            moccii_predict.current_budget(branches, conditions)}
+
+
+@pytest.mark.parametrize("current, holds", [(1.57e-6, False), (1.55e-6, True)], ids=["just_past", "just_inside"])
+def test_bias_branch_just_past_a_sixteenth_of_ibias_is_a_miss(current, holds):
+    figures = budget_figures(budget_branches(bias=(1.0e-6, current)))
+    assert figures["branch_ua"].holds is holds
+
+
+@pytest.mark.parametrize("bias", [(1.2e-6, 1.5e-6), (1.5e-6, 1.2e-6)], ids=["rising", "falling"])
+def test_largest_bias_branch_is_taken_in_either_order(bias):
+    figures = moccii_predict.current_budget(budget_branches(bias=bias), moccii_size.Conditions(25e-6, 0.3, 0.9))
+    largest = next(figure for figure in figures if figure[0] == "branch_ua")
+    assert largest[1] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("name, branches, holds", [
+    ("bias_ua", budget_branches(bias=(1.5e-6,) * 7 + (0.51e-6,)), False),
+    ("bias_ua", budget_branches(bias=(1.5e-6,) * 7 + (0.49e-6,)), True),
+    ("oa_ua", budget_branches(oa=20.01e-6), False),
+    ("oa_ua", budget_branches(oa=19.99e-6), True),
+    ("supply_schematic_ua", budget_branches(bias=(1.0e-6,) * 10, oa=20e-6, sources=25.2525e-6), False),
+    ("supply_schematic_ua", budget_branches(bias=(1.0e-6,) * 10, oa=20e-6, sources=25.2475e-6), True),
+], ids=["bias_past", "bias_inside", "oa_past", "oa_inside", "schematic_past", "schematic_inside"])
+def test_current_budget_rows_just_past_and_inside(name, branches, holds):
+    assert budget_figures(branches)[name].holds is holds
+
+
+def test_budget_without_an_oa_branch_fails():
+    with pytest.raises(PredictError, match="no single OA branch"):
+        moccii_predict.current_budget(budget_branches()[:-1], moccii_size.Conditions(25e-6, 0.3, 0.9))
+
+
+def test_budget_with_a_current_that_is_no_number_is_a_miss():
+    figures = budget_figures(budget_branches(oa=math.nan))
+    assert figures["oa_ua"].holds is False
+    assert figures["supply_schematic_ua"].holds is False
+
+
+@pytest.mark.parametrize("values", [[2e6, 5e6, 3e6], [5e6, 3e6, 2e6]], ids=["first_low", "first_high"])
+def test_crossing_range_in_either_order(values):
+    assert moccii_loop.crossing_range(values) == (2e6, 5e6)
+
+
+@pytest.mark.parametrize("values", [[2e6, math.nan], [], [0.0, 1e6]], ids=["no_value", "empty", "zero"])
+def test_crossing_range_without_a_value_at_every_point_has_none(values):
+    assert all(math.isnan(value) for value in moccii_loop.crossing_range(values))

@@ -221,7 +221,7 @@ def test_unknown_process_and_temperature_pair_fails(tables):
 def test_missing_column_fails(tmp_path):
     def drop_last_column(lines):
         return [line if line.startswith("#") else line.rsplit(",", 1)[0] for line in lines]
-    with pytest.raises(gmid.TableError, match="column cjd_w is missing"):
+    with pytest.raises(gmid.TableError, match="column cjs_w is missing"):
         copy_cut(tmp_path, NFET_TT, drop_last_column).table(*NFET_TT)
 
 

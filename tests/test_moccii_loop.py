@@ -149,7 +149,8 @@ def test_output_that_gave_no_bandwidth_is_the_worst():
 
 def network_lines(model, gate_net):
     """Linear elements of the model's network, with the OA's input gates on GATE_NET."""
-    names = {"0": "0", "Y": "y", "G": "g", "X": "x", "S": "s", moccii_loop.OA_INPUT: gate_net}
+    names = {"0": "0", "Y": "y", "G": "g", "X": "x", "S": "s", moccii_loop.OA_INPUT: gate_net,
+             "ZP": "zp", "ZM1": "zm", "ZM2": "zm2"}
     names.update({node: f"n_{node.lower()}" for node in model.network.nodes})
     lines = []
     for device in model.network.devices:
@@ -159,6 +160,19 @@ def network_lines(model, gate_net):
         lines += [f"G{name} {drain} {source} {gate} {source} {device.gm:.6g}",
                   f"G{name}b {drain} {source} {body} {source} {device.gmb:.6g}",
                   f"R{name} {drain} {source} {1 / device.gds:.6g}"]
+
+        # Each charge runs a copy of one terminal's voltage across a
+        # capacitor and draws that current out of the charge's terminal.
+        terminals = (gate, drain, source, body)
+        for row, charges in enumerate(device.charges):
+            for column, value in enumerate(charges):
+                if value == 0 or terminals[column] == "0":
+                    continue
+                tag = f"{name}q{row}{column}"
+                lines += [f"E{tag} l_{tag} 0 {terminals[column]} 0 1",
+                          f"V{tag} l_{tag} c_{tag} 0",
+                          f"C{tag} c_{tag} 0 {abs(value):.6g}",
+                          f"F{tag} {terminals[row]} 0 V{tag} {1 if value > 0 else -1}"]
 
         # The lag runs a copy of vgs across a capacitor and feeds its current from source to drain.
         if device.lag > 0:
@@ -197,6 +211,15 @@ def linear_deck(model, analysis):
     else:
         lines += ["Vy y 0 dc 0 ac 1", *network_lines(model, "x")]
         control = [sweep, "wrdata result.txt v(x) i(vzp) i(vzm)"]
+    if model.complete:
+        grounded = model.ccomp if model.placement == "ground" else 0.0
+        miller = model.ccomp if model.placement == "miller" else 0.0
+        lines += [f"Cg g 0 {grounded if grounded > 0 else 1e-21:.6g}",
+                  f"Cgx g x {miller if miller > 0 else 1e-21:.6g}",
+                  f"Rx x 0 {1 / model.g_x:.6g}",
+                  "Vzp zp 0 0", "Vzm zm 0 0", "Vzm2 zm2 0 0",
+                  ".control", *control, ".endc", ".end", ""]
+        return "\n".join(lines)
     lines += [
         f"Cg g 0 {c_g:.6g}",
         f"Cgx g x {c_gx if c_gx > 0 else 1e-21:.6g}",
@@ -271,7 +294,7 @@ def test_model_against_an_ac_run_of_linear_elements(wide_model, tmp_path, placem
 
     # A response that never falls 3 dB, as CCOMP on X makes it, is NaN in the model.
     freqs, zp, zm = simulate_closed(model, tmp_path / "closed")
-    for key, response in (("bw_zp", zp), ("bw_zm", zm)):
+    for key, response in (("bw_zp", zp), ("bw_zm1", zm)):
         try:
             expected = moccii_loop.bandwidth(freqs, response)[0]
         except PredictError:

@@ -81,6 +81,42 @@ def test_figure_with_no_value_ranks_below_every_number(numbered):
     assert min(item.score for item in candidates) == -math.inf
 
 
+PEAK = Limit(None, 3)
+
+
+def without_bandwidth(index, peak):
+    """A set whose output never falls 3 dB at either corner, peaking by PEAK."""
+    found = figures(155, math.nan) + [Figure("peak_db", corner, peak, PEAK) for corner in CORNERS]
+    return Result(index, {}, figures=found)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)], ids=["lower_peak_first", "lower_peak_last"])
+def test_sets_without_a_figure_rank_by_their_other_rows_in_either_order(order):
+    # Margins of peak_db by hand: (3 - 9)/3 = -2 and (3 - 21)/3 = -6.
+    candidates = [without_bandwidth(order[0], 9.0), without_bandwidth(order[1], 21.0)]
+    kept, _, open_rows = moccii_search.rank(without_bandwidth(0, 30.0), candidates)
+    assert open_rows == ["bw_zp_mhz", "peak_db"]
+    assert kept.index == order[0]
+    assert kept.key == pytest.approx((-1, -2.0))
+    assert all(item.score == -math.inf for item in candidates)
+
+
+def test_set_with_fewer_rows_without_a_figure_ranks_first():
+    numbered = Result(1, {}, figures=figures(155, 5.0) + [Figure("peak_db", corner, 90.0, PEAK)
+                                                         for corner in CORNERS])
+    kept, _, _ = moccii_search.rank(without_bandwidth(0, 30.0), [without_bandwidth(2, 0.0), numbered])
+    assert kept.index == 1
+
+
+def test_rows_without_a_figure_keep_their_worst_figure_and_count():
+    found = [Figure("bw_zp_mhz", "tt_1v80_27C", 40.0, BANDWIDTH), Figure("bw_zp_mhz", "ss_1v62_m40C", math.nan,
+                                                                      BANDWIDTH),
+             Figure("bw_zp_mhz", "ff_1v98_m40C", 25.0, BANDWIDTH), Figure("supply_ua", "tt_1v80_27C", 150, SUPPLY)]
+    for order in (found, found[::-1]):
+        assert moccii_search.figureless(order) == {"bw_zp_mhz": (25.0, 1)}
+    assert math.isnan(moccii_search.figureless(found[1:2])["bw_zp_mhz"][0])
+
+
 def test_bounds_that_no_set_can_meet_fail_by_name():
     candidates = [result(1, 161, 60), result(2, 170, 70), Result(3, {}, error="no diode fits")]
     with pytest.raises(SizingError, match="no set of 3 .* supply_ua lost in 2; 1 sets gave no prediction"):
@@ -241,6 +277,7 @@ def test_search_with_a_stand_in_keeps_the_set_known_by_hand(tmp_path):
     assert sum(line.startswith("search ") for line in lines) == 8
     assert float(table[0]["gm_a_spread"]) == pytest.approx(2.0)
     assert float(table[0]["supply_ua"]) == pytest.approx(150)
+    assert table[0]["rows_without_figure"] == "0"
 
 
 def test_search_of_no_sets_fails(tmp_path):

@@ -61,6 +61,8 @@ def run_size(arguments):
     root, specification, tables, path, conditions, choices = _design_inputs(arguments)
     search = moccii_search.load_search(path, arguments.variant)
     search_lines = moccii_search.search_text(search) if search else ()
+    if arguments.candidate and arguments.search is None:
+        raise moccii.SizingError("--candidate names the choices of a search, so it needs --search N")
     if arguments.search is not None:
         return _search(arguments, root, specification, tables, path, conditions, choices, search)
     design = moccii_size.size(arguments.variant, conditions, choices, tables, specification.typical().vdd)
@@ -72,24 +74,43 @@ def run_size(arguments):
     return _predict(root, specification, tables, path, conditions, choices, arguments.variant)
 
 
+def _ranking_text(result):
+    without, rest = result.key
+    return f"{-without} open rows without a figure, smallest margin of the others {rest:.4g}"
+
+
 def _search(arguments, root, specification, tables, path, conditions, choices, search):
     variant, count = arguments.variant, arguments.search
+    base = None
+    if arguments.candidate:
+        candidate = Path(arguments.candidate)
+        _, base = moccii_size.load_choices(candidate, variant)
+        search = moccii_search.load_search(candidate, variant)
+        path = candidate
     if search is None:
         raise moccii.SizingError(f"{path}: [search] is missing, so the search has no bounds")
-    out = root / "build" / variant / "search.csv"
+    name = f"search-{Path(arguments.candidate).stem}.csv" if arguments.candidate else "search.csv"
+    out = root / "build" / variant / name
     kept, held, open_rows, results = moccii_search.run(path, variant, conditions, choices, search, count,
-                                                       specification, tables.root, tables.kit_name, out)
+                                                       specification, tables.root, tables.kit_name, out,
+                                                       base=base)
     print(f"rows held by the committed choices, each a hard constraint: {', '.join(held)}")
-    print(f"open rows, whose smallest normalised margin is the score: {', '.join(open_rows)}")
+    print(f"open rows, ranked by the count without a figure, then by the smallest normalised margin of the "
+          f"others: {', '.join(open_rows)}")
     valid = [result for result in results[1:] if result.status in ("valid", "kept")]
-    print(f"{len(valid)} of {count} sets keep every held row; the committed choices score "
-          f"{results[0].score:.4g}")
+    print(f"{len(valid)} of {count} sets keep every held row; the committed choices rank "
+          f"{_ranking_text(results[0])}")
     if kept is None:
-        best = max(valid, key=lambda result: result.score)
-        print(f"no set scores above the committed choices (best: set {best.index}, {best.score:.4g}), "
+        best = max(valid, key=lambda result: result.key)
+        print(f"no set ranks above the committed choices (best: set {best.index}, {_ranking_text(best)}), "
               f"so {path} is left as it is")
         return 0
-    print(f"kept set {kept.index}, score {kept.score:.4g}: " +
+    if arguments.candidate:
+        print(f"set {kept.index} of the candidate ranks above the committed choices, {_ranking_text(kept)}: " +
+              ", ".join(f"{key} {value}" for key, value in kept.drawn.items()) +
+              f"; a candidate is only predicted, so {path} is left as it is")
+        return 0
+    print(f"kept set {kept.index}, {_ranking_text(kept)}: " +
           ", ".join(f"{key} {value}" for key, value in kept.drawn.items()))
     generator = f"macro-conveyor size moccii --variant {variant} --search {count}"
     moccii_size.write_sizing(path, variant, conditions, kept.choices, kept.design, generator,
@@ -203,6 +224,9 @@ def parser():
         if name == "size":
             stage.add_argument("--search", type=int, metavar="N",
                                help="evaluates N sets drawn inside the [search] bounds and keeps the best")
+            stage.add_argument("--candidate", metavar="PATH",
+                               help="draws the sets on a candidate's choices and bounds, held rows from the "
+                                    "committed sizing, and writes no sizing file")
         stage.set_defaults(handler=handler)
 
     for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),

@@ -46,15 +46,18 @@ SUMMARY_NAME = "build.json"
 SWEPT_MARK   = "swept vsb ="
 
 AXES       = ("finger_width", "vsb", "vds", "vgs")
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft", "vth", "vdsat", "cgg_w", "cgd_w", "cdd_w", "cjd_w")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft", "vth", "vdsat", "cgg_w", "cgd_w", "cgs_w", "cdg_w",
+              "cdd_w", "cds_w", "csg_w", "csd_w", "css_w", "cjd_w", "cjs_w")
 COLUMNS    = AXES + QUANTITIES
 UNITS      = {"finger_width": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
               "gm_gds": "1", "gmb_gm": "1", "ft": "Hz", "vth": "V", "vdsat": "V", "cgg_w": "F/um",
-              "cgd_w": "F/um", "cdd_w": "F/um", "cjd_w": "F/um"}
+              "cgd_w": "F/um", "cgs_w": "F/um", "cdg_w": "F/um", "cdd_w": "F/um", "cds_w": "F/um",
+              "csg_w": "F/um", "csd_w": "F/um", "css_w": "F/um", "cjd_w": "F/um", "cjs_w": "F/um"}
 HEADER_KEYS = ("kit", "device", "process", "temperature", "length")
 
 # Operating-point values saved from each device during the sweeps.
-OPERATING = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "capbd", "cgdo", "cgso", "cgbo")
+OPERATING = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css",
+             "capbd", "capbs", "cgdo", "cgso", "cgbo")
 
 # Grid points closer than this in V or um are the same point.
 TOLERANCE = 1e-6
@@ -184,11 +187,16 @@ def table_from_sweep(path, device, widths=FINGER_WIDTHS):
         value = {name: np.asarray(vectors[f"{prefix}[{name}]"]) for name in OPERATING}
         current = np.abs(value["id"])
 
-        # Operating-point capacitances leave out the overlaps; these sums
-        # match an AC run of the device.
+        # Operating-point capacitances leave out the overlaps and junctions;
+        # these sums match an AC run of the device. Each coupling is stored
+        # as the charge's derivative negated, so that it is positive.
         gate_total = value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]
         gate_drain = value["cgdo"] - value["cgd"]
+        gate_source = value["cgso"] - value["cgs"]
+        drain_gate = value["cgdo"] - value["cdg"]
         drain_total = value["cdd"] + value["capbd"] + value["cgdo"]
+        source_gate = value["cgso"] - value["csg"]
+        source_total = value["css"] + value["capbs"] + value["cgso"]
         with np.errstate(divide="ignore", invalid="ignore"):
             frame = pd.DataFrame({
                 "finger_width": np.full(len(gate), width),
@@ -204,8 +212,15 @@ def table_from_sweep(path, device, widths=FINGER_WIDTHS):
                 "vdsat":  np.abs(value["vdsat"]),
                 "cgg_w":  gate_total / width,
                 "cgd_w":  gate_drain / width,
+                "cgs_w":  gate_source / width,
+                "cdg_w":  drain_gate / width,
                 "cdd_w":  drain_total / width,
+                "cds_w":  -value["cds"] / width,
+                "csg_w":  source_gate / width,
+                "csd_w":  -value["csd"] / width,
+                "css_w":  source_total / width,
                 "cjd_w":  value["capbd"] / width,
+                "cjs_w":  value["capbs"] / width,
             })
         frames.append(frame)
     table = pd.concat(frames, ignore_index=True)

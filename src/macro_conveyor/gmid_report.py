@@ -266,8 +266,15 @@ def write(tables, out):
             ("vth", "threshold voltage"), ("vdsat", "saturation voltage"),
             ("cgg_w", "gate capacitance, overlaps included"),
             ("cgd_w", "gate to drain capacitance, overlap included"),
+            ("cgs_w", "gate charge against source voltage, negated, overlap included"),
+            ("cdg_w", "drain charge against gate voltage, negated, overlap included"),
             ("cdd_w", "drain capacitance, junction and overlap included"),
-            ("cjd_w", "drain junction capacitance"))
+            ("cds_w", "drain charge against source voltage, negated"),
+            ("csg_w", "source charge against gate voltage, negated, overlap included"),
+            ("csd_w", "source charge against drain voltage, negated"),
+            ("css_w", "source capacitance, junction and overlap included"),
+            ("cjd_w", "drain junction capacitance"),
+            ("cjs_w", "source junction capacitance"))
     ])
     lines += [
         "",

@@ -199,10 +199,61 @@ def _latch_guard():
     ]
 
 
-def circuit(variant):
-    """Every transistor of the conveyor, by name."""
+def _nulling_resistor():
+    """A triode resistor in series with CCOMP, and the replica that biases it."""
+    # MRZ joins CCOMP to G, whose DC level is S plus MN1's V_GS at every Y.
+    # MNR copies that V_GS at MN1's density on node S, and MRR stands on it,
+    # so MRZ sees MRR's V_GS and its resistance tracks 1/gm of MN1.
+    return [
+        _nfet("MRZ", "nulling",         "RZ", "RB", "G"),
+        _pfet("MPR", "source",          "RB", "PB", "VDD"),
+        _nfet("MRR", "nulling_diode",   "RB", "RB", "RG"),
+        _nfet("MNR", "nulling_replica", "RG", "RG", "S"),
+    ]
+
+
+def _complementary_oa():
+    """The paper's pMOS stage and its nMOS twin, both driving G."""
+    # The X device of each pair sits on its mirror's diode side, so that G
+    # rises with X through both stages.
+    return [
+        _pfet("MOA1",  "pair_p",    "MIRROR",  "X",       "TAILP", "TAILP"),
+        _pfet("MOA2",  "pair_p",    "G",       "Y",       "TAILP", "TAILP"),
+        _pfet("MOA5",  "source",    "TAILP",   "PB",      "VDD"),
+        _nfet("MOA3",  "oa_sink",   "MIRROR",  "MIRROR",  "VSS"),
+        _nfet("MOA4",  "oa_sink",   "G",       "MIRROR",  "VSS"),
+        _nfet("MOA6",  "pair_n",    "MIRRORP", "X",       "TAILN"),
+        _nfet("MOA7",  "pair_n",    "G",       "Y",       "TAILN"),
+        _nfet("MOA8",  "sink",      "TAILN",   "IBIAS",   "VSS"),
+        _pfet("MOA9",  "oa_source", "MIRRORP", "MIRRORP", "VDD"),
+        _pfet("MOA10", "oa_source", "G",       "MIRRORP", "VDD"),
+    ]
+
+
+# Candidates of the bandwidth study that change the wide variant.
+FEATURES = ("nulling", "complementary")
+
+# Devices of the folded OA's own reference, which the complementary OA drops.
+FOLD_REFERENCE = ("MNB12", "MPB15")
+
+
+def features_of(devices):
+    """Candidate features that a sizing's devices show."""
+    found = []
+    if "MRZ" in devices:
+        found.append("nulling")
+    if "MOA9" in devices and "MOA11" not in devices:
+        found.append("complementary")
+    return tuple(found)
+
+
+def circuit(variant, features=()):
+    """Every transistor of the conveyor, by name, with the devices of any candidate FEATURES."""
     if variant not in VARIANTS:
         raise SizingError(f"unknown variant {variant}; expected one of {', '.join(VARIANTS)}")
+    unknown = [name for name in features if name not in FEATURES]
+    if unknown or (features and variant != "wide"):
+        raise SizingError(f"features {', '.join(features)} do not apply to the {variant} variant")
     devices = [Transistor(device.name, "nfet_01v8", "mc" if device.name.startswith("MC") else "mn",
                           device.drain, device.gate, device.source, device.body)
                for device in _current_amplifier(variant).devices]
@@ -210,6 +261,12 @@ def circuit(variant):
     if variant == "wide":
         replaced = {device.name for device in _wide_bias()}
         devices = [device for device in devices if device.name not in replaced] + _wide_bias()
+    if "complementary" in features:
+        devices = [device for device in devices
+                   if not device.name.startswith("MOA") and device.name not in FOLD_REFERENCE]
+        devices += _complementary_oa()
+    if "nulling" in features:
+        devices += _nulling_resistor()
     return {device.name: device for device in devices}
 
 

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
+import scipy.linalg
 
 from macro_conveyor import kit, loop as probe
 from macro_conveyor.blocks import moccii, moccii_predict
@@ -28,9 +29,9 @@ def miller_unity(gm_a, ccomp):
     return gm_a / (TWO_PI * ccomp)
 
 
-def miller_second_pole(gm2, ccomp, c_g, c_loop):
-    """Second pole with CCOMP from G to X, the full two-pole expression."""
-    return gm2 * ccomp / (TWO_PI * (c_g * c_loop + ccomp * (c_g + c_loop)))
+def miller_second_pole(gm2, ccomp, c_g, c_loop, load=math.inf):
+    """Second pole with CCOMP from G to X, from the determinant with LOAD ohms at X."""
+    return (gm2 * ccomp + (c_g + ccomp) / load) / (TWO_PI * (c_g * c_loop + ccomp * (c_g + c_loop)))
 
 
 def miller_simple_pole(gm2, c_g, c_loop):
@@ -62,19 +63,14 @@ def two_pole_margin(unity, second, zero=math.inf):
 # Small-signal model
 # ---------------------------------------------------------------------------
 
-# Supply and bias nodes that a network holds at AC ground. VB is not among
-# them, since its diode is slow against the gates of MN3 and MN4 on it.
-HELD_NODES = ("VDD", "VSS", "IBIAS", "PB", "PBO", "VCP", "VCN")
-
-# Share of a device's gate capacitance, other than to its drain, that BSIM4
-# moves with the drain charge, so that the drain current lags the gate. The
-# tables keep only cgd. The share fits the cdg that ngspice reports for the
-# wide OA at tt to 15 %, except on the pMOS pair deep in weak inversion,
-# where it is 2.7 times too large.
-LAG_SHARE = 0.28
+# Nodes that a complete network holds at AC ground.
+SUPPLIES = ("VDD", "VSS")
 
 # The gate net of each pair's X device, which the loop bench splits from X.
 OA_INPUT = "input"
+
+# Outputs that the ac bench holds at a fixed voltage.
+OUTPUT_NODES = ("ZP", "ZM1", "ZM2")
 
 
 @dataclass(frozen=True)
@@ -89,6 +85,7 @@ class SmallSignal:
     gmb: float
     gds: float
     lag: float = 0.0        # F, the drain's transcapacitance from the gate beyond cgd
+    charges: tuple = ()     # F, dQ/dV over gate, drain, source and body, rows the charges
 
 
 @dataclass(frozen=True)
@@ -126,6 +123,7 @@ class LoopModel:
     c_gs: float = 0.0       # G to S, MN1 and MN2
     gm3: float = 0.0        # MN3 and MN4 gate transconductance, where the network solves VB
     network: Network | None = None      # the OA's own nodes and VB; None takes the OA as gm_a and g_oa
+    complete: bool = False  # the network holds every device, and G, X and S take only Rx and CCOMP besides
 
     @property
     def c_loop(self):
@@ -143,7 +141,21 @@ def frequencies(start=START_HZ, stop=STOP_HZ, per_decade=PER_DECADE):
 
 
 def _stamp_device(device, matrix, source, where, s):
-    """Current from drain to source of one transistor, (gm - s·lag)·vgs + gmb·vbs + gds·vds."""
+    """Current from drain to source of one transistor, (gm - s·lag)·vgs + gmb·vbs + gds·vds.
+
+    A device with a charge matrix adds s·dQ/dV at each of its terminals.
+    """
+    terminals = (device.gate, device.drain, device.source, device.body)
+    for row_terminal, charges in zip(terminals, device.charges):
+        row = where[row_terminal][0]
+        if row is None:
+            continue
+        for node, value in zip(terminals, charges):
+            column, known = where[node]
+            if column is not None:
+                matrix[:, row, column] += s * value
+            source[:, row] -= s * value * known
+
     gate = device.gm - s * device.lag
     terms = {}
     for node, value in ((device.gate, gate), (device.body, device.gmb), (device.drain, device.gds),
@@ -180,30 +192,15 @@ def _places(model, control, y):
     """
     where = {"0": (None, 0.0), "Y": (None, y), "G": (0, 0.0), "X": (1, 0.0), "S": (2, 0.0),
              OA_INPUT: (1, 0.0 if control is None else control)}
+    where.update({name: (None, 0.0) for name in OUTPUT_NODES})
     for number, name in enumerate(model.network.nodes, start=3):
         where[name] = (number, 0.0)
     return where
 
 
-def _solve(model, freqs, control=None, current=0.0):
-    """Node voltages G, X and S over FREQS, then those of the network.
-
-    Without CONTROL, Y is 1 V and the loop is closed. With it, Y is at 0 and
-    the loop is broken at the OA's input. The ideal OA then takes CONTROL as
-    its input. A network has its OA input gates split from X, as the loop
-    bench's probe splits them, CONTROL volts above X and with CURRENT
-    amperes injected into them.
-    """
-    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
-    count = len(s)
-    c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
-    c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
-    size = 3 + (len(model.network.nodes) if model.network else 0)
-    matrix = np.zeros((count, size, size), dtype=complex)
-    source = np.zeros((count, size), dtype=complex)
+def _stamp_lumped(model, matrix, source, where, s, c_g, c_gx, control, y):
+    """Nodes G, X and S from the model's lumped figures."""
     g, x, n = 0, 1, 2
-    y = 0.0 if control is not None else 1.0
-    where = _places(model, control, y) if model.network else None
 
     # G: OA output, its load, and the capacitances
     matrix[:, g, g] = s * (c_g + c_gx + model.c_gs)
@@ -230,6 +227,48 @@ def _solve(model, freqs, control=None, current=0.0):
     if model.gm3:
         matrix[:, n, where["VB"][0]] -= 2 * model.gm3
 
+
+# Capacitances of the nodes beyond G and X are taken to this share for the
+# excess phase (architecture, section 2.6).
+SCALED_SHARE = 0.01
+
+
+def _assemble(model, control=None, current=0.0, broken=False):
+    """Conductance and capacitance matrices of nodes G, X and S, then those of the network.
+
+    Without CONTROL, Y is 1 V and the loop is closed. With it, Y is at 0 and
+    the loop is broken at the OA's input. The ideal OA then takes CONTROL as
+    its input. A network has its OA input gates split from X, as the loop
+    bench's probe splits them, CONTROL volts above X and with CURRENT
+    amperes injected into them. Every stamp is linear in s, so the two
+    parts come from stamps at s = 0 and s = 1.
+    """
+    s = np.array([0.0, 1.0])
+    c_gx = model.c_gx + (model.ccomp if model.placement == "miller" else 0.0)
+    c_g = model.c_g + (model.ccomp if model.placement == "ground" else 0.0)
+    size = 3 + (len(model.network.nodes) if model.network else 0)
+    matrix = np.zeros((2, size, size), dtype=complex)
+    source = np.zeros((2, size), dtype=complex)
+    g, x = 0, 1
+    y = 0.0 if control is not None else 1.0
+    where = _places(model, control, y) if model.network else None
+    if broken:
+        where[OA_INPUT] = (None, control)
+
+    # A complete network holds every device capacitance, so G and X add CCOMP
+    # and Rx alone. A nulling resistor's node RZ takes CCOMP's end from G.
+    if model.complete:
+        miller = model.ccomp if model.placement == "miller" else 0.0
+        grounded = model.ccomp if model.placement == "ground" else 0.0
+        end = where["RZ"][0] if "RZ" in model.network.nodes else g
+        matrix[:, g, g] += s * grounded
+        matrix[:, end, end] += s * miller
+        matrix[:, end, x] -= s * miller
+        matrix[:, x, end] -= s * miller
+        matrix[:, x, x] += model.g_x + s * miller
+    else:
+        _stamp_lumped(model, matrix, source, where, s, c_g, c_gx, control, y)
+
     # The network, and the probe's current into the OA's input gates
     if model.network is not None:
         for device in model.network.devices:
@@ -237,26 +276,91 @@ def _solve(model, freqs, control=None, current=0.0):
         for capacitor in model.network.capacitors:
             _stamp_capacitor(capacitor, matrix, source, where, s)
         source[:, x] += current
+    conductance, capacitance = matrix[0].real, (matrix[1] - matrix[0]).real
+    return conductance, capacitance, source[0], source[1] - source[0]
+
+
+def scale_beyond(capacitance, charge, share=SCALED_SHARE, kept=()):
+    """Capacitances of every node beyond G and X taken to SHARE.
+
+    A scaled node's row shrinks whole. Another node's coupling to it shrinks
+    and the rest moves to that node's capacitance to ground, as when the
+    capacitors between them shrink. The rows in KEPT, nodes of the
+    compensation itself, keep their capacitances as G and X do.
+    """
+    scaled = capacitance.copy()
+    size = len(capacitance)
+    beyond = np.zeros(size, dtype=bool)
+    beyond[2:] = True
+    beyond[list(kept)] = False
+    for row in range(size):
+        if beyond[row]:
+            scaled[row, :] = share * capacitance[row, :]
+            continue
+        for column in np.nonzero(beyond)[0]:
+            scaled[row, column] = share * capacitance[row, column]
+            scaled[row, row] += (1 - share) * capacitance[row, column]
+    moved = charge.copy()
+    moved[beyond] = share * charge[beyond]
+    return scaled, moved
+
+
+def _solve(model, freqs, control=None, current=0.0, scaled=False):
+    """Node voltages G, X and S over FREQS, then those of the network, as _assemble poses them.
+
+    SCALED takes the capacitances beyond G and X to their share.
+    """
+    conductance, capacitance, steady, charge = _assemble(model, control, current)
+    if scaled:
+        # A nulling resistor's node carries CCOMP, so it is kept as G and X are.
+        kept = [3 + model.network.nodes.index("RZ")] if model.network and "RZ" in model.network.nodes else []
+        capacitance, charge = scale_beyond(capacitance, charge, kept=kept)
+    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
+    matrix = conductance[None, :, :] + s[:, None, None] * capacitance[None, :, :]
+    source = steady[None, :] + s[:, None] * charge[None, :]
     return np.linalg.solve(matrix, source[:, :, None])[:, :, 0]
 
 
-def _probe_current(model, freqs, voltages, control, current):
-    """Current through the probe from the OA's input gates to X.
-
-    It is the injected current less what the gates' capacitances draw.
-    """
-    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
-    where = _places(model, control, 0.0)
+def _voltages(model, freqs, voltages, control, y):
+    """Voltage of any node a network names over FREQS, from a solution."""
+    where = _places(model, control, y)
 
     def voltage(node):
         column, known = where[node]
         return known + (voltages[:, column] if column is not None else 0.0)
 
+    return voltage
+
+
+def _into_terminals(device, voltage, s):
+    """Currents into the gate, drain, source and body of one device."""
+    gate = device.gm - s * device.lag
+    flowing = (gate * (voltage(device.gate) - voltage(device.source))
+               + device.gmb * (voltage(device.body) - voltage(device.source))
+               + device.gds * (voltage(device.drain) - voltage(device.source)))
+    terminals = (device.gate, device.drain, device.source, device.body)
+    currents = [np.zeros(len(s), dtype=complex), flowing, -flowing, np.zeros(len(s), dtype=complex)]
+    for index, charges in enumerate(device.charges):
+        for node, value in zip(terminals, charges):
+            currents[index] = currents[index] + s * value * voltage(node)
+    return dict(zip(("gate", "drain", "source", "body"), currents)), terminals
+
+
+def _probe_current(model, freqs, voltages, control, current):
+    """Current through the probe from the OA's input gates to X.
+
+    It is the injected current less what the gates draw.
+    """
+    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
+    voltage = _voltages(model, freqs, voltages, control, 0.0)
     flowing = np.full(len(s), complex(current))
     for capacitor in model.network.capacitors:
         for end, other in ((capacitor.first, capacitor.second), (capacitor.second, capacitor.first)):
             if end == OA_INPUT:
                 flowing -= s * capacitor.value * (voltage(end) - voltage(other))
+    for device in model.network.devices:
+        if device.gate == OA_INPUT and device.charges:
+            flowing -= _into_terminals(device, voltage, s)[0]["gate"]
     return flowing
 
 
@@ -276,15 +380,35 @@ def loop_gain(model, freqs):
     return probe.loop_gain(*runs)
 
 
+def _output_currents(model, freqs, voltages):
+    """Current from the conveyor into each held output, channel and capacitive currents both."""
+    s = 1j * TWO_PI * np.asarray(freqs, dtype=float)
+    voltage = _voltages(model, freqs, voltages, None, 1.0)
+    currents = {name: np.zeros(len(s), dtype=complex) for name in OUTPUT_NODES}
+    for device in model.network.devices:
+        into, terminals = _into_terminals(device, voltage, s)
+        for node, flowing in zip(terminals, into.values()):
+            if node in currents:
+                currents[node] -= flowing
+    for capacitor in model.network.capacitors:
+        for end, other in ((capacitor.first, capacitor.second), (capacitor.second, capacitor.first)):
+            if end in currents:
+                currents[end] += s * capacitor.value * voltage(other)
+    return currents
+
+
 def outputs(model, freqs):
-    """Transconductances from Y to ZP and to ZM1 over FREQS."""
+    """Transconductances from Y to ZP, ZM1 and ZM2 over FREQS, as the ac bench's sources carry them."""
     nodes = _solve(model, freqs)
+    if model.complete:
+        currents = _output_currents(model, freqs, nodes)
+        return currents["ZP"], currents["ZM1"], currents["ZM2"]
     v_g, v_s = nodes[:, 0], nodes[:, 2]
     zp = -(model.gm1 * v_g - (model.gms1 + model.g_stack) * v_s)
     zm = model.gms3 * v_s
     if model.gm3:
         zm -= model.gm3 * nodes[:, _places(model, None, 1.0)["VB"][0]]
-    return zp, zm
+    return zp, zm, zm
 
 
 def oa_nodes(model):
@@ -307,7 +431,7 @@ def oa_poles(model):
     pole's right and left eigenvectors there.
     """
     nodes = oa_nodes(model)
-    where = {name: (None, 0.0) for name in ("0", "X", "Y", "G", "S", OA_INPUT, *model.network.nodes)}
+    where = {name: (None, 0.0) for name in ("0", "X", "Y", "G", "S", OA_INPUT, *OUTPUT_NODES, *model.network.nodes)}
     for number, name in enumerate(nodes):
         where[name] = (number, 0.0)
     stamped = []
@@ -350,9 +474,11 @@ def margin(freqs, gain):
 
 
 def bandwidth(freqs, response, name="response"):
-    """The lowest frequency, after any peak, at which |response| is 3 dB under its 1 kHz value.
+    """The first frequency at which |response| falls 3 dB under its 1 kHz value.
 
-    Returns the bandwidth and the peaking in dB above the 1 kHz value.
+    This is the first fall that the bandwidth rows read (architecture,
+    section 2.6), so a peak before it does not move it. Returns the
+    bandwidth and the peaking in dB above the 1 kHz value over the range.
     """
     magnitude = np.abs(response)
     reference = float(np.interp(math.log10(START_HZ), np.log10(freqs), magnitude))
@@ -361,11 +487,11 @@ def bandwidth(freqs, response, name="response"):
     peak_index = int(np.argmax(magnitude))
     peaking = 20 * math.log10(magnitude[peak_index] / reference)
     threshold = reference / math.sqrt(2)
-    after = np.nonzero(magnitude[peak_index:] < threshold)[0]
+    after = np.nonzero(magnitude < threshold)[0]
     if not after.size:
         raise PredictError(f"{name} never falls 3 dB below its 1 kHz value inside "
                            f"{freqs[0]:.3g} Hz to {freqs[-1]:.3g} Hz")
-    index = peak_index + int(after[0])
+    index = int(after[0])
     fraction = (magnitude[index - 1] - threshold) / (magnitude[index - 1] - magnitude[index])
     corner = math.exp(math.log(freqs[index - 1]) + fraction * (math.log(freqs[index]) - math.log(freqs[index - 1])))
     return corner, max(peaking, 0.0)
@@ -384,9 +510,9 @@ def response_figures(model, freqs=None):
     except PredictError as error:
         found["ugf"] = found["pm"] = math.nan
         notes["ugf"] = notes["pm"] = str(error)
-    zp, zm = outputs(model, freqs)
     peaks = []
-    for key, response, name in (("bw_zp", zp, "the ZP transconductance"), ("bw_zm", zm, "the ZM transconductance")):
+    for key, response in zip(("bw_zp", "bw_zm1", "bw_zm2"), outputs(model, freqs)):
+        name = f"the {key[3:].upper()} transconductance"
         try:
             found[key], peak = bandwidth(freqs, response, name)
             peaks.append(peak)
@@ -411,68 +537,82 @@ def _capacitance(point, size, name):
     return point[name] * size.width
 
 
-def _node(name):
-    """A node of the circuit as a network names it, held nodes as 0."""
-    return "0" if name in HELD_NODES else name
-
-
 def _gate_source(point, width):
     """Gate capacitance other than to the drain, all taken to the source."""
     return (point["cgg_w"] - point["cgd_w"]) * width
 
 
-def _device_capacitors(point, width, drain, gate, source, body):
-    """Capacitances of one device between its nodes.
+def charge_matrix(point, width, fingers=1):
+    """dQ/dV of one device in F, rows and columns gate, drain, source and body.
 
-    The drain capacitance other than to the gate is taken to the body.
+    The tables store each coupling negated. The body's row and column
+    follow, since every row and every column sums to zero. The tables'
+    single finger has a junction of its own at each end, while FINGERS
+    fingers share their diffusions, so the junctions shrink to that share.
     """
-    gate_drain = point["cgd_w"] * width
-    found = [Capacitor(gate, drain, gate_drain),
-             Capacitor(gate, source, _gate_source(point, width)),
-             Capacitor(drain, body, point["cdd_w"] * width - gate_drain)]
-    if source != body:
-        found.append(Capacitor(source, body, point["cjd_w"] * width))
-    return found
+    rows = [[point["cgg_w"], -point["cgd_w"], -point["cgs_w"]],
+            [-point["cdg_w"], point["cdd_w"], -point["cds_w"]],
+            [-point["csg_w"], -point["csd_w"], point["css_w"]]]
+    matrix = np.zeros((4, 4))
+    matrix[:3, :3] = np.array(rows) * width
+    matrix[:3, 3] = -matrix[:3, :3].sum(axis=1)
+    matrix[3, :] = -matrix[:3, :].sum(axis=0)
+    for terminal, name, share in ((1, "cjd_w", (fingers + 1) // 2 / fingers),
+                                  (2, "cjs_w", (fingers + 2) // 2 / fingers)):
+        saved = (1 - share) * point[name] * width
+        matrix[terminal, terminal] -= saved
+        matrix[terminal, 3] += saved
+        matrix[3, terminal] += saved
+        matrix[3, 3] -= saved
+    return tuple(tuple(float(value) for value in row) for row in matrix)
 
 
-def network(points, devices, variant):
-    """The wide OA and node VB as devices and capacitances between named nodes.
+def complete_network(points, devices, variant, wiring, decoupling=None):
+    """Every device of the conveyor as devices and capacitances between named nodes.
 
-    A pair that does not conduct at this Y is left out with its tail device.
-    MN3 and MN4 give VB only their gate capacitance, since the model takes
-    their currents at S.
+    Only the supplies are held. The outputs are held as the ac bench holds
+    them, and the OA's input gates are split from X for the loop probe. A
+    pair that does not conduct at this Y is left out with its tail device.
     """
-    elements, capacitors = [], []
-    circuit = moccii.circuit(variant)
-    names = [name for name in circuit if name.startswith("MOA")] + ["MNB9", "MNB11", "MPB13"]
-    for name in names:
+    elements = []
+    capacitors = [Capacitor("X", "0", wiring)]
+    capacitors += [Capacitor(node, "0", value) for node, value in (decoupling or {}).items()]
+    for name, device in moccii.circuit(variant, moccii.features_of(devices)).items():
         if name not in points:
             continue
-        device, point, width = circuit[name], points[name], devices[name].width
+        point, width = points[name], devices[name].width
         terminals = (device.drain, device.gate, device.source, device.body)
-        drain, gate, source, body = (_node(terminal) for terminal in terminals)
-        gate = OA_INPUT if gate == "X" else gate
+        drain, gate, source, body = ("0" if terminal in SUPPLIES else terminal for terminal in terminals)
+        gate = OA_INPUT if gate == "X" and name.startswith("MOA") else gate
         elements.append(SmallSignal(name, drain, gate, source, body, point["gm"], point["gmb"], point["gds"],
-                                    LAG_SHARE * _gate_source(point, width)))
-        capacitors += _device_capacitors(point, width, drain, gate, source, body)
-    for name in ("MN3", "MN4"):
-        capacitors += _device_capacitors(points[name], devices[name].width, "0", "VB", "S", "0")
+                                    charges=charge_matrix(point, width, devices[name].fingers)))
+
+    # The latch guard carries next to no current. Its sense device's gate on
+    # VB is kept, at MN3's density, and its other devices are left out.
+    guard = points["MN3"]["cgg_w"] * devices["MGS"].width
+    capacitors.append(Capacitor("VB", "S", guard))
 
     # Capacitors between two held nodes, or across one node, change nothing.
-    held = ("0", "Y")
+    held = ("0", "Y", *OUTPUT_NODES)
     capacitors = [capacitor for capacitor in capacitors if capacitor.first != capacitor.second
                   and not (capacitor.first in held and capacitor.second in held)]
 
     # Nodes to solve for, in the order met
     nodes = []
     for element in elements:
-        for node in (element.drain, element.source, element.body):
-            if node not in ("0", "X", "Y", "G", "S") and node not in nodes:
+        for node in (element.drain, element.gate, element.source, element.body):
+            if node not in ("0", "X", "Y", "G", "S", OA_INPUT, *OUTPUT_NODES) and node not in nodes:
                 nodes.append(node)
     return Network(tuple(nodes), tuple(elements), tuple(capacitors))
 
 
-def build_model(op, signal, sizing, variant, rx, wiring):
+def decoupling_capacitors(choices, corner):
+    """Capacitance of each decoupled bias node at a corner, in F."""
+    return {node: kit.mim_capacitance(side, getattr(corner, "cap", "typical"))
+            for node, side in getattr(choices, "decoupling", {}).items()}
+
+
+def build_model(op, signal, sizing, variant, rx, wiring, decoupling=None):
     """Loop model from the table points of one operating point."""
     devices, points, oa = sizing.devices, op["points"], op["oa"]
 
@@ -502,7 +642,7 @@ def build_model(op, signal, sizing, variant, rx, wiring):
         # pair gates at X and the OA's drains at G.
         pair_drain = pair_tail = c_gx = 0.0
         drain = cap("MC1", "cdd_w")
-        solved = network(points, devices, variant)
+        solved = complete_network(points, devices, variant, wiring, decoupling)
         gm3 = mn3["gm"]
 
         # MN1 and MN2 take their gate capacitance other than to the drain
@@ -522,7 +662,7 @@ def build_model(op, signal, sizing, variant, rx, wiring):
         gms1    = mn1["gm"] + mn1["gmb"],
         g_stack = signal["g_stack"],
         gms3    = mn3["gm"] + mn3["gmb"] + mn3["gds"],
-        g_x     = 1 / rx + 1 / signal["r_source"],
+        g_x     = 1 / rx if variant == "wide" else 1 / rx + 1 / signal["r_source"],
         c_g     = c_g,
         c_gx    = c_gx,
         c_out   = drain + source_drain + pair_drain + wiring,
@@ -531,6 +671,7 @@ def build_model(op, signal, sizing, variant, rx, wiring):
         c_gs    = c_gs,
         gm3     = gm3,
         network = solved,
+        complete = variant == "wide",
     )
 
 
@@ -540,7 +681,7 @@ def hand_figures(model, load):
     if model.placement == "miller":
         ccomp = model.ccomp + model.c_gx
         unity = miller_unity(model.gm_a, ccomp)
-        second = miller_second_pole(gm2, ccomp, model.c_gate, model.c_loop)
+        second = miller_second_pole(gm2, ccomp, model.c_gate, model.c_loop, load)
         zero = miller_zero(gm2, ccomp)
     else:
         unity = ground_unity(model.gm_a, gm2, load, model.c_gate, model.ccomp)
@@ -563,6 +704,8 @@ SPREAD_BUDGET = 1.3         # f_u, largest over smallest over the corners and Y
 C_OUT_BUDGET  = 60e-15      # F, at X to ground, compensation at X included
 C_G_BUDGET    = 700e-15     # F, at G, CCOMP excluded
 POLE_BUDGET   = 8           # every pole inside the OA over f_u
+EXCESS_BUDGET = 3.5         # degrees at f_u, every node beyond G and X together
+PLACEMENT_BUDGET = 1.2      # p2,max over the loop's crossing, Miller placement
 
 # Corner of a figure taken over every corner and Y.
 EVERY_CORNER = "all"
@@ -578,11 +721,23 @@ class LoopPoint:
 
 
 def _bias_points(model, op, currents, vdd):
-    """Table points of VB's replica, foot and source, which the DC prediction does not keep."""
-    vb, foot = op["nodes"]["VB"], op["nodes"]["SB"]
-    return {"MNB9":  model.point("MNB9", currents["MNB9"], vb - foot, foot),
-            "MNB11": model.point("MNB11", currents["MNB11"], foot, 0.0),
-            "MPB13": model.point("MPB13", currents["MPB13"], vdd - vb, 0.0)}
+    """Table points of the bias devices that the DC prediction does not keep."""
+    nodes = op["nodes"]
+    vb, foot, node_s = nodes["VB"], nodes["SB"], nodes["S"]
+    found = {
+        "MNB9":  model.point("MNB9", currents["MNB9"], vb - foot, foot),
+        "MNB11": model.point("MNB11", currents["MNB11"], foot, 0.0),
+        "MPB13": model.point("MPB13", currents["MPB13"], vdd - vb, 0.0),
+        "MNB5":  model.point("MNB5", currents["MNB5"], nodes["VCN"], 0.0),
+        "MNB8":  model.point("MNB8", currents["MNB8"], nodes["VCP"], 0.0),
+        "MPB11": model.point("MPB11", currents["MPB11"], vdd - nodes["VCP"], 0.0),
+        "MPB12": model.point("MPB12", currents["MPB12"], vdd - nodes["VCN"], 0.0),
+        "MPB14": model.point("MPB14", currents["MPB14"], vdd - nodes["VC"], 0.0),
+        "MNB10": model.point("MNB10", currents["MNB10"], nodes["VC"] - node_s, node_s),
+    }
+    if "PBO" in nodes:
+        found["MPB15"] = model.point("MPB15", currents["MPB15"], vdd - nodes["PBO"], 0.0)
+    return found
 
 
 def loop_points(sizing, specification, conditions, choices, tables):
@@ -597,11 +752,14 @@ def loop_points(sizing, specification, conditions, choices, tables):
         levels = {"bottom": middle - conditions.sweep, "middle": middle, "top": middle + conditions.sweep}
         for label in Y_POINTS:
             op = moccii_predict.operating_point(model, variant, conditions, currents, corner.vdd, levels[label])
-            signal = moccii_predict.small_signal(op, variant, rx)
             if variant == "wide":
-                op["points"].update(_bias_points(model, op, currents, corner.vdd))
-            points.append(LoopPoint(corner, label, build_model(op, signal, sizing, variant, rx, choices.wiring),
-                                    signal["load"], signal["gm_loop"]))
+                mirrored = moccii_predict.mirror_currents(model, op, currents, corner.vdd, variant)
+                op = moccii_predict.operating_point(model, variant, conditions, mirrored, corner.vdd, levels[label])
+                op["points"].update(_bias_points(model, op, mirrored, corner.vdd))
+            signal = moccii_predict.small_signal(op, variant, rx)
+            model_point = build_model(op, signal, sizing, variant, rx, choices.wiring,
+                                      decoupling_capacitors(choices, corner))
+            points.append(LoopPoint(corner, label, model_point, signal["load"], signal["gm_loop"]))
     return points
 
 
@@ -658,12 +816,64 @@ def x_capacitance(model):
 
 def g_capacitance(model):
     """C_G of architecture 2.6: every capacitance on G but CCOMP and those to X."""
+    if model.complete:
+        _, capacitance, _, _ = _assemble(model)
+        grounded = model.ccomp if model.placement == "ground" else 0.0
+        return float(capacitance[0, 0] + capacitance[0, 1] - grounded)
     total = model.c_g + model.c_gs
     if model.network is not None:
         for capacitor in model.network.capacitors:
-            if "G" in (capacitor.first, capacitor.second):
+            ends = {capacitor.first, capacitor.second}
+            if "G" in ends and not (model.complete and ends & {"X", OA_INPUT}):
                 total += capacitor.value
     return total
+
+
+def loop_poles(model):
+    """Poles of the open loop in rad/s, the OA's input gates held, lowest first."""
+    conductance, capacitance, _, _ = _assemble(model, control=0.0, broken=True)
+    values = scipy.linalg.eigvals(conductance, -capacitance)
+    values = values[np.isfinite(values)]
+    return values[np.argsort(np.abs(values))]
+
+
+def complex_pair(model):
+    """Frequency in Hz and Q of the lowest complex pair of the open loop, or None without one."""
+    for pole in loop_poles(model):
+        if abs(pole.imag) > 1e-6 * abs(pole) and pole.imag > 0:
+            return abs(pole) / TWO_PI, abs(pole) / (2 * abs(pole.real))
+    return None
+
+
+def pair_gates(model):
+    """Gate capacitance of the input pairs' devices at X, C_loop of architecture 2.6."""
+    if model.network is None:
+        return model.c_tail
+    return sum(device.charges[0][0] for device in model.network.devices
+               if device.gate == OA_INPUT and device.charges)
+
+
+def p2_ceiling(model, gm_half):
+    """p2,max of architecture 2.6 in Hz: gm1/2 over C_G, C_X and C_loop together."""
+    return gm_half / (TWO_PI * (g_capacitance(model) + model.c_out + pair_gates(model)))
+
+
+def _voltage_loop(model, freqs, scaled):
+    """Loop gain with the OA's input gates driven alone, -V(X) over their voltage."""
+    voltages = _solve(model, freqs, control=1.0, current=0.0, scaled=scaled)
+    return -voltages[:, 1] / (voltages[:, 1] + 1.0)
+
+
+def excess_phase(model, unity):
+    """Phase in degrees that the nodes beyond G and X take from the loop at UNITY Hz.
+
+    Every node is solved at once, with the capacitances of all of them
+    together taken to SCALED_SHARE against the full model.
+    """
+    freqs = np.array([unity])
+    full = _voltage_loop(model, freqs, scaled=False)[0]
+    small = _voltage_loop(model, freqs, scaled=True)[0]
+    return math.degrees(np.angle(small / full))
 
 
 def spread(values):
@@ -674,6 +884,13 @@ def spread(values):
     largest = max(values, key=lambda item: item[0])
     smallest = min(values, key=lambda item: item[0])
     return largest[0] / smallest[0], f"{largest[1]} over {smallest[1]}"
+
+
+def crossing_range(values):
+    """Lowest and highest of VALUES; NaN for both where any is not a positive number."""
+    if not values or any(not value > 0 for value in values):
+        return math.nan, math.nan
+    return min(values), max(values)
 
 
 def loop_figures(points, side, placement, specification, prefix="", budgets=False):
@@ -693,6 +910,8 @@ def loop_figures(points, side, placement, specification, prefix="", budgets=Fals
         "c_out_ff":      Limit(None, C_OUT_BUDGET * 1e15) if budgets else NO_LIMIT,
         "c_g_ff":        Limit(None, C_G_BUDGET * 1e15) if budgets else NO_LIMIT,
         "oa_pole_ratio": Limit(POLE_BUDGET, None),
+        "excess_phase_deg": Limit(None, EXCESS_BUDGET),
+        "placement_ratio": Limit(PLACEMENT_BUDGET, None),
     }
     figures = []
     by_corner = {}
@@ -703,11 +922,11 @@ def loop_figures(points, side, placement, specification, prefix="", budgets=Fals
         found = response_figures(model, freqs)
         hand = hand_figures(model, point.load)
         values = {
-            "pm_deg": found["pm"], "bw_zp_mhz": found["bw_zp"] / 1e6, "bw_zm1_mhz": found["bw_zm"] / 1e6,
-            "bw_zm2_mhz": found["bw_zm"] / 1e6, "peak_db": found["peak"],
+            "pm_deg": found["pm"], "bw_zp_mhz": found["bw_zp"] / 1e6, "bw_zm1_mhz": found["bw_zm1"] / 1e6,
+            "bw_zm2_mhz": found["bw_zm2"] / 1e6, "peak_db": found["peak"],
             "c_out_ff": x_capacitance(model) * 1e15, "c_g_ff": g_capacitance(model) * 1e15,
         }
-        notes = {"pm_deg": "pm", "bw_zp_mhz": "bw_zp", "bw_zm1_mhz": "bw_zm", "bw_zm2_mhz": "bw_zm",
+        notes = {"pm_deg": "pm", "bw_zp_mhz": "bw_zp", "bw_zm1_mhz": "bw_zm1", "bw_zm2_mhz": "bw_zm2",
                  "peak_db": "peak"}
         name = point.corner.name
         where = f"{name} {point.label}"
@@ -715,6 +934,15 @@ def loop_figures(points, side, placement, specification, prefix="", budgets=Fals
             lowest, leading = oa_poles(model)[0]
             values["oa_pole_ratio"] = lowest / found["ugf"]
             figures.append(Figure(f"{prefix}oa_pole_mhz.{point.label}", name, lowest / 1e6, NO_LIMIT, leading))
+            pair = complex_pair(model) if "RZ" in model.network.nodes else None
+            if pair is not None:
+                figures.append(Figure(f"{prefix}pair_mhz.{point.label}", name, pair[0] / 1e6, NO_LIMIT))
+                figures.append(Figure(f"{prefix}pair_q.{point.label}", name, pair[1], NO_LIMIT))
+            ceiling = p2_ceiling(model, point.gm_half)
+            figures.append(Figure(f"{prefix}p2_max_mhz.{point.label}", name, ceiling / 1e6, NO_LIMIT))
+            values["excess_phase_deg"] = excess_phase(model, found["ugf"]) if found["ugf"] > 0 else math.nan
+            if placement == "miller":
+                values["placement_ratio"] = ceiling / found["ugf"]
         for key, value in values.items():
             note = found["notes"].get(notes.get(key), "")
             figures.append(Figure(f"{prefix}{key}.{point.label}", name, value, limits[key], note))
@@ -742,6 +970,9 @@ def loop_figures(points, side, placement, specification, prefix="", budgets=Fals
             value, note = spread(values)
             limit = Limit(None, SPREAD_BUDGET) if key == "fu_spread" else NO_LIMIT
             figures.append(Figure(f"{prefix}{key}", EVERY_CORNER, value, limit, note))
+        low, high = crossing_range([value for value, _ in spreads["fu_spread"]])
+        figures.append(Figure(f"{prefix}fu_low_mhz", EVERY_CORNER, low / 1e6, NO_LIMIT, "the loop's crossing"))
+        figures.append(Figure(f"{prefix}fu_high_mhz", EVERY_CORNER, high / 1e6, NO_LIMIT, "the loop's crossing"))
     return figures
 
 
@@ -765,7 +996,8 @@ def predicted_figures(sizing, specification, conditions, choices, tables, points
 # Columns of the budget table, each a figure of one point and its heading.
 BUDGET_COLUMNS = (("ugf_mhz", "f_u MHz"), ("gm_a_us", "gm_a uS"), ("gm_half_us", "gm1/2 uS"),
                   ("c_out_ff", "C_out fF"), ("c_g_ff", "C_G fF"), ("oa_pole_mhz", "OA pole MHz"),
-                  ("oa_pole_ratio", "pole/f_u"))
+                  ("oa_pole_ratio", "pole/f_u"), ("p2_max_mhz", "p2,max MHz"), ("placement_ratio", "p2,max/f_u"),
+                  ("excess_phase_deg", "excess deg"))
 
 
 def budget_table(figures):
@@ -785,7 +1017,8 @@ def budget_table(figures):
                 cells.append(f" {figure.value:>12.4g}" if figure else f" {'':>12}")
             lines.append(f"{corner:<14} {label:<7}" + "".join(cells))
     budgets = (("C_out", f"{C_OUT_BUDGET * 1e15:g} fF or less"), ("C_G", f"{C_G_BUDGET * 1e15:g} fF or less"),
-               ("OA poles", f"{POLE_BUDGET:g}·f_u or more"))
+               ("OA poles", f"{POLE_BUDGET:g}·f_u or more"), ("p2,max", f"{PLACEMENT_BUDGET:g}·f_u or more"),
+               ("excess phase", f"{EXCESS_BUDGET:g} degrees or less"))
     lines.append("")
     lines.append("Budgets: " + ", ".join(f"{name} {text}" for name, text in budgets) + ".")
     for key, text in (("fu_spread", f"budget {SPREAD_BUDGET:g} or less"), ("gm_a_spread", "no budget"),

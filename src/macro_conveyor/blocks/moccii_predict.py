@@ -125,14 +125,101 @@ def branch_currents(sizing, conditions, variant):
     currents["MGB"] = reference_p * aspect("MGB") / aspect("MPB9")
     if variant == "wide":
         for name in ("MOA8", "MNB12"):
-            currents[name] = bias * ratio(name, "MNB3")
+            if name in devices:
+                currents[name] = bias * ratio(name, "MNB3")
         currents["MPB14"] = reference_p * ratio("MPB14", "MPB9")
         currents["MNB10"] = currents["MPB14"]
         currents["MNB11"] = currents["MNB9"]
-        currents["MPB15"] = currents["MNB12"]
-        for name in ("MOA9", "MOA10"):
-            currents[name] = currents["MPB15"] * ratio(name, "MPB15")
+        if "MPB15" in devices:
+            currents["MPB15"] = currents["MNB12"]
+            for name in ("MOA9", "MOA10"):
+                currents[name] = currents["MPB15"] * ratio(name, "MPB15")
+        else:
+            _complementary_loads(currents)
+        if "MPR" in devices:
+            currents["MPR"] = currents["MRR"] = currents["MNR"] = reference_p * ratio("MPR", "MPB9")
     return currents
+
+
+def _complementary_loads(currents):
+    """Each mirror of the complementary OA carries half of its stage's tail."""
+    currents["MOA3"] = currents["MOA4"] = currents["MOA5"] / 2
+    currents["MOA9"] = currents["MOA10"] = currents["MOA8"] / 2
+
+
+def folded(devices):
+    """True for a wide sizing whose OA is the folded cascode."""
+    return "MOA11" in devices
+
+
+def _mirrored(model, name, gate, drain, body=0.0):
+    """Current of one device at a gate voltage and its own drain voltage, magnitudes, in A."""
+    size = model.sizing.devices[name]
+    point = model.tables.lookup(size.type, model.corner.process, model.corner.temperature, size.length,
+                                size.finger_width, _clamp(drain, DRAIN_BOUNDS), _clamp(body, BODY_BOUNDS), vgs=gate)
+    return point["id_w"] * size.width
+
+
+def mirror_currents(model, op, currents, vdd, variant):
+    """Branch currents with each mirror output at its reference's gate voltage and its own drain voltage.
+
+    The width ratios of branch_currents hold only where every drain sits
+    where its reference's does. The references of the 4·IBIAS sink and of
+    the pMOS sources sit 0.1 V to 0.3 V lower, so the outputs with a long
+    drain run 10 % to 16 % over their ratio.
+    """
+    nodes, found = op["nodes"], dict(currents)
+
+    # nMOS mirrors of IBIAS
+    gate = nodes["IBIAS"]
+    drains = {"MNB1": nodes["SN"], "MNB6": nodes["NP"], "MNB8": nodes["VCP"]}
+    if variant == "wide":
+        if "PBO" in nodes:
+            drains["MNB12"] = nodes["PBO"]
+        if "TAILN" in nodes:
+            drains["MOA8"] = nodes["TAILN"]
+    for name, drain in drains.items():
+        found[name] = _mirrored(model, name, gate, drain)
+    found["MNB2"] = found["MNB1"]
+    found["MNB7"] = found["MPB10"] = found["MPB9"] = found["MNB6"]
+    found["MPB11"] = found["MNB8"]
+
+    # pMOS mirrors of PB, with MPB9 at its new current
+    gate = vdd - nodes["PB"]
+    sources = {f"MPB{2 * index - 1}": vdd - nodes[f"P{index}"] for index in range(1, 5)}
+    sources["MPB13"] = vdd - nodes["VB"]
+    if "TAILP" in nodes:
+        sources["MOA5"] = vdd - nodes["TAILP"]
+    if variant == "wide":
+        sources["MPB14"] = vdd - nodes["VC"]
+    if "RB" in nodes:
+        sources["MPR"] = vdd - nodes["RB"]
+    scale = found["MPB9"] / _mirrored(model, "MPB9", gate, vdd - nodes["PR"])
+    for name, drain in sources.items():
+        found[name] = scale * _mirrored(model, name, gate, drain)
+    for index in range(1, 5):
+        found[f"MPB{2 * index}"] = found[f"MPB{2 * index - 1}"]
+    found["MNB9"] = found["MPB13"]
+    if "RB" in nodes:
+        found["MRR"] = found["MNR"] = found["MPR"]
+
+    # VCN from the VCP diode, and the OA sources from theirs
+    gate = vdd - nodes["VCP"]
+    found["MPB12"] = found["MNB5"] = found["MPB11"] * (_mirrored(model, "MPB12", gate, vdd - nodes["VCN"])
+                                                       / _mirrored(model, "MPB11", gate, gate))
+    if variant == "wide" and "PBO" not in nodes:
+        found["MNB11"] = found["MNB9"]
+        found["MNB10"] = found["MPB14"]
+        _complementary_loads(found)
+    elif variant == "wide":
+        found["MNB11"] = found["MNB9"]
+        found["MNB10"] = found["MPB14"]
+        found["MPB15"] = found["MNB12"]
+        gate = vdd - nodes["PBO"]
+        reference = _mirrored(model, "MPB15", gate, gate)
+        for side, name in ((1, "MOA9"), (2, "MOA10")):
+            found[name] = found["MPB15"] * _mirrored(model, name, gate, vdd - nodes[f"FP{side}"]) / reference
+    return found
 
 
 def fold_margin(currents):
@@ -141,6 +228,10 @@ def fold_margin(currents):
     A negative margin lets the fold run dry, and the wide OA then latches
     with G at VDD, as a full-circuit run of the first wide sizing showed.
     """
+    if "MPB15" not in currents:
+        # The complementary OA has no fold. Its loads run dry only with
+        # their tail, so the least load current stands in.
+        return min(currents["MOA3"], currents["MOA9"])
     return currents["MOA9"] - currents["MOA8"]
 
 
@@ -162,9 +253,57 @@ def supply_branches(currents, conditions, variant):
         branches.append(("OA", currents["MOA5"]))
     else:
         branches.append(("VC branch", currents["MPB14"]))
-        branches.append(("OA source reference", currents["MPB15"]))
+        if "MPB15" in currents:
+            branches.append(("OA source reference", currents["MPB15"]))
+        if "MPR" in currents:
+            branches.append(("nulling replica", currents["MPR"]))
         branches.append(("OA", currents["MOA5"] + currents["MOA9"] + currents["MOA10"]))
     return branches
+
+
+# Current budget of architecture 2.8: the fixed branches, and a share of
+# IBIAS for each bias branch.
+FIXED_BRANCHES   = ("IBIAS input", "X source", "ZP source", "ZM1 source", "ZM2 source")
+BRANCH_SHARE     = 1 / 16
+BIAS_BUDGET      = 11e-6        # A, every bias branch together
+OA_BUDGET        = 20e-6        # A, tails, folds and mirrors
+SCHEMATIC_BUDGET = 156e-6       # A, the whole block on the schematic
+
+
+# Bias nodes that a candidate may decouple: the rail of each cap_mim_m3_1
+# and the device whose branch charges it.
+DECOUPLED = {
+    "VB":  ("VSS", "MPB13"),
+    "VC":  ("VSS", "MPB14"),
+    "VCN": ("VSS", "MPB12"),
+    "VCP": ("VDD", "MNB8"),
+    "PB":  ("VDD", "MNB7"),
+    "PBO": ("VDD", "MNB12"),
+}
+
+
+def charging_time(capacitance, voltage, current):
+    """Time for CURRENT to charge CAPACITANCE to VOLTAGE, C·V/I, in s."""
+    if not current > 0:
+        raise PredictError(f"a decoupling capacitor has no charging current ({current!r} A)")
+    return capacitance * voltage / current
+
+
+def current_budget(branches, conditions):
+    """Figures of the current budget, each as (name, value in uA, limit, note), from named branches."""
+    bias = [(name, current) for name, current in branches if name not in FIXED_BRANCHES and name != "OA"]
+    oa = [current for name, current in branches if name == "OA"]
+    if len(oa) != 1:
+        raise PredictError("the supply branches name no single OA branch")
+    each = BRANCH_SHARE * conditions.bias_current * 1e6
+    figures = [(f"branch_ua.{name.replace(' ', '_')}", current * 1e6, Limit(None, each)) for name, current in bias]
+    largest = max(bias, key=lambda item: item[1])
+    figures.append(("branch_ua", largest[1] * 1e6, Limit(None, each), largest[0]))
+    figures.append(("bias_ua", sum(current for _, current in bias) * 1e6, Limit(None, BIAS_BUDGET * 1e6)))
+    figures.append(("oa_ua", oa[0] * 1e6, Limit(None, OA_BUDGET * 1e6)))
+    figures.append(("supply_schematic_ua", sum(current for _, current in branches) * 1e6,
+                    Limit(None, SCHEMATIC_BUDGET * 1e6)))
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -244,7 +383,7 @@ def operating_point(model, variant, conditions, currents, vdd, y):
     source_x = currents["MPB1"]
     first = source_x - i_x
     sink = currents["MNB1"]
-    into_s = currents["MNB10"] if variant == "wide" else 0.0
+    into_s = currents["MNB10"] + currents.get("MNR", 0.0) if variant == "wide" else 0.0
     third = (sink - into_s - 2 * first) / 2
     amplifier = {"MN1": first, "MN2": first, "MN3": third, "MN4": third}
 
@@ -280,9 +419,10 @@ def operating_point(model, variant, conditions, currents, vdd, y):
     nodes.update(S=node_s, SN=sn, G=gate)
     if variant == "wide":
         nodes["VC"] = vc
-        pbo = vdd - model.diode("MPB15", currents["MPB15"])
-        nodes["PBO"] = pbo
-        points["MNB12"] = model.point("MNB12", currents["MNB12"], pbo, 0.0)
+        if "MPB15" in currents:
+            pbo = vdd - model.diode("MPB15", currents["MPB15"])
+            nodes["PBO"] = pbo
+            points["MNB12"] = model.point("MNB12", currents["MNB12"], pbo, 0.0)
     for index, name in enumerate(("MN1", "MN2", "MN3", "MN4"), start=1):
         nodes[f"D{index}"] = drains[name]
         points[name] = model.point(name, amplifier[name], drains[name] - node_s, node_s)
@@ -318,11 +458,47 @@ def operating_point(model, variant, conditions, currents, vdd, y):
         points[bottom] = model.point(bottom, currents[bottom], vdd - inner, 0.0)
         points[cascode] = model.point(cascode, currents[cascode], inner - level, vdd - inner)
 
+    if "MNR" in currents:
+        points.update(_nulling_points(model, currents, nodes))
+
     # OA
     oa = _oa_point(model, variant, currents, nodes, vdd, y)
     points.update(oa["points"])
     nodes.update(oa["nodes"])
     return {"nodes": nodes, "points": points, "oa": oa, "currents": dict(currents, **amplifier)}
+
+
+# Drain voltage at which the nulling resistor is looked up, the lowest of
+# the tables. It carries no DC current, and the conductance at 0 V follows
+# from the square law, 2·ID/VDS - gds at this drain voltage.
+TRIODE_DRAIN = gmid.DRAIN_VOLTAGES[0]
+
+
+def triode_point(model, name, gate, body):
+    """Table point of a device in triode with no DC current, gds its conductance at V_DS = 0."""
+    size = model.sizing.devices[name]
+    point = dict(model.tables.lookup(size.type, model.corner.process, model.corner.temperature, size.length,
+                                     size.finger_width, TRIODE_DRAIN, _clamp(body, BODY_BOUNDS), vgs=gate))
+    current = point["id_w"] * size.width
+    slope = point["gm_id"] * current / point["gm_gds"]
+    point.update(id=0.0, gm=0.0, gmb=0.0, gds=2 * current / TRIODE_DRAIN - slope, vds=0.0)
+    return point
+
+
+def _nulling_points(model, currents, nodes):
+    """Points of the nulling resistor and its replica, with nodes RG and RB added to NODES."""
+    node_s = nodes["S"]
+    replica = model.diode("MNR", currents["MNR"], node_s)
+    nodes["RG"] = node_s + replica
+    diode = model.diode("MRR", currents["MRR"], nodes["RG"])
+    nodes["RB"] = nodes["RG"] + diode
+    vdd = nodes["VDD"]
+    return {
+        "MNR": model.point("MNR", currents["MNR"], replica, node_s),
+        "MRR": model.point("MRR", currents["MRR"], diode, nodes["RG"]),
+        "MPR": model.point("MPR", currents["MPR"], vdd - nodes["RB"], 0.0),
+        "MRZ": triode_point(model, "MRZ", nodes["RB"] - nodes["G"], nodes["G"]),
+    }
 
 
 def _oa_point(model, variant, currents, nodes, vdd, y):
@@ -347,6 +523,8 @@ def _oa_point(model, variant, currents, nodes, vdd, y):
     limits = input_limits(model, variant, currents, vdd)
     pmos = y <= limits["pmos_top"]
     nmos = y >= limits["nmos_bottom"]
+    if not folded(model.sizing.devices):
+        return _complementary_point(model, currents, nodes, vdd, y, limits, pmos, nmos)
     tail_n = currents["MOA8"]
     into_bottom = tail / 2 if pmos else 0.0
     from_top = tail_n / 2 if nmos else 0.0
@@ -383,6 +561,41 @@ def _oa_point(model, variant, currents, nodes, vdd, y):
         points["MOA6"] = model.point("MOA6", tail_n / 2, fp[1] - low, max(low, 0.0))
         points["MOA7"] = model.point("MOA7", tail_n / 2, fp[2] - low, max(low, 0.0))
         points["MOA8"] = model.point("MOA8", tail_n, low, 0.0)
+        found["TAILN"] = low
+    return {"points": points, "nodes": found, "pmos": pmos, "nmos": nmos, "limits": limits}
+
+
+def _complementary_point(model, currents, nodes, vdd, y, limits, pmos, nmos):
+    """Points of the two five-transistor stages; a stage whose pair does not conduct is left out whole."""
+    gate = nodes["G"]
+    points = {}
+
+    # The mirrors' diode voltages, which the input limits read even where a stage is off
+    found = {"MIRROR": model.diode("MOA3", currents["MOA5"] / 2),
+             "MIRRORP": vdd - model.diode("MOA9", currents["MOA8"] / 2)}
+    if pmos:
+        half = currents["MOA5"] / 2
+        mirror = found["MIRROR"]
+        top = y + model.point("MOA2", half, 0.5, 0.0)["vgs"]
+        for _ in range(PASSES):
+            top = y + model.point("MOA2", half, top - gate, 0.0)["vgs"]
+        points["MOA1"] = model.point("MOA1", half, top - mirror, 0.0)
+        points["MOA2"] = model.point("MOA2", half, top - gate, 0.0)
+        points["MOA3"] = model.point("MOA3", half, mirror, 0.0)
+        points["MOA4"] = model.point("MOA4", half, gate, 0.0)
+        points["MOA5"] = model.point("MOA5", currents["MOA5"], vdd - top, 0.0)
+        found["TAILP"] = top
+    if nmos:
+        half = currents["MOA8"] / 2
+        mirror = found["MIRRORP"]
+        low = y - 0.5
+        for _ in range(PASSES):
+            low = y - model.point("MOA7", half, gate - low, max(low, 0.0))["vgs"]
+        points["MOA6"] = model.point("MOA6", half, mirror - low, max(low, 0.0))
+        points["MOA7"] = model.point("MOA7", half, gate - low, max(low, 0.0))
+        points["MOA8"] = model.point("MOA8", currents["MOA8"], low, 0.0)
+        points["MOA9"] = model.point("MOA9", half, vdd - mirror, 0.0)
+        points["MOA10"] = model.point("MOA10", half, vdd - gate, 0.0)
         found["TAILN"] = low
     return {"points": points, "nodes": found, "pmos": pmos, "nmos": nmos, "limits": limits}
 
@@ -454,6 +667,10 @@ def small_signal(op, variant, rx):
         pair, mirror = points["MOA2"], points["MOA4"]
         gm_a = pair["gm"]
         gain_oa = gm_a / (pair["gds"] + mirror["gds"])
+    elif "MOA12" not in points:
+        gm_a = (points["MOA2"]["gm"] if oa["pmos"] else 0.0) + (points["MOA7"]["gm"] if oa["nmos"] else 0.0)
+        conductance = sum(points[name]["gds"] for name in ("MOA2", "MOA4", "MOA7", "MOA10") if name in points)
+        gain_oa = gm_a / conductance
     else:
         gm_a = (points["MOA2"]["gm"] if oa["pmos"] else 0.0) + (points["MOA7"]["gm"] if oa["nmos"] else 0.0)
         below_up = points["MOA10"]["gds"] + (points["MOA7"]["gds"] if oa["nmos"] else 0.0)
@@ -488,8 +705,9 @@ def offsets(op, variant, sizing):
     gm_p = points["MOA2"]["gm"] if oa["pmos"] else 0.0
     gm_n = points["MOA7"]["gm"] if oa["nmos"] else 0.0
     gm_a = gm_p + gm_n
-    variance = (gm_p ** 2 * pair("MOA1") + gm_n ** 2 * pair("MOA6") +
-                points["MOA10"]["gm"] ** 2 * pair("MOA9") + points["MOA4"]["gm"] ** 2 * pair("MOA3")) / gm_a ** 2
+    loads = sum(points[name]["gm"] ** 2 * pair(reference) for name, reference in (("MOA10", "MOA9"), ("MOA4", "MOA3"))
+                if name in points)
+    variance = (gm_p ** 2 * pair("MOA1") + gm_n ** 2 * pair("MOA6") + loads) / gm_a ** 2
     crossover = math.sqrt(pair("MOA1") + pair("MOA6"))
     return math.sqrt(variance), crossover
 
@@ -503,6 +721,14 @@ def systematic_offset(op, variant, signal):
         # is several times the load's.
         conductance = points["MOA4"]["gds"] + points["MOA2"]["gds"]
         unbalance = conductance * (nodes["G"] - nodes["MIRROR"])
+        return unbalance / signal["gm_a"]
+    if "FN1" not in nodes:
+        # Each stage of the complementary OA as the paper's stage, the nMOS
+        # twin's drains against its own mirror.
+        unbalance = 0.0
+        for load, pair, mirror in (("MOA4", "MOA2", "MIRROR"), ("MOA10", "MOA7", "MIRRORP")):
+            if load in points:
+                unbalance += (points[load]["gds"] + points[pair]["gds"]) * (nodes["G"] - nodes[mirror])
         return unbalance / signal["gm_a"]
     return (nodes["G"] - nodes["MIRROR"]) / signal["gain_oa"]
 
@@ -521,9 +747,10 @@ def matching(op, sizing, signal, rx):
     return zp, zm, first
 
 
-# Diodes keep V_DS = V_GS and need no check. In the wide OA each pair and
-# its tail are checked only at the end of the sweep that the pair covers.
-DIODES = ("MNB5", "MNB9", "MPB11", "MNB10", "MPB15")
+# Diodes keep V_DS = V_GS and need no check, nor does the nulling resistor,
+# which is in triode by design. In the wide OA each pair and its tail are
+# checked only at the end of the sweep that the pair covers.
+DIODES = ("MNB5", "MNB9", "MPB11", "MNB10", "MPB15", "MRR", "MNR", "MRZ")
 PAIR_ENDS = {"MOA1": "bottom", "MOA2": "bottom", "MOA5": "bottom",
              "MOA6": "top", "MOA7": "top", "MOA8": "top"}
 
@@ -617,9 +844,12 @@ def predict(sizing, spec, conditions, choices, tables):
         row = spec.row("offset_systematic")
         add("offset_systematic_mv", systematic_offset(centre_op, variant, signal) * 1e3,
             Limit(row.minimum, row.maximum))
-        zp, zm, _ = matching(centre_op, sizing, signal, rx)
+        zp, zm, first = matching(centre_op, sizing, signal, rx)
         add("match_zp_pct", zp * 100, Limit(None, half_window * 100))
         add("match_zm_pct", zm * 100, Limit(None, half_window * 100))
+        add("mn_sigma_pct", first * 100, NO_LIMIT, "σ of the MN2 to MN1 current ratio")
+        add("mc_margin_zp_pct", (half_window - zp) * 100, NO_LIMIT, "margin of the _mc rows of ZP")
+        add("mc_margin_zm_pct", (half_window - zm) * 100, NO_LIMIT, "margin of the _mc rows of ZM")
         if crossover is not None:
             allowed = spec.limit("nonlin_zp", "maximum") / 100 * conditions.sweep
             add("crossover_3sigma_mv", 3 * crossover * 1e3, Limit(None, allowed * 1e3))
@@ -629,6 +859,16 @@ def predict(sizing, spec, conditions, choices, tables):
         if corner.vdd >= highest_vdd:
             ceiling -= choices.supply_margin * 1e6
         add("supply_ua", supply * 1e6, Limit(None, ceiling))
+        if variant == "wide":
+            mirrored = mirror_currents(model, centre_op, currents, corner.vdd, variant)
+            for figure in current_budget(supply_branches(mirrored, conditions, variant), conditions):
+                add(*figure)
+            for node, (rail, device) in DECOUPLED.items():
+                if node in getattr(choices, "decoupling", {}):
+                    capacitance = kit.mim_capacitance(choices.decoupling[node], getattr(corner, "cap", "typical"))
+                    level = centre_op["nodes"][node] if rail == "VSS" else corner.vdd - centre_op["nodes"][node]
+                    add(f"charge_us.{node}", charging_time(capacitance, level, mirrored[device]) * 1e6,
+                        Limit(None, spec.limit("startup", "maximum")), f"from {device}")
         clamped += model.clamped
     return figures, branches, clamped
 
@@ -638,7 +878,7 @@ def _pair_bottom(model, variant, currents, op):
     points, nodes = op["points"], op["nodes"]
     tail = currents["MOA5"]
     pair = model.point("MOA2", tail / 2, 0.5, 0.0)
-    drains = (nodes["MIRROR"], nodes["G"]) if variant == "paper" else (nodes["FN1"], nodes["FN2"])
+    drains = (nodes["FN1"], nodes["FN2"]) if "FN1" in nodes else (nodes["MIRROR"], nodes["G"])
     return max(drains) + pair["vdsat"] - pair["vgs"]
 
 
@@ -648,7 +888,8 @@ def _nmos_top(op):
     if "MOA7" not in points:
         return -math.inf
     pair = points["MOA7"]
-    return min(nodes["FP1"], nodes["FP2"]) - pair["vdsat"] + pair["vgs"]
+    drains = (nodes["FP1"], nodes["FP2"]) if "FP1" in nodes else (nodes["MIRRORP"], nodes["G"])
+    return min(drains) - pair["vdsat"] + pair["vgs"]
 
 
 # ---------------------------------------------------------------------------

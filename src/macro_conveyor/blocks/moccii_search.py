@@ -33,7 +33,9 @@ RANGES = {
     "phase_margin_deg": ("phase_margin", 1.0),
 }
 PLACEMENT = "ccomp_placement"
+FRACTION = "bias_fraction"
 GROUP_KEYS = ("gm_id", "length", "finger_width")
+DECOUPLING = "decoupling"
 
 # Digits kept of a value drawn from a range, so that the sizing file reads back.
 DIGITS = 3
@@ -77,7 +79,7 @@ def _options(value, where):
 
 def _group_bound(variant, group, key, value, where):
     if key == "gm_id":
-        if group not in moccii_size.GM_ID_GROUPS[variant]:
+        if group not in moccii_size.GM_ID_GROUPS[variant] + moccii_size.NULLING_GROUPS[:1]:
             raise SizingError(f"{where}: the group {group} is not sized by gm/ID")
         return Bound(f"{group}.{key}", *_range(value, where))
     options = _options(value, where)
@@ -104,6 +106,8 @@ def load_search(path, variant):
         raise SizingError(f"{where}: seed is missing")
     seed = moccii.number(table, "seed", where, int)
     groups = moccii_size.GM_ID_GROUPS[variant] + moccii_size.DIODE_GROUPS[variant]
+    if data.get("choices", {}).get("nulling_resistor") is True:
+        groups += moccii_size.NULLING_GROUPS
     bounds = []
     for key, value in table.items():
         if key == "seed":
@@ -117,6 +121,21 @@ def load_search(path, variant):
                     raise SizingError(f"{where}: {key} {option!r} is not one of "
                                       f"{', '.join(moccii_size.PLACEMENTS)}")
             bounds.append(Bound(key, options=options))
+        elif key == FRACTION:
+            options = _options(value, f"{where} {key}")
+            for option in options:
+                if isinstance(option, bool) or not isinstance(option, (int, float)) or not 0 < option < 1 \
+                        or abs(1 / option - round(1 / option)) > 1e-9:
+                    raise SizingError(f"{where}: {key} {option!r} is not one over a whole number")
+            bounds.append(Bound(key, options=tuple(float(option) for option in options)))
+        elif key == DECOUPLING:
+            if not isinstance(value, dict) or not value:
+                raise SizingError(f"{where}: [search.{key}] is not a table of bounds")
+            for node, node_value in value.items():
+                if node not in moccii_size.DECOUPLED_NODES:
+                    raise SizingError(f"{where}: [search.{key}] names {node}, not a bias node that may be "
+                                      "decoupled")
+                bounds.append(Bound(f"{key}.{node}", *_range(node_value, f"{path}: [search.{key}] {node}")))
         elif key in groups:
             if not isinstance(value, dict) or not value:
                 raise SizingError(f"{where}: [search.{key}] is not a table of bounds")
@@ -182,11 +201,15 @@ def apply(choices, drawn):
             changes[field] = value * scale
         elif key == PLACEMENT:
             changes["placement"] = value
+        elif key == FRACTION:
+            changes["bias_fraction"] = value
+        elif key.startswith(f"{DECOUPLING}."):
+            changes.setdefault("decoupling", dict(choices.decoupling))[key.split(".")[1]] = value
         else:
             group, group_key = key.split(".")
             groups[group] = replace(groups[group], **{group_key: value})
     result = replace(choices, groups=groups, **changes)
-    if result.fold_current and result.fold_current <= result.tail_current:
+    if result.stage == "folded" and result.fold_current and result.fold_current <= result.tail_current:
         raise SizingError("fold_current_ua must exceed the tail current, or a folded cascode runs dry")
     return result
 
@@ -235,6 +258,18 @@ def score(worst, open_rows):
     return min(normalised_margin(worst[name]) if name in worst else -math.inf for name in open_rows)
 
 
+def ranking(worst, open_rows):
+    """Sort key of a set: fewer open rows without a figure first, then the smallest margin of the others.
+
+    Every row without a figure scores -inf, so two sets that both lack one
+    would tie on the score however far apart their other rows lie.
+    """
+    margins = [normalised_margin(worst[name]) if name in worst else -math.inf for name in open_rows]
+    numbers = [margin for margin in margins if margin != -math.inf]
+    without = len(margins) - len(numbers)
+    return -without, min(numbers) if numbers else -math.inf
+
+
 @dataclass
 class Result:
     index: int              # 0 for the committed choices
@@ -246,14 +281,15 @@ class Result:
     status: str = ""
     score: float = math.nan
     lost: tuple = ()
+    key: tuple = (-math.inf, -math.inf)
 
 
 def rank(reference, candidates):
     """Judges every candidate against the rows that the REFERENCE holds; returns the kept one or None.
 
     A candidate that loses a held row is rejected. Among the others the
-    largest score wins, and ties keep the earlier set. The kept set must
-    score above the reference, or the reference stays.
+    largest ranking wins, and ties keep the earlier set. The kept set must
+    rank above the reference, or the reference stays.
     """
     if reference.error:
         raise SizingError(f"the committed choices give no prediction: {reference.error}")
@@ -261,6 +297,7 @@ def rank(reference, candidates):
     held = held_rows(worst)
     open_rows = sorted(name for name in worst if name not in held)
     reference.status, reference.score = "committed", score(worst, open_rows)
+    reference.key = ranking(worst, open_rows)
     best = None
     for result in sorted(candidates, key=lambda item: item.index):
         if result.error:
@@ -272,8 +309,8 @@ def rank(reference, candidates):
             result.status = "rejected"
             continue
         result.status = "valid"
-        result.score = score(found, open_rows)
-        if best is None or result.score > best.score:
+        result.score, result.key = score(found, open_rows), ranking(found, open_rows)
+        if best is None or result.key > best.key:
             best = result
     if best is None:
         counts = {}
@@ -285,7 +322,7 @@ def rank(reference, candidates):
         lost = ", ".join(f"{name} lost in {count}" for name, count in ordered)
         raise SizingError(f"no set of {len(candidates)} inside the bounds keeps every row that the committed "
                           f"choices hold: {lost or 'none lost'}; {errors} sets gave no prediction")
-    if best.score > reference.score:
+    if best.key > reference.key:
         best.status = "kept"
         return best, held, open_rows
     return None, held, open_rows
@@ -374,10 +411,12 @@ def evaluate_all(results, evaluator, workers, progress, inputs=()):
 # ---------------------------------------------------------------------------
 
 def run(path, variant, conditions, choices, search, count, specification, tables_root, kit_name, out,
-        progress=print, evaluator=None, workers=None):
+        progress=print, evaluator=None, workers=None, base=None):
     """Evaluates the committed choices and COUNT drawn sets; returns the kept result or None.
 
-    Every set is written to OUT with its figures, the kept one marked.
+    The sets are drawn on BASE, a candidate's choices, where it is given,
+    and on the committed CHOICES otherwise. Every set is written to OUT with
+    its figures, the kept one marked.
     """
     if count < 1:
         raise SizingError(f"a search needs at least one set, not {count}")
@@ -392,7 +431,7 @@ def run(path, variant, conditions, choices, search, count, specification, tables
     for index, drawn in enumerate(draw(search, count), start=1):
         result = Result(index, drawn)
         try:
-            result.choices = apply(choices, drawn)
+            result.choices = apply(base or choices, drawn)
         except SizingError as error:
             result.error = str(error)
         results.append(result)
@@ -417,22 +456,54 @@ def _columns(figures):
     return found
 
 
+def figureless(figures):
+    """Each row that lacks a figure somewhere: its worst figure among the others and the count without.
+
+    A bandwidth whose output never falls 3 dB has no figure at that corner,
+    and the row's worst is then NaN, which hides the corners that do fall.
+    """
+    found = {}
+    for figure in figures:
+        if "." in figure.name or "/" in figure.name or figure.limit == NO_LIMIT:
+            continue
+        found.setdefault(figure.name, []).append(figure)
+    gaps = {}
+    for name, items in found.items():
+        numbers = [item for item in items if not math.isnan(item.value)]
+        if len(numbers) < len(items):
+            best = moccii_predict.worst(numbers).value if numbers else math.nan
+            gaps[name] = (best, len(items) - len(numbers))
+    return gaps
+
+
 def write_csv(path, search, results):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    names = []
+    names, gap_names = [], []
     for result in results:
         for name in _columns(result.figures or []):
             if name not in names:
                 names.append(name)
+        for name in figureless(result.figures or []):
+            if name not in gap_names:
+                gap_names.append(name)
+    gap_columns = [f"{name}:{part}" for name in gap_names for part in ("worst_with_figure", "points_without_figure")]
     keys = [bound.key for bound in search.bounds]
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["set", "status", "score", "lost", "error", *keys, *names])
+        writer.writerow(["set", "status", "score", "rows_without_figure", "score_of_the_rest", "lost", "error",
+                         *keys, *names, *gap_columns])
         for result in results:
             worst = _columns(result.figures or [])
+            gaps = figureless(result.figures or [])
+            gap_values = []
+            for name in gap_names:
+                best, count = gaps.get(name, (None, 0))
+                gap_values += ["" if best is None else f"{best:.6g}", count]
             writer.writerow([result.index, result.status or "not ranked", f"{result.score:.6g}",
+                             *(("", "") if math.isinf(result.key[0]) else (-result.key[0], f"{result.key[1]:.6g}")),
                              " ".join(result.lost), result.error,
                              *[result.drawn.get(key, "") for key in keys],
-                             *[f"{worst[name].value:.6g}" if name in worst else "" for name in names]])
+                             *[f"{worst[name].value:.6g}" if name in worst else "" for name in names],
+                             *gap_values])
     return path

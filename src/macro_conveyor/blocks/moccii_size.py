@@ -2,11 +2,12 @@
 # moccii_size.py  devices of the MOCCII from the gm/ID tables
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from macro_conveyor import gmid, kit
-from macro_conveyor.blocks import moccii, moccii_loop
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict
 from macro_conveyor.blocks.moccii import DeviceSize, Placement, SizingError
 from macro_conveyor.kit import FINGER_WIDTHS, SHORTEST_LENGTH
 
@@ -28,6 +29,15 @@ DIODE_GROUPS = {
     "wide":  ("diode_vcn", "diode_vcp", "vb_foot", "diode_vc"),
 }
 
+# OA stages of the wide variant.
+STAGES = ("folded", "complementary")
+
+# Groups of the nulling resistor's candidate, the first with a gm/ID.
+NULLING_GROUPS = ("nulling_diode", "nulling")
+
+# Bias nodes that may carry a decoupling cap_mim_m3_1.
+DECOUPLED_NODES = tuple(moccii_predict.DECOUPLED)
+
 # Drain and body voltages, in V, at which a group's width is found. The
 # predictions look every device up again at its own node voltages.
 GROUP_BIAS = {
@@ -42,9 +52,11 @@ GROUP_BIAS = {
     "sink_cascode":   (0.20, 0.20),
     "source":         (0.25, 0.00),
     "source_cascode": (0.30, 0.25),
+    "nulling_diode":  (0.30, 0.70),
 }
 
 NOMINAL = ("tt", 27)
+NOMINAL_CORNER = "tt_1v80_27C"
 
 
 @dataclass(frozen=True)
@@ -75,6 +87,13 @@ class Choices:
     placement: str          # "miller" (G to X), "ground" (G to VSS) or "either"
     wiring: float           # F, wiring allowance at X
     supply_margin: float    # A, kept under the supply row at the highest VDD
+    nulling: bool = False   # a triode resistor in series with a Miller CCOMP (wide)
+    decoupling: dict = field(default_factory=dict)     # bias node to the side of its cap_mim_m3_1, um
+    stage: str = "folded"   # the wide OA: "folded" cascode or two "complementary" five-transistor stages
+
+    @property
+    def features(self):
+        return (("nulling",) if self.nulling else ()) + (("complementary",) if self.stage == "complementary" else ())
 
 
 def _number(table, key, where, positive=True):
@@ -152,9 +171,39 @@ def load_choices(path, variant):
         wiring        = _number(table, "x_wiring_ff", where, positive=False) * 1e-15,
         supply_margin = _number(table, "supply_margin_ua", where, positive=False) * 1e-6,
     )
+    nulling = table.get("nulling_resistor", False)
+    if not isinstance(nulling, bool):
+        raise SizingError(f"{where}: nulling_resistor = {nulling!r} is not true or false")
+    if nulling and (not wide or placement != "miller"):
+        raise SizingError(f"{where}: a nulling resistor needs the wide variant and the miller placement")
+    if nulling:
+        for name in NULLING_GROUPS:
+            group_where = f"{path}: [choices.{name}]"
+            entry = table.get(name)
+            if not isinstance(entry, dict):
+                raise SizingError(f"{group_where} is missing")
+            gm_id = _number(entry, "gm_id", group_where) if name == "nulling_diode" else None
+            length = _number(entry, "length", group_where)
+            finger_width = _number(entry, "finger_width", group_where)
+            check_length(name, length, group_where)
+            check_finger_width(finger_width, group_where)
+            groups[name] = Group(gm_id, length, finger_width)
+    decoupling = table.get("decoupling", {})
+    if not isinstance(decoupling, dict):
+        raise SizingError(f"{where}: decoupling must map bias nodes to cap sides in um")
+    for node in decoupling:
+        if node not in DECOUPLED_NODES or not wide:
+            raise SizingError(f"{where}: decoupling names {node}, not a bias node of the wide variant "
+                              f"({', '.join(DECOUPLED_NODES)})")
+        _number(decoupling, node, f"{path}: [choices.decoupling]")
+    stage = table.get("oa_stage", "folded")
+    if stage not in STAGES or (stage != "folded" and not wide):
+        raise SizingError(f"{where}: oa_stage = {stage!r} is not one of {', '.join(STAGES)} of the wide variant")
+    choices = replace(choices, nulling=nulling, decoupling={node: float(side) for node, side in decoupling.items()},
+                      stage=stage)
     if abs(1 / choices.bias_fraction - round(1 / choices.bias_fraction)) > 1e-9 or choices.bias_fraction >= 1:
         raise SizingError(f"{where}: bias_fraction = {choices.bias_fraction} is not one over a whole number")
-    if wide and choices.fold_current <= choices.tail_current:
+    if wide and choices.stage == "folded" and choices.fold_current <= choices.tail_current:
         raise SizingError(f"{where}: fold_current_ua must exceed the tail current, or a folded cascode "
                           "runs dry when the nMOS pair steers its whole tail to one side")
     return conditions, choices
@@ -184,6 +233,11 @@ def design_currents(variant, conditions, choices):
     if variant == "paper":
         currents.update({"MOA1": tail / 2, "MOA2": tail / 2, "MOA3": tail / 2, "MOA4": tail / 2,
                          "MOA5": tail})
+    elif choices.stage == "complementary":
+        currents["MNB1"] = currents["MNB2"] = 4 * bias + branch
+        currents.update({name: tail / 2 for name in ("MOA1", "MOA2", "MOA3", "MOA4", "MOA6", "MOA7", "MOA9",
+                                                      "MOA10")})
+        currents.update({"MOA5": tail, "MOA8": tail, "MPB14": branch, "MNB10": branch, "MNB11": branch})
     else:
         fold = choices.fold_current
         currents["MNB1"] = currents["MNB2"] = 4 * bias + branch
@@ -194,6 +248,8 @@ def design_currents(variant, conditions, choices):
             "MOA13": fold - tail / 2, "MOA14": fold - tail / 2, "MOA3": fold, "MOA4": fold,
             "MPB14": branch, "MNB10": branch, "MNB12": branch, "MPB15": branch, "MNB11": branch,
         })
+    if choices.nulling:
+        currents.update({"MPR": branch, "MRR": branch, "MNR": branch})
     return currents
 
 
@@ -223,6 +279,7 @@ class Design:
     placements: dict        # cell to Placement
     targets: dict           # bias voltage name to its target at tt, V
     compensation: dict = field(default_factory=dict)
+    resistance: float = 0.0     # ohms, the nulling resistor's law at tt
 
 
 def _finger_widths(name, group):
@@ -291,7 +348,7 @@ def size(variant, conditions, choices, tables, vdd):
 
     VDD is the supply of the typical corner, to which VCP is referred.
     """
-    circuit = moccii.circuit(variant)
+    circuit = moccii.circuit(variant, choices.features)
     currents = design_currents(variant, conditions, choices)
     groups = choices.groups
     devices = {}
@@ -306,7 +363,7 @@ def size(variant, conditions, choices, tables, vdd):
             point = tables.lookup(members[0].type, *NOMINAL, group.length, finger_width, drain, body,
                                   gm_id=group.gm_id)
             per_finger = point["id_w"] * finger_width
-            if name in MIRROR_FAMILIES or name == "oa_source":
+            if name in MIRROR_FAMILIES or (name == "oa_source" and "MPB15" in circuit):
                 # The bias branch sets the unit, so that IBIAS and 4·IBIAS
                 # are whole multiples of it and those ratios come out exact.
                 branch = choices.bias_fraction * conditions.bias_current
@@ -384,10 +441,45 @@ def size(variant, conditions, choices, tables, vdd):
     devices["MGB"] = DeviceSize("pfet_01v8", min(FINGER_WIDTHS), max(gmid.LENGTHS), 2)
     devices["MGP"] = DeviceSize("nfet_01v8", min(FINGER_WIDTHS), GUARD_PULL_LENGTH, 2)
 
+    if choices.nulling:
+        devices.update(_nulling_devices(tables, devices, groups, branch, bias))
+
     missing = sorted(set(circuit) - set(devices))
     if missing:
         raise SizingError(f"no size for {', '.join(missing)}")
     return Design(variant, devices, placements(variant, devices), targets)
+
+
+def _nulling_devices(tables, devices, groups, branch, bias):
+    """The replica of the nulling resistor, and the resistor at its narrowest until CCOMP sizes it."""
+    mn = devices["MN1"]
+    replica = DeviceSize("nfet_01v8", mn.finger_width, mn.length, max(2, _even(mn.fingers * branch / bias)))
+    group = groups["nulling_diode"]
+    point = tables.lookup("nfet_01v8", *NOMINAL, group.length, group.finger_width, *GROUP_BIAS["nulling_diode"],
+                          gm_id=group.gm_id)
+    diode = DeviceSize("nfet_01v8", group.finger_width, group.length,
+                       max(2, _even(branch / (point["id_w"] * group.finger_width))))
+    resistor = DeviceSize("nfet_01v8", groups["nulling"].finger_width, groups["nulling"].length, 2)
+    return {"MNR": replica, "MRR": diode, "MPR": devices["MPB13"], "MRZ": resistor}
+
+
+def nulling_resistance(point, ccomp):
+    """Resistance of the law of architecture 2.6 that places the zero on p2, in ohms."""
+    model = moccii_loop.with_ccomp(point.model, ccomp, "miller")
+    second = moccii_loop.hand_figures(model, point.load)["p2"]
+    return 2 / point.model.gm1 + 1 / (2 * math.pi * second * ccomp)
+
+
+def _size_resistor(design, points, side, choices):
+    """MRZ's fingers for the law at tt with Y at VDD/2, from its conductance per um there."""
+    point = next(item for item in points if item.corner.name == NOMINAL_CORNER and item.label == "middle")
+    wanted = nulling_resistance(point, kit.mim_capacitance(side))
+    device = next(item for item in point.model.network.devices if item.name == "MRZ")
+    per_um = device.gds / design.devices["MRZ"].width
+    group = choices.groups["nulling"]
+    fingers = max(2, _even(1 / (wanted * per_um * group.finger_width)))
+    design.devices["MRZ"] = DeviceSize("nfet_01v8", group.finger_width, group.length, fingers)
+    return wanted
 
 
 def compensate(design, path, specification, conditions, choices, tables):
@@ -400,6 +492,15 @@ def compensate(design, path, specification, conditions, choices, tables):
     points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
     allowed = ("miller", "ground") if choices.placement == "either" else (choices.placement,)
     chosen, sides = moccii_loop.choose_placement(points, allowed, choices.phase_margin, specification)
+
+    # The resistor's law needs CCOMP and CCOMP the resistor, so CCOMP is
+    # sized once with the narrowest resistor, the resistor is sized for the
+    # law at that CCOMP, and CCOMP is sized again.
+    if choices.nulling:
+        design.resistance = _size_resistor(design, points, sides["miller"], choices)
+        sizing = moccii.Sizing(Path(path), design.variant, dict(design.devices), dict(design.placements))
+        points = moccii_loop.loop_points(sizing, specification, conditions, choices, tables)
+        chosen, sides = moccii_loop.choose_placement(points, allowed, choices.phase_margin, specification)
     design.compensation = {"placement": chosen, "sides": sides}
     sizing.compensation = design.compensation
     return sizing, points
@@ -493,12 +594,21 @@ def sizing_text(path, variant, conditions, choices, design, generator, search_li
         _line("x_wiring_ff", round(choices.wiring * 1e15, 6), CHOICE_NOTES["x_wiring_ff"]),
         _line("supply_margin_ua", round(choices.supply_margin * 1e6, 6), CHOICE_NOTES["supply_margin_ua"]),
     ]
-    for name in GM_ID_GROUPS[variant] + DIODE_GROUPS[variant]:
+    if choices.nulling:
+        lines.append("nulling_resistor = true")
+    if choices.stage != "folded":
+        lines.append(_line("oa_stage", choices.stage))
+    names = GM_ID_GROUPS[variant] + DIODE_GROUPS[variant] + (NULLING_GROUPS if choices.nulling else ())
+    for name in names:
         group = choices.groups[name]
         lines += ["", f"[choices.{name}]"]
         if group.gm_id is not None:
             lines.append(_line("gm_id", group.gm_id, width=12))
         lines += [_line("length", group.length, width=12), _line("finger_width", group.finger_width, width=12)]
+
+    if choices.decoupling:
+        lines += ["", "[choices.decoupling]"]
+        lines += [_line(node, side, width=6) for node, side in choices.decoupling.items()]
 
     lines += list(search_lines)
 
@@ -516,7 +626,7 @@ def sizing_text(path, variant, conditions, choices, design, generator, search_li
         lines += [_line(f"{placement}_side_um", side, width=10) for placement, side in sides.items()]
 
     lines += ["", "# Devices. Width is per finger in um; every unit of a row has two fingers."]
-    circuit = moccii.circuit(variant)
+    circuit = moccii.circuit(variant, choices.features)
     for name, device in circuit.items():
         size = design.devices[name]
         lines += [

@@ -392,3 +392,43 @@ Attempt 5 of architecture section 2.7 changes the input stage and its bias.
 By this analysis it must also move the OA's fold mirror and the nodes S and
 VB well above f_u, or CCOMP and with it C_out stay near 1 pF or more,
 whatever the spread.
+
+## 9 Attempt 5, predicted
+
+### 9.1 Corrected loop model
+
+Revision 6 of the architecture asks the loop model to carry the devices'
+capacitive currents to the outputs (section 2.6). The model of this
+attempt solves every device of the wide schematic as one network. Only VDD
+and VSS are held. The outputs are held as the ac bench holds them, and VB,
+VC, VCN, VCP, PB, PBO and IBIAS are nodes of their own. Each output's
+current is the sum of the channel and charge currents of the devices on
+it, and each bandwidth is the first fall of 3 dB under the 1 kHz value.
+
+Three further changes brought the model to the bench. The table below
+names each with the error that it removed.
+
+| change | error before it |
+|---|---|
+| Each device carries its charge matrix from the gm/ID tables, nine derivatives of the gate, drain and source charges, the body's row and column following from charge conservation | The tables held C_gg, C_gd and C_dd alone. The gate's capacitance to the body went to the source, and the drain's charge lag was a fitted share. ZP sat 12 dB low at 1 GHz. |
+| The junctions of a device of several fingers shrink to the share that the netlist's shared diffusions give | The tables' single finger has a whole junction at each end, about twice the share of a device of 80 fingers. Node S sat 24 % low above 100 MHz. |
+| Each mirror output takes its reference's gate voltage at its own drain voltage | The references of the 4·IBIAS sink and of the pMOS sources sit at 0.09 V and 0.21 V of drain voltage. The OA's tails and folds drew 11 % to 16 % over their width ratios, and f_u read 8 % low. |
+
+The table below compares the model with the project's ac bench on the
+committed wide netlist at tt_1v80_27C with Y at VDD/2, from 1 kHz to
+10 GHz. The figures come from the run of the comparison test in
+tests/test_budgets.py, which holds the gap to 2 dB below 1 GHz and the
+first 3 dB points to 10 %, or both absent.
+
+| output | largest gap below 1 GHz | first 3 dB point, bench | first 3 dB point, model | peaking, bench | peaking, model |
+|---|---|---|---|---|---|
+| ZP | 0.65 dB | none | none | 30.2 dB | 31.9 dB |
+| ZM1 | 0.36 dB | none | none | 28.7 dB | 23.2 dB |
+| ZM2 | 0.36 dB | none | none | 28.7 dB | 23.2 dB |
+
+Both peak at 10 GHz. Above 1 GHz the model falls short of the bench on ZM1
+and ZM2, by 5.5 dB at 10 GHz. With CCOMP taken twice as large the gap below
+1 GHz grows to 3.35 dB on ZP and 3.43 dB on ZM1 and ZM2, outside the
+limit, as a second test shows. The loop itself crosses at 3.39 MHz with
+55.5° of margin in the model, against 3.28 MHz and 56.5° in the loop bench
+at the same Y.
