@@ -61,11 +61,14 @@ predict: $(READY) $(TABLES)
 search: $(READY) $(TABLES)
 	$(MACRO) size moccii --variant wide --search $(SETS)
 
-# Searches over the candidates of the bandwidth study, each on its own file
+# Searches over the candidates of the bandwidth study, each on its own file.
+# A candidate that no set can keep fails, and the next still runs so that every table is written.
 candidates: $(READY) $(TABLES)
+	status=0; \
 	for candidate in $(CANDIDATES); do \
-		$(MACRO) size moccii --variant wide --search $(SETS) --candidate sizing/candidates/moccii-wide-$$candidate.toml || exit 1; \
-	done
+		$(MACRO) size moccii --variant wide --search $(SETS) --candidate sizing/candidates/moccii-wide-$$candidate.toml || status=1; \
+	done; \
+	exit $$status
 
 # Slices of the built tables that the tests read
 tables-cut: $(READY)

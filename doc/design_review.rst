@@ -433,10 +433,10 @@ listed below by their number in that record.
        a mirror by hand, nodes outside the OA held, a pole in the right
        half plane failing by name; the full loop model's f_u and margin at
        tt within 20 % of the loop bench on the wide schematic, and a CCOMP
-       twice as large outside it. In that test's loop bench run the
-       smallest margin is 55.5° at 3.40 MHz, at Y = VDD/2, against 54.5° at
-       3.50 MHz by the corrected model of revision 6 with the CCOMP of
-       28.5 um that the netlist of that run holds, at the same Y.
+       twice as large outside it. At Y = VDD/2 that test's loop bench
+       gives 56.5° at 3.28 MHz on the committed netlist, whose CCOMP is
+       29 um a side, against 55.5° at 3.39 MHz by the corrected model of
+       revision 6.
        ``make predict`` prints oa_pole_ratio at every corner and Y: 1.80 at
        worst for the committed wide sizing, a predicted miss.
      - covered now; the budget is missed
@@ -505,7 +505,10 @@ wide sizing come from ``make predict`` on the change that added these rows.
      - tests/test_budgets.py: p2,max against a hand calculation (57.66 MHz),
        and placement ratios just past and just inside 1.2. ``make predict``
        prints p2_max_mhz and placement_ratio at every corner and Y: 4.53 at
-       worst for the committed wide sizing.
+       worst for the committed wide sizing. The candidate table of the
+       record "Recorded attempts on the wide variant's output bandwidth",
+       section 9.3, gives the crossing and p2,max over it for each
+       candidate, from ``make candidates SETS=96``.
      - covered now
    * - 6.2
      - The node budget was set per node and did not add up: two mirror
@@ -527,12 +530,15 @@ wide sizing come from ``make predict`` on the change that added these rows.
      - Each bias node that signal couples into gets a capacitor sized
        against that coupling, with its charging time predicted at
        ss_1v62_m40C.
-     - Not built yet. The corrected loop model solves VB, VC, VCN, VCP, PB,
-       PBO and IBIAS as nodes of their own, which the sizing of the
-       capacitors needs, and the comparison with the ac bench in
-       tests/test_budgets.py covers them. No capacitor, charging time or
-       start-up prediction exists yet.
-     - open
+     - tests/test_candidates.py: the charging time of a capacitor against
+       the architecture's figure (3.54 us), a capacitance just past the
+       start-up row, and a charging current with no value failing. Each
+       candidate file in sizing/candidates places a cap_mim_m3_1 on VB,
+       which the loop model solves as a node of its own, and ``make
+       candidates`` draws its side with the other choices. The prediction
+       prints charge_us.VB at ss_1v62_m40C. The schematic writer draws no
+       decoupling capacitor yet, which waits for the drawn candidate.
+     - covered in the prediction; drawing open
    * - 6.4
      - The nulling resistor law did not raise the ceiling, and the p2 form
        of 6.2 lacked the Rx term (20 MHz against 46.8 MHz).
@@ -540,9 +546,14 @@ wide sizing come from ``make predict`` on the change that added these rows.
      - 6.2 takes p2 from the determinant with the Rx term, and the model
        predicts the resistor's pole pair.
      - tests/test_budgets.py: the Miller pole with and without the Rx term
-       against the review's 46.8 MHz and 20 MHz. The resistor, its replica
-       and its pole pair are not built yet.
-     - open for the resistor
+       against the review's 46.8 MHz and 20 MHz. tests/test_candidates.py:
+       the nulling law against the architecture's 174 kOhm, the pole pair
+       of the model against a hand determinant, a resistor twice as large
+       leaving the hand figure, the triode conductance of MRZ against a
+       direct operating point of the same device within 10 %, and the
+       resistor's node kept with CCOMP in the excess phase. MRZ is an
+       nfet_01v8 in triode, biased by the replica MPR, MRR and MNR.
+     - covered in the prediction; drawing open
    * - 6.5
      - The current budget had no room for the resistor's replica: eight
        branches at IBIAS/16 leave 2.5 uA of margin against 4 uA.

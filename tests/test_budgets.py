@@ -86,8 +86,19 @@ def test_capacitance_at_x_just_past_its_budget_is_a_miss(total, holds):
     row = [figure for figure in found if figure.name == "c_out_ff" and figure.corner == points[0].corner.name]
     assert len(row) == 1 and row[0].holds is holds
     spreads = {figure.name: figure for figure in found if figure.corner == moccii_loop.EVERY_CORNER}
-    assert set(spreads) == {"fu_spread", "gm_a_spread", "gm_half_spread"}
+    assert set(spreads) == {"fu_spread", "gm_a_spread", "gm_half_spread", "fu_low_mhz", "fu_high_mhz"}
     assert spreads["gm_half_spread"].value == pytest.approx(1.0)
+
+
+def typical_wide_points():
+    """The specification cut to tt, the committed wide sizing and its loop points at three values of Y."""
+    specification = spec.load(SPEC_PATH)
+    specification = replace(specification, corners=(specification.typical(),))
+    path = moccii.sizing_path(ROOT, "wide")
+    conditions, choices = moccii_size.load_choices(path, "wide")
+    sizing = moccii.load_sizing(path)
+    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    return specification, sizing, points
 
 
 @pytest.fixture(scope="module")
@@ -95,12 +106,7 @@ def wide_budgets():
     """Budget figures of the committed wide sizing at tt, three values of Y."""
     if not (TABLES / gmid.SUMMARY_NAME).is_file():
         pytest.fail("the loop model reads the full gm/ID tables; 'make check' builds them first")
-    specification = spec.load(SPEC_PATH)
-    specification = replace(specification, corners=(specification.typical(),))
-    path = moccii.sizing_path(ROOT, "wide")
-    conditions, choices = moccii_size.load_choices(path, "wide")
-    sizing = moccii.load_sizing(path)
-    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    specification, sizing, points = typical_wide_points()
     placement = sizing.compensation["placement"]
     found = moccii_loop.loop_figures(points, sizing.compensation["sides"][placement], placement, specification,
                                      budgets=True)
@@ -225,13 +231,7 @@ def test_swapped_sign_of_the_oa_leaves_the_table():
 
 def model_at_typical(ccomp_scale=1.0):
     """Unity-gain frequency and margin of the full model at tt, at the Y of the smallest margin."""
-    specification = spec.load(SPEC_PATH)
-    typical = specification.typical()
-    specification = replace(specification, corners=(typical,))
-    path = moccii.sizing_path(ROOT, "wide")
-    conditions, choices = moccii_size.load_choices(path, "wide")
-    sizing = moccii.load_sizing(path)
-    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    _, sizing, points = typical_wide_points()
     placement = sizing.compensation["placement"]
     ccomp = kit.mim_capacitance(sizing.compensation["sides"][placement]) * ccomp_scale
     freqs = moccii_loop.frequencies()
@@ -289,12 +289,7 @@ def ac_at_typical(header, tmp_path_factory):
 
 def model_outputs_at_typical(freqs, ccomp_scale=1.0):
     """The corrected model's three outputs at tt_1v80_27C with Y at VDD/2."""
-    specification = spec.load(SPEC_PATH)
-    specification = replace(specification, corners=(specification.typical(),))
-    path = moccii.sizing_path(ROOT, "wide")
-    conditions, choices = moccii_size.load_choices(path, "wide")
-    sizing = moccii.load_sizing(path)
-    points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
+    _, sizing, points = typical_wide_points()
     point = next(item for item in points if item.label == "middle")
     placement = sizing.compensation["placement"]
     ccomp = kit.mim_capacitance(sizing.compensation["sides"][placement]) * ccomp_scale

@@ -280,6 +280,27 @@ def test_search_with_a_stand_in_keeps_the_set_known_by_hand(tmp_path):
     assert table[0]["rows_without_figure"] == "0"
 
 
+def test_candidate_search_ranks_the_candidates_own_choices_last(tmp_path):
+    _, choices = moccii_size.load_choices(moccii.sizing_path(ROOT, "wide"), "wide")
+    choices = replace(choices, tail_current=1.0e-6, fold_current=4.0e-6)
+    base = replace(choices, tail_current=1.9e-6)
+    search = Search(3, (Bound("tail_current_ua", 0.5, 1.5),))
+    out = tmp_path / "search.csv"
+    lines = []
+    kept, _, _, results = moccii_search.run(tmp_path / "moccii-wide.toml", "wide", None, choices, search, 4,
+                                            spec.load(SPEC_PATH), TABLES, "sky130A", out, lines.append, stand_in,
+                                            base=base)
+
+    # A tail of 1.9 uA gives 38 MHz by the stand-in, above every drawn set.
+    assert [result.index for result in results] == [0, 1, 2, 3, 4, 5]
+    assert results[-1].drawn == {} and results[-1].choices is base
+    assert kept is results[-1]
+    assert "set 5 is the candidate's own choices" in lines[0]
+    with out.open() as handle:
+        table = list(csv.DictReader(handle))
+    assert table[-1]["set"] == "5" and table[-1]["status"] == "kept" and table[-1]["tail_current_ua"] == ""
+
+
 def test_search_of_no_sets_fails(tmp_path):
     _, choices = moccii_size.load_choices(moccii.sizing_path(ROOT, "wide"), "wide")
     with pytest.raises(SizingError, match="at least one set"):

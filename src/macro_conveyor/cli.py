@@ -98,7 +98,7 @@ def _search(arguments, root, specification, tables, path, conditions, choices, s
     print(f"open rows, ranked by the count without a figure, then by the smallest normalised margin of the "
           f"others: {', '.join(open_rows)}")
     valid = [result for result in results[1:] if result.status in ("valid", "kept")]
-    print(f"{len(valid)} of {count} sets keep every held row; the committed choices rank "
+    print(f"{len(valid)} of {len(results) - 1} sets keep every held row; the committed choices rank "
           f"{_ranking_text(results[0])}")
     if kept is None:
         best = max(valid, key=lambda result: result.key)

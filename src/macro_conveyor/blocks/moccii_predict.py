@@ -501,21 +501,26 @@ def _nulling_points(model, currents, nodes):
     }
 
 
+def _pmos_stage(model, tail, mirror, gate, vdd, y, top):
+    """Points of the pMOS five-transistor stage and its tail node, from a first guess TOP."""
+    half = tail / 2
+    for _ in range(PASSES):
+        top = y + model.point("MOA2", half, top - gate, 0.0)["vgs"]
+    points = {"MOA1": model.point("MOA1", half, top - mirror, 0.0),
+              "MOA2": model.point("MOA2", half, top - gate, 0.0),
+              "MOA3": model.point("MOA3", half, mirror, 0.0),
+              "MOA4": model.point("MOA4", half, gate, 0.0),
+              "MOA5": model.point("MOA5", tail, vdd - top, 0.0)}
+    return points, top
+
+
 def _oa_point(model, variant, currents, nodes, vdd, y):
     gate = nodes["G"]
     points, found = {}, {}
     tail = currents["MOA5"]
     if variant == "paper":
-        half = tail / 2
-        mirror = model.diode("MOA3", half)
-        top = y + 0.7
-        for _ in range(PASSES):
-            top = y + model.point("MOA2", half, top - gate, 0.0)["vgs"]
-        points["MOA1"] = model.point("MOA1", half, top - mirror, 0.0)
-        points["MOA2"] = model.point("MOA2", half, top - gate, 0.0)
-        points["MOA3"] = model.point("MOA3", half, mirror, 0.0)
-        points["MOA4"] = model.point("MOA4", half, gate, 0.0)
-        points["MOA5"] = model.point("MOA5", tail, vdd - top, 0.0)
+        mirror = model.diode("MOA3", tail / 2)
+        points, top = _pmos_stage(model, tail, mirror, gate, vdd, y, y + 0.7)
         found = {"MIRROR": mirror, "TAIL": top}
         return {"points": points, "nodes": found, "pmos": True, "nmos": False}
 
@@ -574,17 +579,9 @@ def _complementary_point(model, currents, nodes, vdd, y, limits, pmos, nmos):
     found = {"MIRROR": model.diode("MOA3", currents["MOA5"] / 2),
              "MIRRORP": vdd - model.diode("MOA9", currents["MOA8"] / 2)}
     if pmos:
-        half = currents["MOA5"] / 2
-        mirror = found["MIRROR"]
-        top = y + model.point("MOA2", half, 0.5, 0.0)["vgs"]
-        for _ in range(PASSES):
-            top = y + model.point("MOA2", half, top - gate, 0.0)["vgs"]
-        points["MOA1"] = model.point("MOA1", half, top - mirror, 0.0)
-        points["MOA2"] = model.point("MOA2", half, top - gate, 0.0)
-        points["MOA3"] = model.point("MOA3", half, mirror, 0.0)
-        points["MOA4"] = model.point("MOA4", half, gate, 0.0)
-        points["MOA5"] = model.point("MOA5", currents["MOA5"], vdd - top, 0.0)
-        found["TAILP"] = top
+        start = y + model.point("MOA2", currents["MOA5"] / 2, 0.5, 0.0)["vgs"]
+        stage, found["TAILP"] = _pmos_stage(model, currents["MOA5"], found["MIRROR"], gate, vdd, y, start)
+        points.update(stage)
     if nmos:
         half = currents["MOA8"] / 2
         mirror = found["MIRRORP"]

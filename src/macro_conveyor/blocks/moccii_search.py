@@ -435,8 +435,11 @@ def run(path, variant, conditions, choices, search, count, specification, tables
         except SizingError as error:
             result.error = str(error)
         results.append(result)
+    if base is not None:
+        results.append(Result(count + 1, {}, base))
     progress(f"search of {count} sets of {variant} choices from seed {search.seed}, "
-             f"on {workers} process{'es' * (workers > 1)}")
+             f"on {workers} process{'es' * (workers > 1)}" +
+             (f"; set {count + 1} is the candidate's own choices" if base is not None else ""))
     evaluate_all(results, evaluator, workers, progress, inputs)
 
     try:

@@ -416,9 +416,9 @@ names each with the error that it removed.
 
 The table below compares the model with the project's ac bench on the
 committed wide netlist at tt_1v80_27C with Y at VDD/2, from 1 kHz to
-10 GHz. The figures come from the run of the comparison test in
-tests/test_budgets.py, which holds the gap to 2 dB below 1 GHz and the
-first 3 dB points to 10 %, or both absent.
+10 GHz. The figures were computed with the bench deck and the model
+functions of the comparison test in tests/test_budgets.py, which holds the
+gap to 2 dB below 1 GHz and the first 3 dB points to 10 %, or both absent.
 
 | output | largest gap below 1 GHz | first 3 dB point, bench | first 3 dB point, model | peaking, bench | peaking, model |
 |---|---|---|---|---|---|
@@ -431,4 +431,155 @@ and ZM2, by 5.5 dB at 10 GHz. With CCOMP taken twice as large the gap below
 1 GHz grows to 3.35 dB on ZP and 3.43 dB on ZM1 and ZM2, outside the
 limit, as a second test shows. The loop itself crosses at 3.39 MHz with
 55.5° of margin in the model, against 3.28 MHz and 56.5° in the loop bench
-at the same Y.
+at the same Y, where the bench's margin is smallest.
+
+The comparison runs on the committed wide netlist, whose CCOMP of 29 um a
+side (1701 fF at tt) is sized by the corrected model for 50° at every
+corner and Y.
+
+### 9.2 Committed sizing under the corrected model
+
+The corrected model changes the picture of the committed sizing that
+section 8 drew. The table below gives its figures from `make predict` on
+the change that added this section, each the worst of the nine corners and
+three values of Y.
+
+| figure | limit or budget | predicted | corner |
+|---|---|---|---|
+| phase margin | 45° or more | 50.1° | ff_1v98_m40C |
+| bw_zp | 50 MHz or more | no fall inside 10 GHz at any corner | all |
+| bw_zm1, bw_zm2 | 50 MHz or more | 38.5 MHz, no fall at 5 corners | ss_1v62_125C |
+| peaking | 3 dB or less | 32.7 dB | ff_1v98_m40C |
+| loop crossing f_u | none | 0.88 MHz to 4.49 MHz | ss_1v62_m40C, ff_1v98_m40C |
+| f_u spread | 1.3 or less | 5.08 | all |
+| p2,max over the crossing | 1.2 or more | 4.53 | ff_1v98_m40C |
+| excess phase of the nodes beyond G and X | 3.5° or less | 29.5° | ff_1v98_m40C |
+| lowest OA pole over f_u | 8 or more | 1.80 | ff_1v98_m40C |
+| C_out | 60 fF or less | 3045 fF | ss_1v62_125C |
+| C_G | 700 fF or less | 1738 fF | ff_1v62_m40C |
+| largest bias branch | IBIAS/16 (1.5625 uA) or less | 4.19 uA | ss_1v98_m40C |
+| bias branches together | 11 uA or less | 22.3 uA | ss_1v98_m40C |
+| OA | 20 uA or less | 6.40 uA | ss_1v98_m40C |
+| supply on the schematic | 156 uA or less | 154.0 uA | ss_1v98_m40C |
+| headroom | 50 mV or more | 0.58 mV (MNB2) | ff_1v62_125C |
+
+The loop crosses five to twenty times lower than the 19 MHz to 24 MHz of a
+design that meets 50 MHz (Design review record, finding 6.1). The outputs
+copy the current into X, (1/Rx + s·C_X)·V(Y), and C_X holds the Miller
+CCOMP, so each output rises above its 1 kHz value from about 1 MHz and
+falls back inside 10 GHz only at the 125 °C corners. The sigma of MN1 and
+MN2 is 0.81 % at tt, which leaves the _mc rows 1.03 % of margin on ZP and
+2.23 % on ZM1 and ZM2 at tt.
+
+### 9.3 Candidates
+
+Each candidate of architecture section 2.7 has its own choices and search
+bounds in sizing/candidates. `make candidates SETS=96` draws 96 sets on each
+from seed 1 and predicts every set, and the candidate's own choices as set
+97, at the nine corners and three values of Y. The rows that the committed
+sizing holds are hard constraints. Among the sets that keep them, the
+fewest open rows without a figure rank first, then the smallest normalised
+margin of the other open rows. Every candidate places a cap_mim_m3_1 on VB,
+whose side the search draws from 20 um to 60 um.
+
+The table below gives the sets that the search counts.
+
+| candidate | sets that keep every held row | rows lost most often |
+|---|---|---|
+| Miller from G to X | 7 of 97 | offset_3sigma_mv in 77, pair_overlap_mv in 47, match_zp_pct in 45 |
+| Miller with the nulling resistor | 9 of 97 | offset_3sigma_mv in 65, match_zp_pct in 42, pair_overlap_mv in 40 |
+| two complementary 5T stages | none of 97 | input_top_v and offset_systematic_mv in all 97, pair_overlap_mv in 46 |
+
+No candidate's own choices keep every held row. Set 97 loses
+match_zp_pct and pair_overlap_mv on both Miller candidates, and four rows
+on the complementary candidate.
+
+The table below gives each candidate's best set, the kept set of the
+search where one exists and its own choices otherwise, each figure the
+worst of the nine corners and three values of Y. The crossing is the loop's
+own crossing in the model. The supply is the schematic's current at its
+worst corner, which is ff_1v98_m40C for every candidate. The binding
+budget is the budget row of architecture sections 2.6 and 2.8 with the
+smallest normalised margin.
+
+| figure | Miller, set 35 | nulling resistor, set 73 | complementary, set 97 |
+|---|---|---|---|
+| crossing f_u | 1.50 MHz to 5.12 MHz | 1.09 MHz to 2.77 MHz | 1.71 MHz to 6.14 MHz |
+| f_u spread (1.3 or less) | 3.41 | 2.53 | 3.59 |
+| p2,max over the crossing (1.2 or more) | 2.99 | 5.12 | 3.14 |
+| excess phase beyond G and X (3.5° or less) | 33.1° | 45.7° | 27.7° |
+| phase margin (45° or more) | 46.1° | 48.5° | 50.4° |
+| bw_zp (50 MHz or more) | no fall inside 10 GHz | 20.1 MHz, ff_1v62_125C | no fall inside 10 GHz |
+| bw_zm1 and bw_zm2 (50 MHz or more) | no fall inside 10 GHz | 9.06 MHz, ff_1v62_125C | no fall inside 10 GHz |
+| peaking | 26.2 dB | 14.8 dB | 38.8 dB |
+| C_out (60 fF or less) | 1931 fF | 1104 fF | 2316 fF |
+| C_G (700 fF or less) | 2499 fF | 2908 fF | 1865 fF |
+| lowest OA pole over f_u (8 or more) | 2.29 | 0.25 | 1.95 |
+| supply on the schematic, ff_1v98_m40C (156 uA or less) | 142.7 uA | 143.3 uA | 137.8 uA |
+| largest bias branch (1.5625 uA or less) | 1.74 uA | 1.73 uA | 2.01 uA |
+| bias branches together (11 uA or less) | 9.14 uA | 10.45 uA | 8.98 uA |
+| OA (20 uA or less) | 8.07 uA | 7.31 uA | 3.48 uA |
+| charging time of VB at ss_1v62_m40C (10 us or less) | 2.00 us | 0.86 us | 1.79 us |
+| headroom (50 mV or more) | 4.7 mV | -231 mV | -161 mV |
+| held rows lost | none | none | input_top_v 1.035 V, offset_systematic_mv 4.59 mV, offset_3sigma_mv 9.80 mV, pair_overlap_mv 42.1 mV |
+| binding budget | C_out, 32 times its budget | C_out, 18 times its budget | C_out, 39 times its budget |
+
+No candidate predicts 50 MHz on any output, so none is named to be drawn.
+Architecture section 2.7 records a candidate that the model predicts to
+miss and does not draw it. The best bandwidth of the study is that of the
+nulling candidate's own choices, set 97: ZM1 and ZM2 fall at 38.3 MHz at
+ss_1v62_125C, and ZP at 40.9 MHz at worst where it falls and not at all at
+ff_1v98_m40C. That set
+loses match_zp_pct and pair_overlap_mv, and its headroom is -210 mV at
+ss_1v62_m40C.
+
+### 9.4 Analysis
+
+C_out binds every candidate. Each keeps CCOMP from G to X, and CCOMP
+counts whole in C_out. The outputs copy the current into X,
+(1/Rx + s·C_out)·V(Y), so they rise from 1/(2π·Rx·C_out), 0.7 MHz to
+1.4 MHz for these sets, and only a fall of the loop's own gain brings them
+back. The nulling resistor in series with CCOMP limits CCOMP's current
+into X above 1/(2π·R·CCOMP), and its candidate is the only one whose
+outputs fall inside 10 GHz.
+
+CCOMP is large because the OA's inner poles are low. At 50° of margin the
+loop must cross well under its lowest inner pole, which lies at 0.25 to
+2.3 times the crossing against the budget of 8. Those poles rise with the
+OA's fold current, but the fold sources' mismatch adds to the offset. A run
+of `make candidates SETS=96` with the fold bound raised to 6 uA on both
+Miller candidates gives the table below, for the drawn sets of the Miller
+candidate.
+
+| fold current | sets | least offset_3sigma_mv | median offset_3sigma_mv |
+|---|---|---|---|
+| 1.9 uA to 2.6 uA | 14 | 5.14 mV | 8.20 mV |
+| 2.6 uA to 4 uA | 39 | 5.15 mV | 11.05 mV |
+| 4 uA to 6 uA | 43 | 6.33 mV | 15.13 mV |
+
+In that run no Miller set keeps every held row, and 4 nulling sets do,
+the kept one at a fold of 2.31 uA. The OA therefore spends 6 uA to 8 uA of
+its 20 uA budget, and the offset row, not the current budget, holds its
+inner poles down.
+
+The nulling replica has no room at ss_1v62_m40C. MPR's branch loses 210 mV
+to 231 mV of headroom there, so the resistor's law does not hold at that
+corner and its figures there are not to be trusted.
+
+The complementary stage cannot keep the input range. The nMOS stage's pMOS
+diode load takes V_SG from the top of its input range, which ends at
+1.035 V at ss_1v62_m40C against 1.2 V in all 97 sets. The two stages' output
+currents do not cancel at G, which leaves 4.6 mV of systematic offset
+against 2 mV. The design review record lists the nMOS twin's headroom at
+the top of Y among the items that the review of revision 6 did not check.
+
+### 9.5 Next attempt
+
+Attempt 6 of architecture section 2.7 is needed. The figures of attempt 5
+name C_out, and within C_out the Miller CCOMP of 1.1 pF to 2.3 pF rather
+than MC1's drain. Neither change that attempt 6 lists as written reaches
+it: a regulated cascode at MC1 and MC2 lowers the drain's share, and the
+steered tails lower the spread of f_u. Attempt 6 needs a plan change that
+first lowers the CCOMP that 45° needs, by inner OA poles at 8 times the
+crossing with an offset row that still holds, or by compensation that does
+not sit on X, with its own review.
