@@ -9,6 +9,7 @@ import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -115,6 +116,25 @@ def test_rows_without_a_figure_keep_their_worst_figure_and_count():
     for order in (found, found[::-1]):
         assert moccii_search.figureless(order) == {"bw_zp_mhz": (25.0, 1)}
     assert math.isnan(moccii_search.figureless(found[1:2])["bw_zp_mhz"][0])
+
+
+@pytest.mark.parametrize("placement, side", [("miller", 29.0), ("ground", 12.0)], ids=["miller", "ground"])
+def test_ccomp_figure_takes_the_chosen_placement(placement, side):
+    sizing = SimpleNamespace(compensation={"placement": placement, "sides": {"miller": 29.0, "ground": 12.0}})
+    figure = moccii_search.ccomp_figure(sizing)
+    # Hand figure: 2 fF/um2 of cap_mim_m3_1 over the side squared, perimeter left out.
+    assert figure.value == pytest.approx(2.0 * side * side, rel=0.03)
+    assert figure.note.startswith(placement) and figure.limit == NO_LIMIT
+
+
+def test_charging_time_column_takes_the_slowest_corner_in_either_order():
+    startup = Limit(None, 10)
+    found = [Figure("charge_us.VB", "tt_1v80_27C", 1.5, startup), Figure("charge_us.VB", "ss_1v62_m40C", 2.0, startup),
+             Figure("charge_us.VC", "tt_1v80_27C", 0.5, NO_LIMIT)]
+    for order in (found, found[::-1]):
+        columns = moccii_search._columns(order)
+        assert columns["charge_us.VB"].value == 2.0 and columns["charge_us.VB"].corner == "ss_1v62_m40C"
+        assert "charge_us.VC" not in columns
 
 
 def test_bounds_that_no_set_can_meet_fail_by_name():
@@ -278,6 +298,7 @@ def test_search_with_a_stand_in_keeps_the_set_known_by_hand(tmp_path):
     assert float(table[0]["gm_a_spread"]) == pytest.approx(2.0)
     assert float(table[0]["supply_ua"]) == pytest.approx(150)
     assert table[0]["rows_without_figure"] == "0"
+    assert table[0]["supply_ua:corner"] == CORNERS[0] and table[0]["gm_a_spread:corner"] == moccii_loop.EVERY_CORNER
 
 
 def test_candidate_search_ranks_the_candidates_own_choices_last(tmp_path):

@@ -13,10 +13,10 @@ from pathlib import Path
 
 import numpy as np
 
-from macro_conveyor import gmid, spec
+from macro_conveyor import gmid, kit, spec
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_size
 from macro_conveyor.blocks.moccii import SizingError
-from macro_conveyor.blocks.moccii_predict import NO_LIMIT
+from macro_conveyor.blocks.moccii_predict import NO_LIMIT, Figure
 
 # ---------------------------------------------------------------------------
 # Bounds
@@ -337,7 +337,15 @@ def evaluate(variant, conditions, choices, tables, specification, path):
     design = moccii_size.size(variant, conditions, choices, tables, specification.typical().vdd)
     sizing, points = moccii_size.compensate(design, path, specification, conditions, choices, tables)
     figures, _, _ = moccii_loop.predicted_figures(sizing, specification, conditions, choices, tables, points)
-    return design, figures
+    return design, figures + [ccomp_figure(sizing)]
+
+
+def ccomp_figure(sizing):
+    """CCOMP of the chosen placement at the kit's typical capacitance, in fF."""
+    placement = sizing.compensation["placement"]
+    side = sizing.compensation["sides"][placement]
+    return Figure("ccomp_ff", moccii_loop.EVERY_CORNER, kit.mim_capacitance(side) * 1e15, NO_LIMIT,
+                  f"{placement}, {side:g} um a side")
 
 
 # Errors that void one set and no other.
@@ -450,9 +458,18 @@ def run(path, variant, conditions, choices, search, count, specification, tables
     return kept, held, open_rows, results
 
 
+# Figures of one bias node, such as charge_us.VB, which the CSV keeps beside the rows.
+NODE_FIGURES = ("charge_us.",)
+
+
 def _columns(figures):
-    """The worst figure of each row, then each figure over every corner that has no limit."""
+    """The worst figure of each row and bias node, then each figure over every corner that has no limit."""
     found = rows(figures)
+    nodes = {}
+    for figure in figures:
+        if figure.name.startswith(NODE_FIGURES) and figure.limit != NO_LIMIT:
+            nodes.setdefault(figure.name, []).append(figure)
+    found.update({name: moccii_predict.worst(items) for name, items in nodes.items()})
     for figure in figures:
         if figure.corner == moccii_loop.EVERY_CORNER and "/" not in figure.name and figure.name not in found:
             found[figure.name] = figure
@@ -495,10 +512,11 @@ def write_csv(path, search, results):
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["set", "status", "score", "rows_without_figure", "score_of_the_rest", "lost", "error",
-                         *keys, *names, *gap_columns])
+                         *keys, *names, *gap_columns, *[f"{name}:corner" for name in names]])
         for result in results:
             worst = _columns(result.figures or [])
             gaps = figureless(result.figures or [])
+            corners = [worst[name].corner if name in worst else "" for name in names]
             gap_values = []
             for name in gap_names:
                 best, count = gaps.get(name, (None, 0))
@@ -508,5 +526,5 @@ def write_csv(path, search, results):
                              " ".join(result.lost), result.error,
                              *[result.drawn.get(key, "") for key in keys],
                              *[f"{worst[name].value:.6g}" if name in worst else "" for name in names],
-                             *gap_values])
+                             *gap_values, *corners])
     return path

@@ -51,7 +51,7 @@ The commands below are parts of the main job, run alone while working.
 | `make size` | sizes every device and CCOMP of both variants from the tables and the [choices] of sizing/moccii-VARIANT.toml, rewrites those files, and predicts the DC figures, margin, bandwidth and peaking at all nine corners into build/VARIANT/predicted.csv |
 | `make predict` | predicts the same figures for the committed sizing files without rewriting them, and prints the wide variant's budget figures of the architecture at every corner and Y |
 | `make search SETS=N` | evaluates the wide variant's prediction at its committed choices and at N sets drawn inside the bounds of its [search] table, writes every set with its figures into build/wide/search.csv, and rewrites the sizing file only with a set that keeps every row the committed choices hold and ranks above them, first by fewer open rows without a figure, then by the smallest normalised margin of the others |
-| `make candidates SETS=N` | runs the same search on each candidate of the bandwidth study in sizing/candidates, drawing the sets on the candidate's choices and bounds while the rows held by the committed wide sizing stay hard constraints, and writes build/wide/search-moccii-wide-CANDIDATE.csv; no sizing file is rewritten |
+| `make candidates SETS=N` | runs the same search on each candidate of the bandwidth study in sizing/candidates, drawing the sets on the candidate's choices and bounds and ranking the candidate's own choices as set N+1, while the rows held by the committed wide sizing stay hard constraints, and writes build/wide/search-moccii-wide-CANDIDATE.csv with each set's CCOMP; no sizing file is rewritten, and a candidate that no set can keep fails the target after every candidate has run |
 | `make report` | writes reports/moccii-VARIANT.md, the simulated figures of the last sign-off of each variant beside their predictions |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make venv` | makes the Python environment under build/venv, when it is missing or older than requirements.txt |

@@ -480,7 +480,9 @@ from seed 1 and predicts every set, and the candidate's own choices as set
 sizing holds are hard constraints. Among the sets that keep them, the
 fewest open rows without a figure rank first, then the smallest normalised
 margin of the other open rows. Every candidate places a cap_mim_m3_1 on VB,
-whose side the search draws from 20 um to 60 um.
+whose side the search draws from 20 um to 60 um. The figures of this
+section are read from the files build/wide/search-moccii-wide-CANDIDATE.csv
+that the run writes, each row of a set with its worst corner.
 
 The table below gives the sets that the search counts.
 
@@ -498,7 +500,8 @@ The table below gives each candidate's best set, the kept set of the
 search where one exists and its own choices otherwise, each figure the
 worst of the nine corners and three values of Y. The crossing is the loop's
 own crossing in the model. The supply is the schematic's current at its
-worst corner, which is ff_1v98_m40C for every candidate. The binding
+worst corner, which is ff_1v98_m40C for every candidate. CCOMP is given at
+the kit's typical capacitance. The binding
 budget is the budget row of architecture sections 2.6 and 2.8 with the
 smallest normalised margin.
 
@@ -512,6 +515,7 @@ smallest normalised margin.
 | bw_zp (50 MHz or more) | no fall inside 10 GHz | 20.1 MHz, ff_1v62_125C | no fall inside 10 GHz |
 | bw_zm1 and bw_zm2 (50 MHz or more) | no fall inside 10 GHz | 9.06 MHz, ff_1v62_125C | no fall inside 10 GHz |
 | peaking | 26.2 dB | 14.8 dB | 38.8 dB |
+| CCOMP from G to X, at tt | 1586 fF | 896 fF | 1266 fF |
 | C_out (60 fF or less) | 1931 fF | 1104 fF | 2316 fF |
 | C_G (700 fF or less) | 2499 fF | 2908 fF | 1865 fF |
 | lowest OA pole over f_u (8 or more) | 2.29 | 0.25 | 1.95 |
@@ -521,7 +525,7 @@ smallest normalised margin.
 | OA (20 uA or less) | 8.07 uA | 7.31 uA | 3.48 uA |
 | charging time of VB at ss_1v62_m40C (10 us or less) | 2.00 us | 0.86 us | 1.79 us |
 | headroom (50 mV or more) | 4.7 mV | -231 mV | -161 mV |
-| held rows lost | none | none | input_top_v 1.035 V, offset_systematic_mv 4.59 mV, offset_3sigma_mv 9.80 mV, pair_overlap_mv 42.1 mV |
+| held rows lost | none | none | input_top_v 1.035 V against 1.11 V, offset_systematic_mv 4.59 mV, offset_3sigma_mv 9.80 mV, pair_overlap_mv 42.1 mV |
 | binding budget | C_out, 32 times its budget | C_out, 18 times its budget | C_out, 39 times its budget |
 
 No candidate predicts 50 MHz on any output, so none is named to be drawn.
@@ -529,9 +533,8 @@ Architecture section 2.7 records a candidate that the model predicts to
 miss and does not draw it. The best bandwidth of the study is that of the
 nulling candidate's own choices, set 97: ZM1 and ZM2 fall at 38.3 MHz at
 ss_1v62_125C, and ZP at 40.9 MHz at worst where it falls and not at all at
-ff_1v98_m40C. That set
-loses match_zp_pct and pair_overlap_mv, and its headroom is -210 mV at
-ss_1v62_m40C.
+ff_1v98_m40C. That set loses match_zp_pct and pair_overlap_mv, and its
+headroom is -210 mV at ss_1v62_m40C.
 
 ### 9.4 Analysis
 
@@ -546,7 +549,7 @@ outputs fall inside 10 GHz.
 CCOMP is large because the OA's inner poles are low. At 50° of margin the
 loop must cross well under its lowest inner pole, which lies at 0.25 to
 2.3 times the crossing against the budget of 8. Those poles rise with the
-OA's fold current, but the fold sources' mismatch adds to the offset. A run
+OA's fold current, and so does the offset. A run
 of `make candidates SETS=96` with the fold bound raised to 6 uA on both
 Miller candidates gives the table below, for the drawn sets of the Miller
 candidate.
@@ -562,22 +565,24 @@ the kept one at a fold of 2.31 uA. The OA therefore spends 6 uA to 8 uA of
 its 20 uA budget, and the offset row, not the current budget, holds its
 inner poles down.
 
-The nulling replica has no room at ss_1v62_m40C. MPR's branch loses 210 mV
-to 231 mV of headroom there, so the resistor's law does not hold at that
-corner and its figures there are not to be trusted.
+The nulling replica has no room at ss_1v62_m40C. MPR, the source of the
+replica branch, sits 210 mV to 231 mV under its V_DS,sat there, so the
+resistor's law does not hold at that corner and the figures of the nulling
+candidate there are not to be trusted.
 
-The complementary stage cannot keep the input range. The nMOS stage's pMOS
-diode load takes V_SG from the top of its input range, which ends at
-1.035 V at ss_1v62_m40C against 1.2 V in all 97 sets. The two stages' output
-currents do not cancel at G, which leaves 4.6 mV of systematic offset
+The complementary stage cannot keep the input range. The nMOS pair's
+drain on the diode side of its pMOS load sits V_SG of that diode under VDD,
+0.47 V at ss_1v62_m40C for set 97, so the pair leaves saturation above
+Y = 1.035 V against the top of the sweep at 1.11 V. All 97 sets lose that
+row. The two stages summing at G also leave 4.6 mV of systematic offset
 against 2 mV. The design review record lists the nMOS twin's headroom at
 the top of Y among the items that the review of revision 6 did not check.
 
 ### 9.5 Next attempt
 
 Attempt 6 of architecture section 2.7 is needed. The figures of attempt 5
-name C_out, and within C_out the Miller CCOMP of 1.1 pF to 2.3 pF rather
-than MC1's drain. Neither change that attempt 6 lists as written reaches
+name C_out, and within C_out the Miller CCOMP, 896 fF to 1586 fF or 55 % to
+82 % of it, rather than MC1's drain. Neither change that attempt 6 lists as written reaches
 it: a regulated cascode at MC1 and MC2 lowers the drain's share, and the
 steered tails lower the spread of f_u. Attempt 6 needs a plan change that
 first lowers the CCOMP that 45° needs, by inner OA poles at 8 times the
