@@ -444,6 +444,13 @@ def test_budget_without_an_oa_branch_fails():
         moccii_predict.current_budget(budget_branches()[:-1], moccii_size.Conditions(25e-6, 0.3, 0.9))
 
 
+def test_budget_without_a_bias_branch_fails():
+    branches = [(name, current) for name, current in budget_branches()
+                if name in moccii_predict.FIXED_BRANCHES or name == "OA"]
+    with pytest.raises(PredictError, match="no bias branch"):
+        moccii_predict.current_budget(branches, moccii_size.Conditions(25e-6, 0.3, 0.9))
+
+
 def test_budget_with_a_current_that_is_no_number_is_a_miss():
     figures = budget_figures(budget_branches(oa=math.nan))
     assert figures["oa_ua"].holds is False

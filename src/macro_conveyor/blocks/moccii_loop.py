@@ -823,8 +823,7 @@ def g_capacitance(model):
     total = model.c_g + model.c_gs
     if model.network is not None:
         for capacitor in model.network.capacitors:
-            ends = {capacitor.first, capacitor.second}
-            if "G" in ends and not (model.complete and ends & {"X", OA_INPUT}):
+            if "G" in (capacitor.first, capacitor.second):
                 total += capacitor.value
     return total
 

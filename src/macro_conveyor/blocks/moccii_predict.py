@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from macro_conveyor import gmid, kit
+from macro_conveyor.blocks import moccii
 
 # V_DS - V_DS,sat that every stacked device keeps (architecture, section 6.2).
 HEADROOM = 0.05
@@ -149,7 +150,7 @@ def _complementary_loads(currents):
 
 def folded(devices):
     """True for a wide sizing whose OA is the folded cascode."""
-    return "MOA11" in devices
+    return "complementary" not in moccii.features_of(devices)
 
 
 def _mirrored(model, name, gate, drain, body=0.0):
@@ -207,13 +208,12 @@ def mirror_currents(model, op, currents, vdd, variant):
     gate = vdd - nodes["VCP"]
     found["MPB12"] = found["MNB5"] = found["MPB11"] * (_mirrored(model, "MPB12", gate, vdd - nodes["VCN"])
                                                        / _mirrored(model, "MPB11", gate, gate))
-    if variant == "wide" and "PBO" not in nodes:
+    if variant == "wide":
         found["MNB11"] = found["MNB9"]
         found["MNB10"] = found["MPB14"]
+    if variant == "wide" and "PBO" not in nodes:
         _complementary_loads(found)
     elif variant == "wide":
-        found["MNB11"] = found["MNB9"]
-        found["MNB10"] = found["MPB14"]
         found["MPB15"] = found["MNB12"]
         gate = vdd - nodes["PBO"]
         reference = _mirrored(model, "MPB15", gate, gate)
@@ -295,6 +295,8 @@ def current_budget(branches, conditions):
     oa = [current for name, current in branches if name == "OA"]
     if len(oa) != 1:
         raise PredictError("the supply branches name no single OA branch")
+    if not bias:
+        raise PredictError("the supply branches name no bias branch")
     each = BRANCH_SHARE * conditions.bias_current * 1e6
     figures = [(f"branch_ua.{name.replace(' ', '_')}", current * 1e6, Limit(None, each)) for name, current in bias]
     largest = max(bias, key=lambda item: item[1])

@@ -124,9 +124,7 @@ def load_search(path, variant):
         elif key == FRACTION:
             options = _options(value, f"{where} {key}")
             for option in options:
-                if isinstance(option, bool) or not isinstance(option, (int, float)) or not 0 < option < 1 \
-                        or abs(1 / option - round(1 / option)) > 1e-9:
-                    raise SizingError(f"{where}: {key} {option!r} is not one over a whole number")
+                moccii_size.check_bias_fraction(option, f"{where}: {key} {option!r}")
             bounds.append(Bound(key, options=tuple(float(option) for option in options)))
         elif key == DECOUPLING:
             if not isinstance(value, dict) or not value:
@@ -251,11 +249,14 @@ def held_rows(worst):
     return sorted(name for name, figure in worst.items() if figure.holds)
 
 
+def _margins(worst, open_rows):
+    """Normalised margin of each open row; a missing row ranks below every number."""
+    return [normalised_margin(worst[name]) if name in worst else -math.inf for name in open_rows]
+
+
 def score(worst, open_rows):
-    """Smallest normalised margin over the open rows; a missing row ranks below every number."""
-    if not open_rows:
-        return math.inf
-    return min(normalised_margin(worst[name]) if name in worst else -math.inf for name in open_rows)
+    """Smallest normalised margin over the open rows."""
+    return min(_margins(worst, open_rows), default=math.inf)
 
 
 def ranking(worst, open_rows):
@@ -264,7 +265,7 @@ def ranking(worst, open_rows):
     Every row without a figure scores -inf, so two sets that both lack one
     would tie on the score however far apart their other rows lie.
     """
-    margins = [normalised_margin(worst[name]) if name in worst else -math.inf for name in open_rows]
+    margins = _margins(worst, open_rows)
     numbers = [margin for margin in margins if margin != -math.inf]
     without = len(margins) - len(numbers)
     return -without, min(numbers) if numbers else -math.inf

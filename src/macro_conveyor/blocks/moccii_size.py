@@ -118,6 +118,13 @@ def check_finger_width(finger_width, where):
                           f"generator draws ({', '.join(f'{width:g}' for width in FINGER_WIDTHS)} um)")
 
 
+def check_bias_fraction(fraction, where):
+    """Fails unless FRACTION of IBIAS is one over a whole number above one."""
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, float)) or not 0 < fraction < 1 \
+            or abs(1 / fraction - round(1 / fraction)) > 1e-9:
+        raise SizingError(f"{where} is not one over a whole number")
+
+
 def load_choices(path, variant):
     """Conditions and choices of a sizing file; a missing or garbled key fails."""
     if variant not in moccii.VARIANTS:
@@ -201,8 +208,7 @@ def load_choices(path, variant):
         raise SizingError(f"{where}: oa_stage = {stage!r} is not one of {', '.join(STAGES)} of the wide variant")
     choices = replace(choices, nulling=nulling, decoupling={node: float(side) for node, side in decoupling.items()},
                       stage=stage)
-    if abs(1 / choices.bias_fraction - round(1 / choices.bias_fraction)) > 1e-9 or choices.bias_fraction >= 1:
-        raise SizingError(f"{where}: bias_fraction = {choices.bias_fraction} is not one over a whole number")
+    check_bias_fraction(choices.bias_fraction, f"{where}: bias_fraction = {choices.bias_fraction}")
     if wide and choices.stage == "folded" and choices.fold_current <= choices.tail_current:
         raise SizingError(f"{where}: fold_current_ua must exceed the tail current, or a folded cascode "
                           "runs dry when the nMOS pair steers its whole tail to one side")
