@@ -12,10 +12,10 @@ TABLES      := build/gmid/build.json
 SETS        ?= 500
 CANDIDATES  := miller nulling complementary
 
-.PHONY: all venv size predict search candidates report cells schematic layout check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict search candidates report cells schematic layout rc-check check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
-all: size cells check-layout signoff report
+all: size cells check-layout rc-check signoff report
 
 # Python environment of every step, made again when requirements.txt is newer
 venv: $(READY)
@@ -34,6 +34,17 @@ schematic: $(READY)
 
 layout: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) layout moccii --variant $$variant || exit 1; done
+
+# Own check standing in for the benches on the R and C extraction (signoff/pending)
+rc-check: layout
+	for variant in $(VARIANTS); do \
+		mkdir -p build/$$variant/extracted; \
+		for parasitics in c rc; do \
+			signoff extract signoff/moccii.toml moccii -D variant=$$variant -D parasitics=$$parasitics || exit 1; \
+			cp build/extracted/moccii.spice build/$$variant/extracted/moccii-$$parasitics.spice; \
+		done; \
+		$(MACRO) rc-check moccii --variant $$variant || exit 1; \
+	done
 
 check-layout: layout
 	for variant in $(VARIANTS); do $(MACRO) check-layout moccii --variant $$variant || exit 1; done
@@ -74,8 +85,14 @@ candidates: $(READY) $(TABLES)
 tables-cut: $(READY)
 	$(MACRO) tables --cut tests/cases/gmid
 
-# Predicted beside simulated figures, from the last sign-off of each variant
+# Schematic figures of each variant, then predicted beside schematic and extracted figures
+# A row that misses or a run that fails exits signoff sim with 1 and still leaves values
+# for the report, so only a higher exit stops the loop.
 report: $(READY)
+	for variant in $(VARIANTS); do \
+		signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=$$variant; \
+		test $$? -le 1 || exit 1; \
+	done
 	for variant in $(VARIANTS); do $(MACRO) report moccii --variant $$variant || exit 1; done
 
 # Tests; the sizing tests read the full tables

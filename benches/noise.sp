@@ -17,6 +17,9 @@ Xdut  vdd 0 ibias y x zp zm1 zm2 moccii
 * in A/rtHz. Vy carries the AC value that the noise command asks of its input.
 Hzp   sense 0      Vzp    1
 
+* ngspice's KLU solver has no noise analysis, so this deck asks for SPARSE.
+.option sparse
+
 .control
 noise v(sense) Vy lin 1 1meg 1meg
 let in_zp_pa = onoise_spectrum * 1e12

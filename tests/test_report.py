@@ -13,8 +13,12 @@ from macro_conveyor import report
 CASES = ROOT / "tests" / "cases" / "report"
 
 
-def project(tmp_path, variant="wide"):
-    """A project folder holding the case prediction, limits and sign-off run."""
+def project(tmp_path, variant="wide", layout=False):
+    """A project folder holding the case prediction, limits and sign-off run.
+
+    With LAYOUT, the sign-off run is on the extracted netlist, with its
+    netlist and a schematic simulation beside it.
+    """
     (tmp_path / "build" / variant).mkdir(parents=True)
     shutil.copy(CASES / "predicted.csv", tmp_path / "build" / variant / "predicted.csv")
     (tmp_path / "signoff").mkdir()
@@ -22,8 +26,14 @@ def project(tmp_path, variant="wide"):
         shutil.copy(ROOT / name, tmp_path / name)
     spec = tmp_path / "build" / "signoff" / f"moccii-{variant}" / "spec"
     spec.mkdir(parents=True)
-    shutil.copy(CASES / "values.csv", spec / "values.csv")
-    shutil.copy(CASES / "report.json", spec.parent / "report.json")
+    shutil.copy(CASES / ("layout_values.csv" if layout else "values.csv"), spec / "values.csv")
+    shutil.copy(CASES / ("layout_report.json" if layout else "report.json"), spec.parent / "report.json")
+    if layout:
+        (spec.parent / "netlists").mkdir()
+        shutil.copy(CASES / "moccii.spice", spec.parent / report.TOP_NETLIST)
+        schematic = tmp_path / "build" / "signoff" / report.SCHEMATIC_RUN.format(variant=variant) / "spec"
+        schematic.mkdir(parents=True)
+        shutil.copy(CASES / "schematic_values.csv", schematic / "values.csv")
     for corner in ("tt_1v80_27C", "ss_1v62_125C"):
         (spec / "ac" / corner).mkdir(parents=True)
         for name, _ in report.AC_FILES:
@@ -108,9 +118,9 @@ def test_report_lists_the_misses_and_names_the_run(tmp_path):
     path = report.write("wide", project(tmp_path), tmp_path / "reports")
     text = path.read_text()
     assert "signoff run signoff/moccii.toml -D variant=wide" in text
-    assert "| gm_zp | tt_1v80_27C | schematic | 10.18 | 10.18 | -0.0 % | yes |" in text
-    assert "| bw_zp | tt_1v80_27C | schematic | none found | 61 |  | yes |" in text
-    assert "| nonlin_zp | tt_1v80_27C | schematic |  | 0.46 |  | yes |" in text
+    assert "| gm_zp | tt_1v80_27C | 10.18 | 10.18 |  | -0.0 % | yes |" in text
+    assert "| bw_zp | tt_1v80_27C | none found | 61 |  |  | yes |" in text
+    assert "| nonlin_zp | tt_1v80_27C |  | 0.46 |  |  | yes |" in text
     assert "missed 1 items" in text
     assert "- nonlin_zp/schematic: 0.6 % (at most 0.5) at tt_1v80_27C" in text
     assert "- bw_zp_mhz.middle at tt_1v80_27C: nan against >= 50" in text
@@ -157,3 +167,152 @@ def test_run_without_a_spec_check_fails(tmp_path):
     (root / "build" / "signoff" / "moccii-wide" / "report.json").write_text('{"checks": {}}')
     with pytest.raises(report.ReportError, match="no spec check"):
         report.write("wide", root, tmp_path / "reports")
+
+
+# Schematic and extracted values of the same rows, read in either order
+ORDERS = {"extracted_first": lambda signoff, schematic: report.merge(signoff, schematic),
+          "schematic_first": lambda signoff, schematic: report.merge(schematic, signoff)}
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_extracted_and_schematic_values_pair_by_row_and_corner(order):
+    signoff = report.load_simulated(CASES / "layout_values.csv")
+    schematic = report.load_simulated(CASES / "schematic_values.csv", only=report.SCHEMATIC)
+    rows = report.comparison(report.load_predicted(CASES / "predicted.csv"), order(signoff, schematic), limits())
+    found = {(row["row"], row["where"]): row for row in rows}
+    assert len(rows) == len(found) == 7
+
+    # The extracted value is judged, the schematic one stands beside it.
+    typical = found[("gm_zp", "tt_1v80_27C")]
+    assert (typical["schematic"], typical["extracted"], typical["simulated"]) == pytest.approx((10.1757, 10.3, 10.3))
+    assert typical["netlist"] == report.LAYOUT
+    assert typical["difference"] == pytest.approx((10.3 - 10.18) / 10.18)
+    cold = found[("gm_zp", "ss_1v62_m40C")]
+    assert (cold["schematic"], cold["extracted"]) == pytest.approx((10.2, 10.6))
+    assert cold["holds"] is False
+
+    # Each netlist pairs its own two ends of the offset's spread.
+    offset = found[("offset", "tt_1v80_27C, 3sigma of 40 samples")]
+    assert offset["schematic"] == pytest.approx(3.417)
+    assert offset["extracted"] == pytest.approx(5.25)
+    assert offset["difference"] == pytest.approx((5.25 - 3.19) / 3.19)
+    assert offset["holds"] is False
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_row_on_one_netlist_only_leaves_the_other_empty(order):
+    signoff = report.load_simulated(CASES / "layout_values.csv")
+    schematic = report.load_simulated(CASES / "schematic_values.csv", only=report.SCHEMATIC)
+    rows = report.comparison({}, order(signoff, schematic), limits())
+    found = {(row["row"], row["where"]): row for row in rows}
+
+    extracted_only = found[("phase_margin", "tt_1v80_27C")]
+    assert extracted_only["schematic"] is None
+    assert (extracted_only["extracted"], extracted_only["netlist"], extracted_only["holds"]) == (52.0, report.LAYOUT, True)
+    schematic_only = found[("nonlin_zp", "tt_1v80_27C")]
+    assert schematic_only["extracted"] is None
+    assert (schematic_only["schematic"], schematic_only["netlist"], schematic_only["holds"]) == (0.46, report.SCHEMATIC, True)
+
+
+def test_two_values_of_one_corner_on_one_netlist_fail():
+    simulated = {"gm_zp": [("tt_1v80_27C", 10.1, "layout"), ("tt_1v80_27C", 10.2, "schematic"),
+                           ("tt_1v80_27C", 10.3, "layout")]}
+    with pytest.raises(report.ReportError, match="more than one value on the extracted netlist"):
+        report.comparison({}, simulated, limits())
+
+
+def test_schematic_value_from_both_runs_fails():
+    signoff = {"gm_zp": [("tt_1v80_27C", 10.1, "schematic")], "gm_zm1": [("tt_1v80_27C", -10.1, "layout")]}
+    schematic = {"gm_zp": [("tt_1v80_27C", 10.2, "schematic")]}
+    with pytest.raises(report.ReportError, match="on the schematic in both"):
+        report.merge(signoff, schematic)
+
+
+@pytest.mark.parametrize("netlist, only", [("layout", report.SCHEMATIC), ("configured", None)],
+                         ids=["extracted_in_the_schematic_run", "unknown_netlist"])
+def test_value_on_the_wrong_netlist_fails(tmp_path, netlist, only):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "schematic_values.csv").read_text().replace(",schematic\n", f",{netlist}\n", 1))
+    with pytest.raises(report.ReportError, match=f"netlist '{netlist}'"):
+        report.load_simulated(values, only=only)
+
+
+def test_signoff_misses_keep_the_schematic_item_of_a_row_without_layout():
+    spec_check = {"items": [
+        {"name": "gm_zp",            "status": "fail", "text": "moccii has no layout yet; met on the schematic"},
+        {"name": "gm_zp/schematic",  "status": "pass", "text": "met"},
+        {"name": "rx",               "status": "fail", "text": "233.7 ohm (at most 200) at ss_1v62_125C"},
+        {"name": "offset/schematic", "status": "fail", "text": "17.7 mV (at most 6)"},
+        {"name": "corners",          "status": "fail", "text": "the [[corner]] entries need ff"},
+    ]}
+    misses = report.signoff_misses(spec_check, limits(), on_layout=True)
+    assert misses == [("rx", report.LAYOUT, "233.7 ohm (at most 200) at ss_1v62_125C"),
+                      ("offset/schematic", report.SCHEMATIC, "17.7 mV (at most 6)")]
+
+
+def test_report_sets_the_schematic_beside_the_extracted_figures(tmp_path):
+    text = report.write("wide", project(tmp_path, layout=True), tmp_path / "reports").read_text()
+    assert "signoff run signoff/moccii.toml -D variant=wide" in text
+    assert ("`signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=wide`, "
+            "read from build/signoff/moccii-wide.sim.dc+offset+startup+ac+zout+noise+loop/spec/values.csv") in text
+    assert "| row | corner | predicted | schematic | extracted | difference | holds |" in text
+    assert "| gm_zp | tt_1v80_27C | 10.18 | 10.18 | 10.3 | +1.2 % | yes |" in text
+    assert "| gm_zp | ss_1v62_m40C | 10.26 | 10.2 | 10.6 | +3.3 % | no |" in text
+    assert "| offset | tt_1v80_27C, 3sigma of 40 samples | 3.19 | 3.417 | 5.25 | +64.6 % | no |" in text
+    assert "| phase_margin | tt_1v80_27C |  |  | 52 |  | yes |" in text
+    assert "| nonlin_zp | tt_1v80_27C |  | 0.46 |  |  | yes |" in text
+    assert "The sign-off run missed 2 items on the extracted netlist." in text
+    assert "- gm_zp: 10.6 uS (at least 9.5, at most 10.5) at ss_1v62_m40C" in text
+    assert "- bw_zm1 at ss_1v62_125C: predicted 80, simulated 44 (-45.0 %)" in text
+    assert "from the ac bench of the sign-off run on the extracted netlist" in text
+
+
+def test_report_gives_the_capacitance_of_x_and_g_counted_by_hand(tmp_path):
+    text = report.write("wide", project(tmp_path, layout=True), tmp_path / "reports").read_text()
+    assert "build/signoff/moccii-wide/netlists/moccii.spice" in text
+    assert "| X | 15.8 | 5 | G 4, Y 2.5, ZP 2, VDD 1.2, ZM1 0.8 |" in text
+    assert "| G | 11 | 6 | X 4, VDD 1 |" in text
+    assert "ZM2" not in text.split("## 7")[1]
+
+
+def test_report_without_layout_needs_no_schematic_run_or_netlist(tmp_path):
+    text = report.write("wide", project(tmp_path), tmp_path / "reports").read_text()
+    assert "ran every row on the schematic, as the top cell had no layout" in text
+    assert "The sign-off run missed 1 items on the schematic." in text
+    assert "the top cell was not extracted and no capacitance of X or G is given" in text
+    assert "| X |" not in text
+
+
+@pytest.mark.parametrize("part", [report.SCHEMATIC_RUN.format(variant="wide") + "/spec/values.csv",
+                                  "moccii-wide/" + report.TOP_NETLIST], ids=["schematic_values", "netlist"])
+def test_missing_input_of_an_extracted_run_fails(tmp_path, part):
+    root = project(tmp_path, layout=True)
+    (root / "build" / "signoff" / part).unlink()
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.write("wide", root, tmp_path / "reports")
+    assert not (tmp_path / "reports" / "moccii-wide.md").exists()
+
+
+def test_netlist_without_a_capacitor_on_g_fails(tmp_path):
+    root = project(tmp_path, layout=True)
+    shutil.copy(ROOT / "tests" / "cases" / "parasitics" / "hand.spice", root / "build" / "signoff" / "moccii-wide" /
+                report.TOP_NETLIST)
+    with pytest.raises(report.ReportError, match="no capacitor of moccii is on net G"):
+        report.write("wide", root, tmp_path / "reports")
+
+
+def test_misses_on_both_netlists_are_counted_apart(tmp_path):
+    root = project(tmp_path, layout=True)
+    verdict = root / "build" / "signoff" / "moccii-wide" / "report.json"
+    verdict.write_text(verdict.read_text().replace('{"name": "phase_margin", "status": "pass", "text": "met"}',
+                                                   '{"name": "phase_margin/schematic", "status": "fail", '
+                                                   '"text": "41 deg (at least 45) at tt_1v80_27C"}'))
+    text = report.write("wide", root, tmp_path / "reports").read_text()
+    assert "The sign-off run missed 3 items, 2 on the extracted netlist and 1 on the schematic." in text
+    assert "- phase_margin/schematic: 41 deg (at least 45) at tt_1v80_27C" in text
+
+
+def test_item_of_a_row_on_an_unknown_netlist_fails():
+    spec_check = {"items": [{"name": "gm_zp/configured", "status": "fail", "text": "10.6 uS"}]}
+    with pytest.raises(report.ReportError, match="gm_zp/configured is on no netlist"):
+        report.signoff_misses(spec_check, limits(), on_layout=True)

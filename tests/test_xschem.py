@@ -61,10 +61,10 @@ def test_netlist_holds_every_sized_device_once(variant):
         assert float(found[0]["L"]) == pytest.approx(size.length)
         assert int(found[0]["nf"]) == size.fingers
 
-    # CCOMP at its placement and side
+    # CCOMP at its placement and side, top plate first
     placement = sizing.compensation["placement"]
     [capacitor] = [words for words in cells["moccii"]["lines"] if words[0] == "XCCOMP"]
-    assert capacitor[1:3] == ["G", "X" if placement == "miller" else "VSS"]
+    assert capacitor[1:3] == (["X", "G"] if placement == "miller" else ["G", "VSS"])
     assert float(parameters(capacitor)["W"]) == pytest.approx(sizing.compensation["sides"][placement])
 
 
@@ -80,10 +80,17 @@ def test_own_cells_carry_no_multiplier_and_only_kit_devices(variant):
                 assert any(word in models for word in words), words[0]
 
 
+def test_miller_ccomp_keeps_its_bottom_plate_off_x():
+    assert moccii.ccomp_plates("miller") == ("X", "G")
+    assert moccii.ccomp_plates("ground") == ("G", "VSS")
+    with pytest.raises(moccii.SizingError, match="neither miller nor ground"):
+        moccii.ccomp_plates("floating")
+
+
 def test_central_cell_ports_map_to_the_circuit_nets():
-    assert xschem.port_nets("wide", "moccii_oa_pair") == {"MIRROR": "FN1", "X": "X", "TAIL": "TAILP",
+    assert moccii.port_nets("wide", "moccii_oa_pair") == {"MIRROR": "FN1", "X": "X", "TAIL": "TAILP",
                                                            "G": "FN2", "Y": "Y"}
-    assert xschem.port_nets("paper", "moccii_oa_pair")["MIRROR"] == "MIRROR"
+    assert moccii.port_nets("paper", "moccii_oa_pair")["MIRROR"] == "MIRROR"
 
 
 def test_missing_xschem_fails(tmp_path, monkeypatch):

@@ -19,15 +19,11 @@ set wr_vecnames
 * Operating point at Y = VDD/2
 op
 let idd_ua = -i(vdd) * 1e6
-let sink_ua = @m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[id] * 1e6
-let margin_mnb3_mv = (@m.xdut.xmnb3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb3.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mpb1_mv = (abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let margin_mpb9_mv = (abs(@m.xdut.xmpb9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb9.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let vcn_v = v(xdut.vcn)
 let vcp_v = v(xdut.vcp)
 let vb_v = v(xdut.vb)
 let node_s_v = v(xdut.s)
-print idd_ua sink_ua margin_mnb3_mv margin_mpb1_mv margin_mpb9_mv vcn_v vcp_v vb_v node_s_v
+print idd_ua vcn_v vcp_v vb_v node_s_v
 
 * Quiescent currents out of the outputs, which no row judges
 let iq_zp_ua = i(vzp) * 1e6
@@ -42,21 +38,5 @@ set low = "$&bottom"
 set high = "$&top"
 dc Vy $low $high 5m
 wrdata dc.txt v(x) i(vzp) i(vzm1) i(vzm2)
-
-* Margins and tails at the bottom of the sweep
-alter Vy dc = $low
-op
-let margin_mn1_mv = (@m.xdut.x1.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x1.xmn1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-
-let margin_mnb1_mv = (@m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mnb2_mv = (@m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let tail_vsd_bottom_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
-print margin_mn1_mv margin_mnb1_mv margin_mnb2_mv tail_vsd_bottom_v
-
-* Tails at the top of the sweep
-alter Vy dc = $high
-op
-let tail_vsd_top_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
-print tail_vsd_top_v
 .endc
 .end

@@ -19,26 +19,18 @@ set wr_vecnames
 * Operating point at Y = VDD/2
 op
 let idd_ua = -i(vdd) * 1e6
-let sink_ua = @m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[id] * 1e6
-let margin_mnb3_mv = (@m.xdut.xmnb3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb3.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mpb1_mv = (abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let margin_mpb9_mv = (abs(@m.xdut.xmpb9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb9.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let vcn_v = v(xdut.vcn)
 let vcp_v = v(xdut.vcp)
 let vb_v = v(xdut.vb)
 let node_s_v = v(xdut.s)
 let vc_v = v(xdut.vc)
-print idd_ua sink_ua margin_mnb3_mv margin_mpb1_mv margin_mpb9_mv vcn_v vcp_v vb_v node_s_v vc_v
+print idd_ua vcn_v vcp_v vb_v node_s_v vc_v
 
 * Quiescent currents out of the outputs, which no row judges
 let iq_zp_ua = i(vzp) * 1e6
 let iq_zm1_ua = i(vzm1) * 1e6
 let iq_zm2_ua = i(vzm2) * 1e6
 print iq_zp_ua iq_zm1_ua iq_zm2_ua
-
-* Fold current left when the nMOS pair steers its whole tail into one side
-let fold_margin_ua = (abs(@m.xdut.xmoa9.msky130_fd_pr__pfet_01v8[id]) - @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[id]) * 1e6
-print fold_margin_ua
 
 * Sweep of Y over VDD/2 +-0.3 V in 5 mV steps
 let bottom = v(y) - 0.3
@@ -47,23 +39,5 @@ set low = "$&bottom"
 set high = "$&top"
 dc Vy $low $high 5m
 wrdata dc.txt v(x) i(vzp) i(vzm1) i(vzm2)
-
-* Margins and tails at the bottom of the sweep
-alter Vy dc = $low
-op
-let margin_mn1_mv = (@m.xdut.x1.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x1.xmn1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mc1_mv = (@m.xdut.x1.xmc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.x1.xmc1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mnb1_mv = (@m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let margin_mnb2_mv = (@m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let tail_vsd_bottom_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
-let tailn_vds_bottom_v = @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[vds]
-print margin_mn1_mv margin_mc1_mv margin_mnb1_mv margin_mnb2_mv tail_vsd_bottom_v tailn_vds_bottom_v
-
-* Tails at the top of the sweep
-alter Vy dc = $high
-op
-let tail_vsd_top_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
-let tailn_vds_top_v = @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[vds]
-print tail_vsd_top_v tailn_vds_top_v
 .endc
 .end

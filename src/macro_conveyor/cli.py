@@ -6,9 +6,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import gmid, gmid_report, kit, netlist, report, spec, xschem
+from macro_conveyor import gmid, gmid_report, kit, netlist, rc_check, report, spec, xschem
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size
-from macro_conveyor.layout import assemble, check, devices
+from macro_conveyor.layout import assemble, check, devices, top
 
 
 def _sizing(arguments):
@@ -166,22 +166,62 @@ def run_schematic(arguments):
 
 def run_layout(arguments):
     sizing = _sizing(arguments)
+    units_folder = Path(arguments.root) / "build" / sizing.variant / "units"
     for cell in moccii.CELLS:
-        unit_folder = Path(arguments.root) / "build" / sizing.variant / "units" / cell
-        units = devices.draw_units(assemble.unit_sizes(sizing, cell), unit_folder)
+        units = devices.draw_units(assemble.unit_sizes(sizing, cell), units_folder / cell)
         path = assemble.draw_cell(sizing, cell, units, _gds_path(arguments.root, sizing.variant, cell))
         print(f"wrote {path}")
+
+    # Top cell, from every unit size and CCOMP
+    units = devices.draw_units(set(sizing.devices.values()), units_folder / moccii.TOP)
+    side = sizing.compensation["sides"][sizing.compensation["placement"]]
+    capacitor = devices.draw_capacitor(top.CAPACITOR, side, units_folder / top.CAPACITOR)
+    path = _gds_path(arguments.root, sizing.variant, moccii.TOP)
+    floorplan = top.draw_top(sizing, units, capacitor, path)
+    ring = floorplan.ring
+    print(f"wrote {path} (guard ring {ring.width() / 1000:.1f} um by {ring.height() / 1000:.1f} um)")
     return 0
+
+
+def run_rc_check(arguments):
+    root = Path(arguments.root)
+    folder = root / "build" / arguments.variant / "extracted"
+    listed = rc_check.read_listed(root / "signoff" / "rc-check.misses", arguments.variant)
+    comparisons = rc_check.check(folder / "moccii-c.spice", folder / "moccii-rc.spice", arguments.variant,
+                                 root, root / "build" / arguments.variant / "rc_check")
+    failures, misses = rc_check.verdicts(comparisons, listed)
+    print(f"{'figure':<16} {'C only':>12} {'R and C':>12} {'change':>10} {'allowed':>10}")
+    for item in comparisons:
+        unit = "" if item.kind == "absolute" else " %"
+        scale = 1 if item.kind == "absolute" else 100
+        mark = "  listed miss" if item.name in misses else "  FAIL" if item.name in failures else ""
+        print(f"{item.name:<16} {item.capacitance:>12.5g} {item.resistance:>12.5g} "
+              f"{item.change * scale:>8.3g}{unit:<2} {item.tolerance * scale:>8.3g}{unit:<2}{mark}")
+    for name in misses:
+        print(f"listed miss {name}: {listed[name]}")
+    held = [name for name in failures if name in listed]
+    if held:
+        print(f"FAIL rc-check ({arguments.variant}): {', '.join(held)} now hold, so their rows leave "
+              "signoff/rc-check.misses")
+    moved = [name for name in failures if name not in listed]
+    if moved:
+        print(f"FAIL rc-check ({arguments.variant}): wire resistance moves {', '.join(moved)} past their tolerance")
+    if not failures:
+        print(f"PASS rc-check ({arguments.variant}) at tt_1v80_27C, {len(misses)} listed misses")
+    return 1 if failures else 0
 
 
 def run_check_layout(arguments):
     sizing = _sizing(arguments)
-    cells = [arguments.cell] if arguments.cell else list(moccii.CELLS)
+    cells = [arguments.cell] if arguments.cell else list(moccii.CELLS) + [moccii.TOP]
     failed = False
     for cell in cells:
         path = Path(arguments.gds) if arguments.gds else _gds_path(arguments.root, sizing.variant, cell)
         try:
-            faults = check.check_cell(path, sizing, cell)
+            if cell == moccii.TOP:
+                faults = check.check_top(path, sizing)
+            else:
+                faults = check.check_cell(path, sizing, cell)
         except check.CheckError as error:
             faults = [f"{cell}: cannot be checked: {error}"]
         for fault in faults:
@@ -232,6 +272,7 @@ def parser():
     for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
                                 ("check-layout", run_check_layout, "checks dummies, order and rings"),
+                                ("rc-check", run_rc_check, "compares the top cell's R and C extraction with its C one"),
                                 ("report", run_report, "writes predicted beside simulated figures")):
         stage = stages.add_parser(name, help=text)
         stage.add_argument("block", choices=["moccii"])
@@ -239,7 +280,7 @@ def parser():
         stage.add_argument("--root", default=".", help="project folder")
         stage.set_defaults(handler=handler)
         if name == "check-layout":
-            stage.add_argument("--cell", choices=moccii.CELLS, help="one cell only")
+            stage.add_argument("--cell", choices=moccii.CELLS + (moccii.TOP,), help="one cell only")
             stage.add_argument("--gds", help="GDS to check in place of the built one; needs --cell")
     return top
 
@@ -253,6 +294,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
             gmid.TableError, spec.SpecError, moccii_predict.PredictError, xschem.SchematicError,
-            report.ReportError) as error:
+            report.ReportError, rc_check.CheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -10,13 +10,28 @@ from pathlib import Path
 
 import numpy as np
 
-from macro_conveyor import spec, spice
+from macro_conveyor import parasitics, spec, spice
 from macro_conveyor.blocks.moccii_predict import Limit
 
 REPORT_NAME = "moccii-{variant}.md"
 PLOT_NAME   = "moccii-{variant}-{kind}.svg"
 LIMITS      = ("signoff/moccii.limits.toml", "signoff/moccii.toml")
 TYPICAL     = "tt_1v80_27C"
+
+# Schematic simulation of every bench that a row reads, in its own folder
+SCHEMATIC_BENCHES = ("dc", "offset", "startup", "ac", "zout", "noise", "loop")
+SCHEMATIC_RUN     = "moccii-{variant}.sim." + "+".join(SCHEMATIC_BENCHES)
+SCHEMATIC_COMMAND = "signoff sim signoff/moccii.toml " + " ".join(SCHEMATIC_BENCHES) + " --schematic -D variant={variant}"
+
+# Netlist of a value, as values.csv names it, and as the report names it
+LAYOUT    = "layout"
+SCHEMATIC = "schematic"
+NETLISTS  = {LAYOUT: "extracted netlist", SCHEMATIC: "schematic"}
+
+# Wiring capacitance of these nets of the top cell, from the sign-off run's extraction
+TOP_NETLIST = "netlists/moccii.spice"
+WIRING_NETS = ("X", "G")
+COUPLINGS   = 5
 
 # A prediction and a simulation this far apart are named in the report.
 DIFFERENCE_NOTED = 0.2
@@ -78,13 +93,39 @@ def load_predicted(path):
     return result
 
 
-def load_simulated(path):
-    """Simulated values of each row at each corner, with their netlist."""
+def load_simulated(path, only=None):
+    """Simulated values of each row at each corner, with their netlist.
+
+    With ONLY, every value must be on that netlist.
+    """
     result = {}
     for row in _rows(path, ("row", "where", "value", "netlist")):
         value = _number(row["value"], f"{path}: {row['row']}")
+        if row["netlist"] not in NETLISTS or only not in (None, row["netlist"]):
+            wanted = only or " or ".join(NETLISTS)
+            raise ReportError(f"{path}: {row['row']} at {row['where']} is on the netlist {row['netlist']!r}, not {wanted}")
         result.setdefault(row["row"], []).append((row["where"], value, row["netlist"]))
     return result
+
+
+def extracted(simulated):
+    """True when any value was simulated on the extracted netlist."""
+    return any(netlist == LAYOUT for values in simulated.values() for _, _, netlist in values)
+
+
+def merge(signoff, schematic):
+    """The sign-off run's values and those of the schematic simulation, by row.
+
+    A row and corner on the schematic in both runs cannot be placed, so it fails.
+    """
+    merged = {name: list(values) for name, values in signoff.items()}
+    taken  = {(name, where) for name, values in signoff.items() for where, _, netlist in values if netlist == SCHEMATIC}
+    for name, values in schematic.items():
+        for where, value, netlist in values:
+            if netlist == SCHEMATIC and (name, where) in taken:
+                raise ReportError(f"{name} at {where} is on the schematic in both the sign-off run and the schematic simulation")
+            merged.setdefault(name, []).append((where, value, netlist))
+    return merged
 
 
 def load_verdict(path):
@@ -158,12 +199,29 @@ def _spreads(values):
     return entries
 
 
+def _sides(name, values):
+    """Each corner's value and ends on each netlist, corners in the order they first come."""
+    sides = {where: {} for where, _, _ in values}
+    for netlist in NETLISTS:
+        for where, value, _, ends in _spreads([each for each in values if each[2] == netlist]):
+            if netlist in sides[where]:
+                raise ReportError(f"{name} at {where}: more than one value on the {NETLISTS[netlist]}")
+            sides[where][netlist] = (value, ends)
+    return sides
+
+
 def comparison(predicted, simulated, limits=None):
-    """Rows of the report: row, where, predicted, simulated, their difference and the verdict."""
+    """Rows of the report: row, where, predicted, the schematic and extracted values, their difference and the verdict.
+
+    Values pair by row and corner. The difference and the verdict judge the
+    extracted value where there is one, else the schematic one, as simulated.
+    """
     rows = []
     for name, values in simulated.items():
         figure = PREDICTED.get(name)
-        for where, value, netlist, ends in _spreads(values):
+        for where, side in _sides(name, values).items():
+            netlist = LAYOUT if LAYOUT in side else SCHEMATIC
+            value, ends = side[netlist]
             guess = predicted.get((figure, _corner(where))) if figure and not SAMPLE.search(where) else None
             verdict = None
             if limits is not None:
@@ -175,9 +233,34 @@ def comparison(predicted, simulated, limits=None):
                 if len(ends) == 2 and row.minimum is None:
                     ends = tuple(abs(end) for end in ends)
                 verdict = all(holds(row, end) for end in ends)
-            rows.append({"row": name, "where": where, "netlist": netlist, "simulated": value, "predicted": guess,
-                         "difference": difference(guess, value), "holds": verdict})
+            rows.append({"row": name, "where": where, "netlist": netlist, "predicted": guess,
+                         "schematic": side.get(SCHEMATIC, (None,))[0], "extracted": side.get(LAYOUT, (None,))[0],
+                         "simulated": value, "difference": difference(guess, value), "holds": verdict})
     return rows
+
+
+def signoff_misses(spec_check, limits, on_layout):
+    """Rows that the sign-off run missed, as (item, netlist, the run's words).
+
+    Where a row has no layout, signoff fails the item ROW for that alone and
+    judges the schematic under ROW/schematic, so only the second is kept.
+    Any other item of a row is on the netlist of the run, ON_LAYOUT or not.
+    """
+    items = spec_check.get("items", [])
+    names = {item.get("name", "") for item in items}
+    misses = []
+    for item in items:
+        name = item.get("name", "")
+        row, _, part = name.partition("/")
+        if item.get("status") == "pass" or row not in limits:
+            continue
+        if part not in ("", SCHEMATIC):
+            raise ReportError(f"the spec check's item {name} is on no netlist that the report knows")
+        if part == SCHEMATIC:
+            misses.append((name, SCHEMATIC, item.get("text", "")))
+        elif f"{row}/{SCHEMATIC}" not in names:
+            misses.append((name, LAYOUT if on_layout else SCHEMATIC, item.get("text", "")))
+    return misses
 
 
 def predicted_misses(path):
@@ -189,6 +272,14 @@ def predicted_misses(path):
         if row["holds"] == "no":
             misses.append((row["figure"], row["corner"], row["predicted"], row["limit"]))
     return misses
+
+
+def wiring(netlist, nets=WIRING_NETS):
+    """The extracted capacitance of each of NETS in the top cell of NETLIST."""
+    try:
+        return [parasitics.net_capacitance(netlist, net) for net in nets]
+    except parasitics.ParasiticsError as error:
+        raise ReportError(str(error)) from error
 
 
 # ---------------------------------------------------------------------------
@@ -281,29 +372,66 @@ def _verdict(value):
     return "" if value is None else ("yes" if value else "no")
 
 
+def _missed(misses, on_layout):
+    """The sentence that counts the sign-off run's misses by netlist."""
+    counts = {netlist: sum(each == netlist for _, each, _ in misses) for netlist in NETLISTS}
+    if all(counts.values()):
+        return (f"The sign-off run missed {len(misses)} items, {counts[LAYOUT]} on the extracted netlist "
+                f"and {counts[SCHEMATIC]} on the schematic.")
+    netlist = max(counts, key=counts.get) if misses else (LAYOUT if on_layout else SCHEMATIC)
+    return f"The sign-off run missed {len(misses)} items on the {NETLISTS[netlist]}."
+
+
+def _listed(names):
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def write(variant, root, out):
-    """Writes reports/moccii-VARIANT.md and its plots from the prediction and the last sign-off run."""
+    """Writes reports/moccii-VARIANT.md and its plots from the prediction and the last runs of signoff."""
     root = Path(root)
     out = Path(out)
     predicted_path = root / "build" / variant / "predicted.csv"
     predicted = load_predicted(predicted_path)
     folder = root / "build" / "signoff" / f"moccii-{variant}"
-    simulated = load_simulated(folder / "spec" / "values.csv")
+    signoff = load_simulated(folder / "spec" / "values.csv")
     verdict = load_verdict(folder / "report.json")
     limits = load_limits(root)
     spec_check = verdict["checks"]["spec"]
-    failing = [item for item in spec_check.get("items", []) if item.get("status") != "pass" and "/" in item.get("name", "")]
+
+    # Schematic values and wiring, once the top cell is extracted
+    on_layout = extracted(signoff)
+    schematic_folder = root / "build" / "signoff" / SCHEMATIC_RUN.format(variant=variant)
+    simulated, capacitances = signoff, []
+    if on_layout:
+        simulated = merge(signoff, load_simulated(schematic_folder / "spec" / "values.csv", only=SCHEMATIC))
+        capacitances = wiring(folder / TOP_NETLIST)
+
     rows = comparison(predicted, simulated, limits)
+    failing = signoff_misses(spec_check, limits, on_layout)
     apart = [row for row in rows if row["difference"] is not None and abs(row["difference"]) > DIFFERENCE_NOTED]
+    run_netlist = NETLISTS[LAYOUT if on_layout else SCHEMATIC]
 
     # Plots
     out.mkdir(parents=True, exist_ok=True)
-    worst, source = worst_bandwidth_corner(simulated, predicted)
+    worst, source = worst_bandwidth_corner(signoff, predicted)
     corners = [TYPICAL] + ([worst] if worst and worst != TYPICAL else [])
     ac_plot = out / PLOT_NAME.format(variant=variant, kind="ac")
     dc_plot = out / PLOT_NAME.format(variant=variant, kind="dc")
     plot_ac(folder / "spec" / "ac", corners, ac_plot)
     plot_dc(folder / "spec" / "dc", dc_plot)
+
+    # Runs
+    signoff_command = f"signoff run signoff/moccii.toml -D variant={variant}"
+    seconds = f"Its spec check took {spec_check.get('seconds', float('nan')):.0f} s."
+    if on_layout:
+        runs = (f"The extracted figures are those of the last `{signoff_command}` on the extracted netlist of the "
+                f"top cell, read from build/signoff/moccii-{variant}/spec/values.csv. {seconds} The schematic "
+                f"figures are those of the last `{SCHEMATIC_COMMAND.format(variant=variant)}`, read from "
+                f"build/signoff/{SCHEMATIC_RUN.format(variant=variant)}/spec/values.csv.")
+    else:
+        runs = (f"The last `{signoff_command}` ran every row on the schematic, as the top cell had no layout. Its "
+                f"figures, read from build/signoff/moccii-{variant}/spec/values.csv, fill the schematic column, and "
+                f"the extracted column stays empty. {seconds}")
 
     lines = [
         f"# MOCCII, {variant} variant: predicted beside simulated",
@@ -312,34 +440,35 @@ def write(variant, root, out):
         "",
         "## 1 Runs",
         "",
-        f"The simulated figures are those of the last `signoff run signoff/moccii.toml -D variant={variant}`, "
-        f"read from build/signoff/moccii-{variant}/spec/values.csv, on the netlist named in each row. Its spec "
-        f"check took {spec_check.get('seconds', float('nan')):.0f} s. The predicted figures are those of "
-        f"`macro-conveyor predict moccii --variant {variant}`, read from build/{variant}/predicted.csv.",
+        f"{runs} The predicted figures are those of `macro-conveyor predict moccii --variant {variant}`, "
+        f"read from build/{variant}/predicted.csv.",
         "",
         "## 2 Figures",
         "",
-        "Each simulated value is listed below beside its prediction where the sizing predicts that figure, "
-        "with the difference in % of the prediction and whether the value holds the row's limits. A row "
-        "judged as 3 sigma about the mean shows half the distance of its two ends, the random part that "
-        "the sizing predicts, and holds when both ends do. Mismatch samples, the linearity, startup, output "
-        "resistance and noise rows have no prediction.",
+        "Each simulated row is listed below at each corner with its value on the schematic and on the extracted "
+        "netlist, paired by row and corner, beside its prediction where the sizing predicts that figure. The "
+        "difference in % of the prediction and whether the value holds the row's limits judge the extracted value "
+        "where there is one, else the schematic one. An empty cell is a row and corner that its run did not give. "
+        "A row judged as 3 sigma about the mean shows half the distance of its two ends on each netlist, the "
+        "random part that the sizing predicts, and holds when both ends do. Mismatch samples, the linearity, "
+        "startup, output resistance and noise rows have no prediction.",
         "",
-        "| row | corner | netlist | predicted | simulated | difference | holds |",
+        "| row | corner | predicted | schematic | extracted | difference | holds |",
         "|---|---|---|---|---|---|---|",
     ]
     for row in rows:
-        lines.append(f"| {row['row']} | {row['where']} | {row['netlist']} | {_text(row['predicted'])} | "
-                     f"{_text(row['simulated'])} | {_percent(row['difference'])} | {_verdict(row['holds'])} |")
+        lines.append(f"| {row['row']} | {row['where']} | {_text(row['predicted'])} | {_text(row['schematic'])} | "
+                     f"{_text(row['extracted'])} | {_percent(row['difference'])} | {_verdict(row['holds'])} |")
 
     lines += [
         "",
         "## 3 Simulated misses",
         "",
-        f"The sign-off run missed {len(failing)} items on the schematic; each is listed with the run's own words.",
+        f"{_missed(failing, on_layout)} Each is listed with the run's own words, and an item on the schematic "
+        "ends in /schematic.",
         "",
     ]
-    lines += [f"- {item['name']}: {item.get('text', '')}" for item in failing] or ["- none"]
+    lines += [f"- {name}: {text}" for name, _, text in failing] or ["- none"]
 
     misses = predicted_misses(predicted_path)
     lines += [
@@ -355,7 +484,8 @@ def write(variant, root, out):
         "",
         "## 5 Predictions more than 20 % off",
         "",
-        f"{len(apart)} simulated values differ from their prediction by more than 20 %.",
+        f"{len(apart)} simulated values differ from their prediction by more than 20 %. Each is the extracted "
+        "value where there is one, else the schematic one.",
         "",
     ]
     lines += [f"- {row['row']} at {row['where']}: predicted {_text(row['predicted'])}, simulated "
@@ -367,14 +497,38 @@ def write(variant, root, out):
         "",
         f"The transconductance from Y to each output at {' and at '.join(corners)}"
         + (f" (the corner of the lowest {source} output bandwidth)" if len(corners) > 1 else "")
-        + f", from the ac bench of the same run.",
+        + f", from the ac bench of the sign-off run on the {run_netlist}.",
         "",
         f"![ac]({ac_plot.name})",
         "",
-        f"The DC transfer from Y to the three outputs at {TYPICAL}, from the dc bench of the same run.",
+        f"The DC transfer from Y to the three outputs at {TYPICAL}, from the dc bench of the sign-off run on the "
+        f"{run_netlist}.",
         "",
         f"![dc]({dc_plot.name})",
+        "",
+        f"## 7 Extracted capacitance of {_listed(WIRING_NETS)}",
+        "",
     ]
+    # Extracted capacitance
+    if on_layout:
+        lines += [
+            f"The capacitance of nets {_listed(WIRING_NETS)} of the top cell is read from build/signoff/moccii-{variant}/"
+            f"{TOP_NETLIST}, the extracted netlist of the same sign-off run. A net's total counts every capacitor "
+            "from the net or one of its pieces to another node. The table gives each total, its part to ground, "
+            f"which pools the capacitors to {_listed(parasitics.GROUNDS)}, and its {COUPLINGS} largest couplings "
+            "to other nets, all in fF.",
+            "",
+            f"| net | total, fF | to ground, fF | {COUPLINGS} largest couplings, fF |",
+            "|---|---|---|---|",
+        ]
+        for capacitance in capacitances:
+            couplings = ", ".join(f"{name} {_text(value)}" for name, value in capacitance.couplings[:COUPLINGS])
+            lines.append(f"| {capacitance.net} | {_text(capacitance.total_ff)} | {_text(capacitance.ground_ff)} | "
+                         f"{couplings or 'none'} |")
+    else:
+        lines.append(f"The last sign-off run ran every row on the schematic, so the top cell was not extracted and "
+                     f"no capacitance of {' or '.join(WIRING_NETS)} is given.")
+
     path = out / REPORT_NAME.format(variant=variant)
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -30,10 +30,11 @@ class SpiceError(Exception):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(deck, folder, on_line=None):
+def run(deck, folder, on_line=None, init=kit.SIMULATOR_INIT):
     """Runs DECK in FOLDER with one ngspice thread; returns the log text.
 
     ON_LINE, when given, is called with each line of output as it comes.
+    INIT holds the lines of the run's .spiceinit.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -41,7 +42,7 @@ def run(deck, folder, on_line=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DECK_NAME).write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(kit.SIMULATOR_INIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     # HOME points at the run folder so that no user's .spiceinit is read.
     environment = {"PATH": str(Path(ngspice).parent) + ":/usr/bin:/bin", "HOME": str(folder.resolve())}

@@ -112,23 +112,6 @@ def cell_text(sizing, cell, generator):
     return "\n".join(lines) + "\n"
 
 
-def port_nets(variant, cell):
-    """The top-level net on each port of a central cell, from the full circuit."""
-    circuit = moccii.circuit(variant)
-    topology = moccii.topology(cell, variant)
-    nets = {}
-    for device in topology.devices:
-        top = circuit[device.name]
-        for local, outer in ((device.drain, top.drain), (device.gate, top.gate),
-                             (device.source, top.source), (device.body, top.body)):
-            if nets.setdefault(local, outer) != outer:
-                raise SchematicError(f"{cell}: port {local} meets both {nets[local]} and {outer}")
-    missing = [port for port in topology.ports if port not in nets]
-    if missing:
-        raise SchematicError(f"{cell}: ports {', '.join(missing)} reach no device")
-    return nets
-
-
 def top_text(sizing, generator):
     """Schematic of the whole MOCCII: the central cells, every other device and CCOMP."""
     variant = sizing.variant
@@ -139,7 +122,7 @@ def top_text(sizing, generator):
     for index, cell in enumerate(moccii.CELLS, start=1):
         topology = moccii.topology(cell, variant)
         inside |= {device.name for device in topology.devices}
-        sheet.instance(f"x{index}", cell, topology.ports, port_nets(variant, cell))
+        sheet.instance(f"x{index}", cell, topology.ports, moccii.port_nets(variant, cell))
     for name, device in circuit.items():
         if name in inside:
             continue
@@ -149,7 +132,7 @@ def top_text(sizing, generator):
         raise SchematicError(f"{sizing.path}: no [compensation]; 'make size' sizes CCOMP")
     placement = sizing.compensation["placement"]
     side = sizing.compensation["sides"][placement]
-    sheet.capacitor("CCOMP", side, "G", "X" if placement == "miller" else "VSS")
+    sheet.capacitor("CCOMP", side, *moccii.ccomp_plates(placement))
     lines = _header("moccii.sch", f"MOCCII, {variant} variant", generator) + sheet.lines
     return "\n".join(lines) + "\n"
 

@@ -13,6 +13,20 @@ from macro_conveyor.kit import FINGER_WIDTHS
 
 VARIANTS = ("paper", "wide")
 CELLS = ("moccii_mn_array", "moccii_oa_pair")
+TOP = "moccii"
+
+# Every femtofarad on X costs output bandwidth (architecture, section 2.6).
+SHORT_NET = "X"
+
+
+def ccomp_plates(placement):
+    """Top and bottom plate nets of CCOMP for a placement, miller or ground."""
+    # A Miller CCOMP keeps its bottom plate on G, so that the plate's
+    # capacitance to the substrate stays off X.
+    plates = {"miller": ("X", "G"), "ground": ("G", "VSS")}
+    if placement not in plates:
+        raise SizingError(f"CCOMP placement {placement!r} is neither miller nor ground")
+    return plates[placement]
 
 
 class SizingError(Exception):
@@ -270,6 +284,23 @@ def circuit(variant, features=()):
     return {device.name: device for device in devices}
 
 
+def port_nets(variant, cell, features=()):
+    """The top-level net on each port of a central cell, from the full circuit."""
+    full = circuit(variant, features)
+    cell_topology = topology(cell, variant)
+    nets = {}
+    for device in cell_topology.devices:
+        outer = full[device.name]
+        for local, net in ((device.drain, outer.drain), (device.gate, outer.gate),
+                           (device.source, outer.source), (device.body, outer.body)):
+            if nets.setdefault(local, net) != net:
+                raise SizingError(f"{cell}: port {local} meets both {nets[local]} and {net}")
+    missing = [port for port in cell_topology.ports if port not in nets]
+    if missing:
+        raise SizingError(f"{cell}: ports {', '.join(missing)} reach no device")
+    return nets
+
+
 # ---------------------------------------------------------------------------
 # Sizing file
 # ---------------------------------------------------------------------------
@@ -300,6 +331,7 @@ class Sizing:
     devices: dict = field(default_factory=dict)
     placements: dict = field(default_factory=dict)
     compensation: dict = field(default_factory=dict)     # placement to CCOMP side in um, and the chosen one
+    top_dummies: int = 0    # dummy units at each end of every row of the top cell's blocks
 
 
 def sizing_path(root, variant):
@@ -365,9 +397,12 @@ def load_sizing(path):
             raise SizingError(f"{where}: fingers = {size.fingers} is not an even count of 2 or more")
         sizing.devices[name] = size
 
-    # Placements
+    # Placements; the top cell's rows follow from its devices
     for cell, table in data.get("layout", {}).items():
         where = f"{path}: layout {cell}"
+        if cell == TOP:
+            sizing.top_dummies = number(table, "dummies", where, int)
+            continue
         rows = table.get("rows")
         letters = table.get("devices")
         if not isinstance(rows, list) or not rows or not all(isinstance(r, str) and r for r in rows):
@@ -397,6 +432,8 @@ def load_sizing(path):
 
 
 def _check_against_topology(sizing):
+    if sizing.top_dummies < 1:
+        raise SizingError(f"{sizing.path}: layout {TOP} needs at least one dummy at each end")
     for cell in CELLS:
         where = f"{sizing.path}: layout {cell}"
         if cell not in sizing.placements:

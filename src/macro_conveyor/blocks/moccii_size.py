@@ -512,6 +512,10 @@ def compensate(design, path, specification, conditions, choices, tables):
     return sizing, points
 
 
+# Dummy units at each end of every row of the top cell's blocks
+TOP_DUMMIES = 1
+
+
 def placements(variant, devices):
     """Common-centroid rows of the two central cells for the sized devices."""
     repeats = devices["MN1"].fingers // 4
@@ -651,6 +655,8 @@ def sizing_text(path, variant, conditions, choices, design, generator, search_li
         letters = ", ".join(f'{letter} = "{name}"' for letter, name in placement.devices.items())
         lines += ["", f"[layout.{cell}]", f"rows    = [{rows}]", f"devices = {{ {letters} }}",
                   f"dummies = {placement.dummies}"]
+    lines += ["", "# The top cell's blocks take a row for each unit size.", "",
+              f"[layout.{moccii.TOP}]", f"dummies = {TOP_DUMMIES}"]
     return "\n".join(lines) + "\n"
 
 

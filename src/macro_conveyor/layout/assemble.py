@@ -28,6 +28,24 @@ class Unit:
     drain: str
 
 
+@dataclass(frozen=True)
+class Group:
+    name: str
+    polarity: str           # "n" for a p-tap ring, "p" for an n-well and n-tap ring
+    ring_net: str
+    ports: tuple            # nets labelled in the cell
+    rows: tuple             # (size, units) a row, top to bottom
+    strips: bool = False    # a tap strip between each two rows
+    short: tuple = ()       # nets whose tracks come first, an empty slot beside them
+
+
+@dataclass
+class Drawn:
+    cell: object
+    exits: dict             # net to (y, x) of the right end of one of its met2 tracks
+    ring: object            # centre line of the ring
+
+
 def plan_rows(sizing, cell):
     """Rows of units from the placement plan, dummies at both ends."""
     topology = moccii.topology(cell, sizing.variant)
@@ -45,6 +63,13 @@ def plan_rows(sizing, cell):
         size = sizing.devices[placement.devices[letters[0]]]
         rows.append((size, units))
     return topology, rows
+
+
+def cell_group(sizing, cell):
+    """The group of one central cell, labelled on its ports."""
+    topology, rows = plan_rows(sizing, cell)
+    return Group(cell, topology.polarity, topology.ring_net, topology.ports, tuple(rows),
+                 short=(moccii.SHORT_NET,))
 
 
 def unit_sizes(sizing, cell):
@@ -89,12 +114,48 @@ def _even(value):
 # Drawing
 # ---------------------------------------------------------------------------
 
-class Drawing:
-    def __init__(self, name):
+class Canvas:
+    """One layout, with the unit cells that its groups share."""
+
+    def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
         self.units = {}
+
+    def drawing(self, name):
+        return Drawing(self, self.layout.create_cell(name))
+
+    def read_cell(self, name, path):
+        """Copies the single top cell of a GDS file in as NAME."""
+        source = db.Layout()
+        source.read(str(path))
+        if abs(source.dbu - self.layout.dbu) > 1e-12:
+            raise LayoutError(f"{path}: database unit {source.dbu}, expected {self.layout.dbu}")
+        tops = source.top_cells()
+        if len(tops) != 1:
+            raise LayoutError(f"{path}: expected one top cell, found {len(tops)}")
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(tops[0])
+        return cell
+
+    def unit_cell(self, name, path):
+        if name not in self.units:
+            cell = self.read_cell(name, path)
+            self.units[name] = (cell, UnitGeometry(self.layout, cell))
+        return self.units[name]
+
+    def write(self, out_path):
+        out_path = Path(out_path)
+        out_path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(out_path))
+        return out_path
+
+
+class Drawing:
+    def __init__(self, canvas, cell):
+        self.canvas = canvas
+        self.layout = canvas.layout
+        self.top = cell
 
     def layer(self, pair):
         return self.layout.layer(*pair)
@@ -105,19 +166,8 @@ class Drawing:
     def label(self, pair, text, x, y):
         self.top.shapes(self.layer(pair)).insert(db.Text(text, db.Trans(R.snap(x), R.snap(y))))
 
-    def unit_cell(self, name, path):
-        if name not in self.units:
-            source = db.Layout()
-            source.read(str(path))
-            if abs(source.dbu - self.layout.dbu) > 1e-12:
-                raise LayoutError(f"{path}: database unit {source.dbu}, expected {self.layout.dbu}")
-            tops = source.top_cells()
-            if len(tops) != 1:
-                raise LayoutError(f"{path}: expected one top cell, found {len(tops)}")
-            cell = self.layout.create_cell(name)
-            cell.copy_tree(tops[0])
-            self.units[name] = (cell, UnitGeometry(self.layout, cell))
-        return self.units[name]
+    def place(self, cell, x, y):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(R.snap(x), R.snap(y))))
 
     def via1(self, x, y, pad=True):
         half = R.VIA1_SIZE // 2
@@ -125,6 +175,31 @@ class Drawing:
         if pad:
             half = R.VIA_PAD // 2
             self.box(R.MET1, x - half, y - half, x + half, y + half)
+
+    def via2(self, x, y):
+        half = R.VIA2_SIZE // 2
+        self.box(R.VIA2, x - half, y - half, x + half, y + half)
+        half = R.VIA2_PAD // 2
+        self.box(R.MET2, x - half, y - half, x + half, y + half)
+        self.box(R.MET3, x - half, y - half, x + half, y + half)
+
+    def via3(self, x, y):
+        half = R.VIA3_SIZE // 2
+        self.box(R.VIA3, x - half, y - half, x + half, y + half)
+        half = R.VIA3_PAD // 2
+        self.box(R.MET3, x - half, y - half, x + half, y + half)
+        self.box(R.MET4, x - half, y - half, x + half, y + half)
+
+
+def _slots(nets, short):
+    """Track slot of each net, a short net first with an empty slot after it."""
+    ordered = [net for net in nets if net in short] + [net for net in nets if net not in short]
+    slots = {}
+    index = 0
+    for net in ordered:
+        slots[net] = index
+        index += 2 if net in short else 1
+    return slots
 
 
 def _unique(items):
@@ -137,27 +212,37 @@ def _unique(items):
 
 def draw_cell(sizing, cell, unit_paths, out_path):
     """Draws CELL of the sizing from the unit GDS files; writes out_path."""
-    topology, rows = plan_rows(sizing, cell)
-    drawing = Drawing(cell)
-    ring_net = topology.ring_net
+    canvas = Canvas()
+    draw_group(canvas, cell_group(sizing, cell), unit_paths)
+    return canvas.write(out_path)
+
+
+def draw_group(canvas, group, unit_paths):
+    """Draws GROUP as a cell of CANVAS, its ring's lower left corner at the origin."""
+    drawing = canvas.drawing(group.name)
+    ring_net = group.ring_net
     half_track = R.TRACK_WIDTH // 2
     tracks = []             # (net, y, x list of vias)
+    strips = []             # y of each tap strip
     extent = db.Box()
     cursor = 0
 
     # Rows, top to bottom
-    for size, units in rows:
+    for size, units in group.rows:
         name = unit_devices.unit_name(size)
-        unit_cell, geometry = drawing.unit_cell(name, unit_paths[name])
+        unit_cell, geometry = canvas.unit_cell(name, unit_paths[name])
         gate_nets = _unique(unit.gate for unit in units)
         sd_nets = _unique(net for unit in units for net in (unit.source, unit.drain))
-        gate_y = {net: cursor - index * R.TRACK_PITCH for index, net in enumerate(gate_nets)}
-        pad_top = cursor - (len(gate_nets) - 1) * R.TRACK_PITCH - R.STUB_CLEARANCE
+        gate_slots = _slots(gate_nets, group.short)
+        sd_slots = _slots(sd_nets, group.short)
+        gate_y = {net: cursor - slot * R.TRACK_PITCH for net, slot in gate_slots.items()}
+        pad_top = cursor - max(gate_slots.values()) * R.TRACK_PITCH - R.STUB_CLEARANCE
         dy = pad_top - geometry.pad_top
         diff_bottom = geometry.diff.bottom + dy
-        sd_y = {net: diff_bottom - R.STUB_CLEARANCE - index * R.TRACK_PITCH
-                for index, net in enumerate(sd_nets)}
-        cursor = diff_bottom - R.STUB_CLEARANCE - (len(sd_nets) - 1) * R.TRACK_PITCH - R.ROW_GAP
+        sd_y = {net: diff_bottom - R.STUB_CLEARANCE - slot * R.TRACK_PITCH for net, slot in sd_slots.items()}
+        cursor = diff_bottom - R.STUB_CLEARANCE - max(sd_slots.values()) * R.TRACK_PITCH - R.ROW_GAP
+        if group.strips:
+            strips.append(cursor + R.ROW_GAP // 2)
         row_vias = {("gate", net): [] for net in gate_nets}
         row_vias.update({("sd", net): [] for net in sd_nets})
 
@@ -218,10 +303,12 @@ def draw_cell(sizing, cell, unit_paths, out_path):
             drawing.via1(x0, y, pad=False)
         drawing.box(R.MET2, left, y - half_track, max(xs) + R.TRACK_PITCH // 2, y + half_track)
 
-    _draw_ring(drawing, topology.polarity, x0, y0, x1, y1)
+    draw_ring(drawing, group.polarity, x0, y0, x1, y1)
+    for y in strips[:-1]:
+        draw_strip(drawing, group.polarity, x0, x1, y)
 
     # Port labels
-    for net in topology.ports:
+    for net in group.ports:
         if net == ring_net:
             x = (x0 + x1) // 2
             drawing.box(R.MET1_PIN, x - 160, y0 - 160, x + 160, y0 + 160)
@@ -229,7 +316,7 @@ def draw_cell(sizing, cell, unit_paths, out_path):
             continue
         found = [track for track in tracks if track[0] == net]
         if not found:
-            raise LayoutError(f"{cell}: port {net} has no track")
+            raise LayoutError(f"{group.name}: port {net} has no track")
         net, y, xs = found[0]
         x = min(xs) - R.TRACK_PITCH // 2 + half_track
         drawing.box(R.MET2_PIN, x - half_track, y - half_track, x + half_track, y + half_track)
@@ -238,13 +325,26 @@ def draw_cell(sizing, cell, unit_paths, out_path):
     # Origin at the ring's lower left corner
     corner = drawing.top.bbox().p1
     drawing.top.transform(db.Trans(-corner.x, -corner.y))
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(out_path))
-    return out_path
+    exits = {}
+    for net, y, xs in tracks:
+        exits.setdefault(net, (y - corner.y, max(xs) + R.TRACK_PITCH // 2 - corner.x))
+    ring = db.Box(x0, y0, x1, y1).moved(-corner.x, -corner.y)
+    return Drawn(drawing.top, exits, ring)
 
 
-def _draw_ring(drawing, polarity, x0, y0, x1, y1):
+def draw_strip(drawing, polarity, x0, x1, y):
+    """A tap strip of tap and li across the ring from side to side, for latch-up."""
+    implant = R.PSDM if polarity == "n" else R.NSDM
+    for pair, width in ((R.TAP, R.TAP_WIDTH), (R.LI, R.LI_WIDTH), (implant, R.TAP_WIDTH + 2 * R.IMPLANT_ENCLOSURE)):
+        drawing.box(pair, x0, y - width // 2, x1, y + width // 2)
+    half = R.LICON_SIZE // 2
+    first = x0 + 2 * R.LICON_PITCH
+    for index in range((x1 - 2 * R.LICON_PITCH - first) // R.RING_CONTACT_STEP + 1):
+        x = first + index * R.RING_CONTACT_STEP
+        drawing.box(R.LICON, x - half, y - half, x + half, y + half)
+
+
+def draw_ring(drawing, polarity, x0, y0, x1, y1):
     """A closed tap ring with li and met1 over contacts along each side."""
     implant = R.PSDM if polarity == "n" else R.NSDM
     layers = ((R.TAP, R.TAP_WIDTH), (R.LI, R.LI_WIDTH), (R.MET1, R.MET1_RING_WIDTH),
@@ -259,14 +359,16 @@ def _draw_ring(drawing, polarity, x0, y0, x1, y1):
         grow = R.TAP_WIDTH // 2 + R.NWELL_ENCLOSURE
         drawing.box(R.NWELL, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
-    # Contacts stop short of the corners
-    for pair, size, pitch in ((R.LICON, R.LICON_SIZE, R.LICON_PITCH), (R.MCON, R.MCON_SIZE, R.MCON_PITCH)):
+    # Contacts stop short of the corners. They are sparse, because each one
+    # adds nodes to the extracted resistance of the ring's net.
+    pitch = R.RING_CONTACT_STEP
+    for pair, size, corner in ((R.LICON, R.LICON_SIZE, 2 * R.LICON_PITCH), (R.MCON, R.MCON_SIZE, 2 * R.MCON_PITCH)):
         half = size // 2
         for start, stop, fixed, vertical in ((y0, y1, x0, True), (y0, y1, x1, True),
                                              (x0, x1, y0, False), (x0, x1, y1, False)):
-            first = start + 2 * pitch
-            count = (stop - 2 * pitch - first) // pitch + 1
-            offset = R.snap(((stop - 2 * pitch) - (first + (count - 1) * pitch)) / 2)
+            first = start + corner
+            count = (stop - corner - first) // pitch + 1
+            offset = R.snap(((stop - corner) - (first + (count - 1) * pitch)) / 2)
             for index in range(count):
                 along = first + offset + index * pitch
                 x, y = (fixed, along) if vertical else (along, fixed)

@@ -56,3 +56,8 @@ dummies = 1
 rows    = ["ABBA", "BAAB"]
 devices = { A = "MOA1", B = "MOA2" }
 dummies = 2
+
+# The top cell's blocks take a row for each unit size.
+
+[layout.moccii]
+dummies = 1
