@@ -12,7 +12,7 @@ TABLES      := build/gmid/build.json
 SETS        ?= 500
 CANDIDATES  := miller nulling complementary
 
-.PHONY: all venv size predict search candidates report cells schematic layout rc-check check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict search candidates report cells schematic layout extracted rc-check check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
 all: size cells check-layout rc-check signoff report
@@ -26,8 +26,8 @@ $(READY): requirements.txt
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Schematic netlists and layouts of both variants
-cells: schematic layout
+# Schematic netlists, layouts and extracted top cells of both variants
+cells: schematic layout extracted
 
 schematic: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) schematic moccii --variant $$variant || exit 1; done
@@ -35,12 +35,31 @@ schematic: $(READY)
 layout: $(READY)
 	for variant in $(VARIANTS); do $(MACRO) layout moccii --variant $$variant || exit 1; done
 
-# Own check standing in for the benches on the R and C extraction (signoff/pending)
-rc-check: layout
+# Magic's capacitance extraction of each top cell, its parallel fingers merged,
+# which the benches of sign-off simulate. A layout that does not match its
+# schematic leaves no netlist, so that sign-off fails on it, and the build
+# goes on, so that a planted layout fault reaches sign-off's LVS.
+extracted: layout
 	for variant in $(VARIANTS); do \
 		mkdir -p build/$$variant/extracted; \
+		rm -f build/$$variant/extracted/moccii.spice; \
+		if signoff extract signoff/moccii.toml moccii -D variant=$$variant -D extracted=; then \
+			$(MACRO) merge-fingers moccii --variant $$variant || exit 1; \
+		else \
+			echo "the top cell of $$variant was not extracted, so sign-off has no netlist to simulate"; \
+		fi; \
+	done
+
+# Own check standing in for the benches on the R and C extraction, on the paper
+# variant alone: one dc sweep of the wide variant's R and C extraction ran
+# over 9 minutes in 3.6 GB (signoff/pending)
+RC_VARIANTS ?= paper
+
+rc-check: layout
+	for variant in $(RC_VARIANTS); do \
+		mkdir -p build/$$variant/extracted; \
 		for parasitics in c rc; do \
-			signoff extract signoff/moccii.toml moccii -D variant=$$variant -D parasitics=$$parasitics || exit 1; \
+			signoff extract signoff/moccii.toml moccii -D variant=$$variant -D parasitics=$$parasitics -D extracted= || exit 1; \
 			cp build/extracted/moccii.spice build/$$variant/extracted/moccii-$$parasitics.spice; \
 		done; \
 		$(MACRO) rc-check moccii --variant $$variant || exit 1; \

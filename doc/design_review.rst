@@ -568,3 +568,94 @@ wide sizing come from ``make predict`` on the change that added these rows.
        from mirror currents at each device's own drain voltage. The
        committed wide sizing, at IBIAS/8, misses the branch row.
      - covered now; the branch row is missed
+
+8 Findings of the top-cell layout
+=================================
+
+The findings below came up while the top cell moccii was drawn, extracted
+and signed off. The figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 8.1
+     - The wide variant's blocks of many rows failed Magic's latch-up rules
+       LU.2 and LU.3 (2096 and 41 places), since a diffusion lay more than
+       15 um from any tap.
+     - high
+     - Each block of the top cell carries a strip of tap and li between
+       each two rows, joined to its ring on both sides.
+     - ``signoff run signoff/moccii.toml -D variant=wide``: DRC passes in
+       both decks. tests/test_check_layout.py: a ring whose holes lie
+       between strips holds the gates in either hole, and a gate under a
+       strip fails.
+     - covered now
+   * - 8.2
+     - The first paper top cell put 201.6 fF of wiring on X, mostly
+       coupling to S, ZP, P1 and P2 from neighbouring tracks of 480 um.
+     - high
+     - X takes the first track slot of each row with an empty slot beside
+       it, the units on X sit at the channel end of their rows, the X trunk
+       comes first in the channel, and a Miller CCOMP keeps its bottom
+       plate on G.
+     - reports/moccii-paper.md, section 7, from the extracted netlist of
+       the sign-off run: 114.5 fF on X, 32.8 fF of it to ground and 13.3 fF
+       to G. tests/test_parasitics.py checks the sum against a hand
+       calculation and an ngspice run of the same capacitors.
+     - covered; X's 114.5 fF stays above the 60 fF budget of section 2.6
+   * - 8.3
+     - The dc bench probed devices by name, which the extracted netlist
+       renames, so every extracted run of it was void.
+     - high
+     - The dc bench keeps the node voltages, and the device margins move
+       to the bench bias, which no row reads and only ``signoff sim ...
+       bias --schematic`` runs.
+     - ``signoff sim signoff/moccii.toml bias --schematic --corner
+       tt_1v80_27C -D variant=paper`` prints every margin.
+     - covered now
+   * - 8.4
+     - With R and C, Magic's extraction of the paper top cell holds 28297
+       resistors, and one dc sweep did not finish in 14 minutes under
+       signoff's ngspice set-up, against 19 s without HSPICE compatibility
+       mode.
+     - high
+     - The benches run on Magic's extraction with C only, its parallel
+       fingers merged by ``make extracted``, and ``make rc-check`` compares
+       the dc and ac figures at tt_1v80_27C on the C and the R and C
+       extractions of the paper variant. The wide variant's R and C
+       extraction is not checked, since one dc sweep of it ran over 9
+       minutes in 3.6 GB. The item stays open in signoff/pending as a fault
+       of the tool.
+     - tests/test_rc_check.py: each tolerance just past and just inside,
+       a change in both orders, a bandwidth on one netlist only, a listed
+       miss that holds again, and a missing figure, netlist, bench or list
+       failing. tests/test_fingers.py: merged fingers against a hand sum
+       and against an ngspice run of the fingers. On the paper top cell at
+       tt_1v80_27C, the merged netlist gives gm_zp 11.4364 uS against
+       11.4367 uS for Magic's fingers, and peaking 28.38 dB against
+       27.92 dB. ``make rc-check`` lists the supply current (1.06 %) and
+       the nonlinearity (0.29 to 0.46 points) as moved by wire resistance.
+     - open, tool
+   * - 8.5
+     - KLU, which the benches use for speed, has no noise analysis.
+     - medium
+     - The noise bench asks for SPARSE in its own deck.
+     - The paper sign-off run gives noise_zp at all nine corners.
+     - covered now
+   * - 8.6
+     - The central cells' nets were taken by their own names in the top
+       cell, which shorted the wide OA pair's drains FN1 and FN2 to MIRROR
+       and G. The first wide LVS found it.
+     - high
+     - The top cell maps each central cell's port to the circuit's net, by
+       the same function that the schematic writer uses.
+     - ``signoff run`` LVS of both variants, and tests/test_xschem.py on
+       the port map of the wide OA pair.
+     - covered now

@@ -17,7 +17,7 @@ COPIED = ("Makefile", "requirements.txt", "src", "sizing", "cells")
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """A copy of the project after 'make cells'."""
+    """A copy of the project after 'make schematic layout'; extraction needs signoff's configuration."""
     copy = tmp_path_factory.mktemp("project")
     for name in COPIED:
         source = ROOT / name
@@ -26,7 +26,7 @@ def built(tmp_path_factory):
         else:
             shutil.copy2(source, copy / name)
     # The copy runs on the project's own environment, so that no second one is made.
-    result = subprocess.run(["make", "cells", f"VENV={ROOT / 'build' / 'venv'}"], cwd=copy,
+    result = subprocess.run(["make", "schematic", "layout", f"VENV={ROOT / 'build' / 'venv'}"], cwd=copy,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return copy

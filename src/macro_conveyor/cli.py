@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from macro_conveyor import gmid, gmid_report, kit, netlist, rc_check, report, spec, xschem
+from macro_conveyor import fingers, gmid, gmid_report, kit, netlist, rc_check, report, spec, xschem
 from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size
 from macro_conveyor.layout import assemble, check, devices, top
 
@@ -183,6 +183,16 @@ def run_layout(arguments):
     return 0
 
 
+def run_merge_fingers(arguments):
+    root = Path(arguments.root)
+    source = root / "build" / "extracted" / f"{moccii.TOP}.spice"
+    target = root / "build" / arguments.variant / "extracted" / f"{moccii.TOP}.spice"
+    generator = f"macro-conveyor merge-fingers moccii --variant {arguments.variant}"
+    path, before, after = fingers.write_merged(source, target, generator)
+    print(f"wrote {path} ({before} transistors merged into {after})")
+    return 0
+
+
 def run_rc_check(arguments):
     root = Path(arguments.root)
     folder = root / "build" / arguments.variant / "extracted"
@@ -272,6 +282,8 @@ def parser():
     for name, handler, text in (("schematic", run_schematic, "writes the schematics and SPICE netlists"),
                                 ("layout", run_layout, "draws the cells' layouts"),
                                 ("check-layout", run_check_layout, "checks dummies, order and rings"),
+                                ("merge-fingers", run_merge_fingers,
+                                 "merges the parallel fingers of the top cell's extraction"),
                                 ("rc-check", run_rc_check, "compares the top cell's R and C extraction with its C one"),
                                 ("report", run_report, "writes predicted beside simulated figures")):
         stage = stages.add_parser(name, help=text)
@@ -294,6 +306,6 @@ def main(argv=None):
         return arguments.handler(arguments)
     except (moccii.SizingError, kit.KitError, devices.DeviceError, assemble.LayoutError,
             gmid.TableError, spec.SpecError, moccii_predict.PredictError, xschem.SchematicError,
-            report.ReportError, rc_check.CheckError) as error:
+            report.ReportError, rc_check.CheckError, fingers.MergeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

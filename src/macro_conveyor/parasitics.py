@@ -73,6 +73,15 @@ class Capacitance:
 # Values
 # ---------------------------------------------------------------------------
 
+def number(word):
+    """A SPICE number with its scale suffix, as 2.23k or 1.2e-15; None where it is none."""
+    match = _VALUE.fullmatch(word)
+    if match is None:
+        return None
+    digits, scale = match.groups()
+    return float(digits) * (SCALES[scale.lower()] if scale else 1.0)
+
+
 def femtofarads(word):
     """A capacitor's value written in SPICE, in fF."""
     match = _VALUE.fullmatch(word)

@@ -427,7 +427,11 @@ def write(variant, root, out):
         runs = (f"The extracted figures are those of the last `{signoff_command}` on the extracted netlist of the "
                 f"top cell, read from build/signoff/moccii-{variant}/spec/values.csv. {seconds} The schematic "
                 f"figures are those of the last `{SCHEMATIC_COMMAND.format(variant=variant)}`, read from "
-                f"build/signoff/{SCHEMATIC_RUN.format(variant=variant)}/spec/values.csv.")
+                f"build/signoff/{SCHEMATIC_RUN.format(variant=variant)}/spec/values.csv. The extracted netlist "
+                f"is Magic's capacitance extraction with its parallel fingers merged (`make extracted`), and "
+                f"`make rc-check` compares Magic's capacitance extraction with its extraction of R and C at "
+                f"{TYPICAL} (signoff/pending, "
+                f"row brief:extraction:moccii).")
     else:
         runs = (f"The last `{signoff_command}` ran every row on the schematic, as the top cell had no layout. Its "
                 f"figures, read from build/signoff/moccii-{variant}/spec/values.csv, fill the schematic column, and "

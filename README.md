@@ -55,9 +55,10 @@ The commands below are parts of the main job, run alone while working.
 | `make report` | runs the benches of each variant on its schematic with `signoff sim ... --schematic`, then writes reports/moccii-VARIANT.md, the predictions beside the schematic figures and the extracted figures of the last sign-off, with the extracted capacitance of X and G |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make venv` | makes the Python environment under build/venv, when it is missing or older than requirements.txt |
-| `make cells` | rebuilds the xschem schematics, the netlists and the layouts of both variants, the top cell moccii with its two central cells, from the committed sizing files, and nothing else |
+| `make cells` | rebuilds the xschem schematics, the netlists, the layouts of both variants, the top cell moccii with its two central cells, and their extractions, from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants, in the central cells and in the top cell |
-| `make rc-check` | extracts each top cell twice with `signoff extract`, with C only and with R and C, runs the dc and ac benches at tt_1v80_27C on both and fails where wire resistance moves a figure past its tolerance; it stands in for the benches on the R and C extraction (signoff/pending) |
+| `make extracted` | extracts each top cell with C only through `signoff extract` and merges its parallel fingers into build/VARIANT/extracted/moccii.spice, the netlist that sign-off simulates; `make cells` runs it |
+| `make rc-check` | extracts the paper top cell twice with `signoff extract`, with C only and with R and C, runs the dc and ac benches at tt_1v80_27C on both and fails where wire resistance moves a figure past its tolerance, other than the misses listed in signoff/rc-check.misses; it stands in for the benches on the R and C extraction (signoff/pending) |
 | `make study-mismatch` | runs the mirror mismatch study of the design review table |
 | `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and signs off both variants |
 
