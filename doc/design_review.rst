@@ -659,3 +659,17 @@ and signed off. The figures name the run that made them.
      - ``signoff run`` LVS of both variants, and tests/test_xschem.py on
        the port map of the wide OA pair.
      - covered now
+   * - 8.7
+     - At ss_1v62_m40C the paper variant settles in either of two states on
+       its extracted netlist. Magic's capacitance netlist with one device
+       a finger gave gm_zp 19.0 uS, nonlin_zp 326 % and a loop gain of
+       -118 dB at 1 kHz, while the same netlist with its fingers merged
+       gives 11.89 uS, as the schematic does.
+     - medium
+     - None yet. The paper OA's single pMOS pair leaves its range at that
+       corner (risk R2), which the recorded attempts on the paper variant
+       found out of reach.
+     - No test holds the second state. The figures come from two sign-off
+       runs of the paper variant on this change, before and after the
+       fingers were merged.
+     - open

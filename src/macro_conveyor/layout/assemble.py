@@ -177,18 +177,16 @@ class Drawing:
             self.box(R.MET1, x - half, y - half, x + half, y + half)
 
     def via2(self, x, y):
-        half = R.VIA2_SIZE // 2
-        self.box(R.VIA2, x - half, y - half, x + half, y + half)
-        half = R.VIA2_PAD // 2
-        self.box(R.MET2, x - half, y - half, x + half, y + half)
-        self.box(R.MET3, x - half, y - half, x + half, y + half)
+        self._stacked(R.VIA2, R.VIA2_SIZE, R.VIA2_PAD, (R.MET2, R.MET3), x, y)
 
     def via3(self, x, y):
-        half = R.VIA3_SIZE // 2
-        self.box(R.VIA3, x - half, y - half, x + half, y + half)
-        half = R.VIA3_PAD // 2
-        self.box(R.MET3, x - half, y - half, x + half, y + half)
-        self.box(R.MET4, x - half, y - half, x + half, y + half)
+        self._stacked(R.VIA3, R.VIA3_SIZE, R.VIA3_PAD, (R.MET3, R.MET4), x, y)
+
+    def _stacked(self, cut, size, pad, metals, x, y):
+        """A square cut with a square pad on the metal below and above it."""
+        self.box(cut, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        for metal in metals:
+            self.box(metal, x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
 
 
 def _slots(nets, short):

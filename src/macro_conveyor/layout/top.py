@@ -14,7 +14,6 @@ from macro_conveyor.layout import devices as unit_devices
 from macro_conveyor.layout import rules as R
 from macro_conveyor.layout.assemble import Drawn, Group, LayoutError, Unit
 
-TOP        = "moccii"
 PMOS_BLOCK = "moccii_pmos"
 NMOS_BLOCK = "moccii_nmos"
 CAPACITOR  = "moccii_ccomp"
@@ -193,7 +192,7 @@ def draw_top(sizing, unit_paths, capacitor_path, out_path):
     stack = [(name, drawn) for name, drawn in stack if drawn is not None]
     features = moccii.features_of(sizing.devices)
     right = max(drawn.cell.bbox().width() for _, drawn in stack)
-    drawing = canvas.drawing(TOP)
+    drawing = canvas.drawing(moccii.TOP)
     placed = []
     cursor = 0
     for name, drawn in stack:
@@ -220,7 +219,7 @@ def draw_top(sizing, unit_paths, capacitor_path, out_path):
     y1 = inner.top + R.TAP_WIDTH // 2
     assemble.draw_ring(drawing, "n", x0, y0, x1, y1)
     if "VSS" not in trunks:
-        raise LayoutError(f"{TOP}: no block reaches VSS")
+        raise LayoutError(f"{moccii.TOP}: no block reaches VSS")
     x, bottom, top = trunks["VSS"]
     drawing.box(R.MET3, x - R.TRUNK_WIDTH // 2, y0, x + R.TRUNK_WIDTH // 2, bottom)
     drawing.via2(x, y0)
@@ -254,7 +253,7 @@ def _wire_trunks(drawing, placed, channel):
             uses.setdefault(net, []).append(point)
     missing = [net for net in moccii.PORTS if net not in uses]
     if missing:
-        raise LayoutError(f"{TOP}: ports {', '.join(missing)} reach no block")
+        raise LayoutError(f"{moccii.TOP}: ports {', '.join(missing)} reach no block")
     nets = [net for net in uses if len(uses[net]) > 1 or net in moccii.PORTS]
     nets.sort(key=lambda net: (net != moccii.SHORT_NET, -max(y for y, _ in uses[net]), net))
 

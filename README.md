@@ -86,6 +86,13 @@ Sign-off is `signoff run signoff/moccii.toml -D variant=paper` and the same
 with `variant=wide`. Only a last line SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
+The benches of sign-off simulate build/VARIANT/extracted/moccii.spice, which
+`make extracted` (part of `make cells`) writes from Magic's capacitance
+extraction of the top cell with its parallel fingers merged. Wire
+resistance is left out of those runs, since signoff's ngspice set-up cannot
+simulate the extraction of R and C in CI's time. `make rc-check` stands in
+for it, as the row brief:extraction:moccii of signoff/pending says.
+
 5 Layout
 --------
 
