@@ -98,6 +98,13 @@ def test_missing_length_fails():
         fingers.merge_fingers(text)
 
 
+def test_unknown_parameter_fails():
+    text = (".subckt moccii VDD VSS IBIAS Y X ZP ZM1 ZM2\n"
+            "X0 X Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2\n.ends moccii\n")
+    with pytest.raises(fingers.MergeError, match="mult is none of"):
+        fingers.merge_fingers(text)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(fingers.MergeError, match="does not exist"):
         fingers.write_merged(tmp_path / "absent.spice", tmp_path / "out.spice", "test")

@@ -10,6 +10,9 @@ from macro_conveyor import loop, parasitics
 _PARAMETER = re.compile(r"(\w+)=(\S+)")
 MERGED = ("w", "ad", "as", "pd", "ps")
 
+# Any other parameter would be lost in the merged device, so it fails.
+KNOWN = MERGED + ("l",)
+
 
 class MergeError(Exception):
     """The extracted netlist is missing, garbled or not a flat cell."""
@@ -18,6 +21,9 @@ class MergeError(Exception):
 def _numbers(element, cell):
     values = {}
     for name, text in _PARAMETER.findall(element.parameters):
+        if name.lower() not in KNOWN:
+            raise MergeError(f"{element.name} in {cell}: {name} is none of {', '.join(KNOWN)}, "
+                             "so merging would lose it")
         value = parasitics.number(text)
         if value is None:
             raise MergeError(f"{element.name} in {cell}: {name}={text} is not a number")

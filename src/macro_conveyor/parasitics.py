@@ -84,11 +84,9 @@ def number(word):
 
 def femtofarads(word):
     """A capacitor's value written in SPICE, in fF."""
-    match = _VALUE.fullmatch(word)
-    if match is None:
+    farads = number(word)
+    if farads is None:
         raise UnreadableNetlist(f"'{word}' is not a capacitance")
-    number, scale = match.groups()
-    farads = float(number) * (SCALES[scale.lower()] if scale else 1.0)
     return farads / SCALES["f"]
 
 
