@@ -12,10 +12,10 @@ TABLES      := build/gmid/build.json
 SETS        ?= 500
 CANDIDATES  := miller nulling complementary
 
-.PHONY: all venv size predict search candidates report cells schematic layout extracted rc-check check-layout signoff tables tables-cut check study-mismatch clean
+.PHONY: all venv size predict search candidates report cells schematic layout extracted wiring wiring-check rc-check check-layout signoff tables tables-cut check study-mismatch clean
 
 # Main job
-all: size cells check-layout rc-check signoff report
+all: size cells wiring-check check-layout rc-check signoff report
 
 # Python environment of every step, made again when requirements.txt is newer
 venv: $(READY)
@@ -65,6 +65,15 @@ rc-check: layout
 		$(MACRO) rc-check moccii --variant $$variant || exit 1; \
 	done
 
+# Extracted wiring of the wide top cell, which make size sizes CCOMP with. The
+# check reads the extraction that make cells left, and fails where the
+# committed file no longer matches the built layout or where none was built.
+wiring: extracted
+	$(MACRO) wiring moccii --variant wide
+
+wiring-check: $(READY)
+	$(MACRO) wiring moccii --variant wide --check
+
 check-layout: layout
 	for variant in $(VARIANTS); do $(MACRO) check-layout moccii --variant $$variant || exit 1; done
 
@@ -104,12 +113,14 @@ candidates: $(READY) $(TABLES)
 tables-cut: $(READY)
 	$(MACRO) tables --cut tests/cases/gmid
 
-# Schematic figures of each variant, then predicted beside schematic and extracted figures
-# A row that misses or a run that fails exits signoff sim with 1 and still leaves values
-# for the report, so only a higher exit stops the loop.
+# Schematic figures of each variant and the typical response over Rx, then predicted beside
+# schematic and extracted figures. A row that misses or a run that fails exits signoff sim
+# with 1 and still leaves values for the report, so only a higher exit stops the loop.
 report: $(READY)
 	for variant in $(VARIANTS); do \
 		signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=$$variant; \
+		test $$? -le 1 || exit 1; \
+		signoff sim signoff/moccii.toml ac --corner tt_1v80_27C --at rx=50k,200k -D variant=$$variant; \
 		test $$? -le 1 || exit 1; \
 	done
 	for variant in $(VARIANTS); do $(MACRO) report moccii --variant $$variant || exit 1; done

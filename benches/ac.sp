@@ -2,10 +2,14 @@
 * ac.sp  transconductance from Y to each output short
 * ---------------------------------------------------------------------------
 
+* Rx of the specification. The report's run sets it with signoff sim --at rx=...,
+* whose .param comes first in the deck and is the one that ngspice keeps.
+.param rx = 100k
+
 Vdd   vdd   0      {vdd}
 Ibias vdd   ibias  25u
 Vy    y     0      {vdd/2} ac 1
-Rx    x     middle 100k
+Rx    x     middle {rx}
 Vmid  middle 0     {vdd/2}
 Vzp   zp    0      0.9
 Vzm1  zm1   0      0.9

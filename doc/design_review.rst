@@ -41,8 +41,8 @@ number in that record.
        cascode. The paper variant records three attempts on its misses.
      - tests/test_moccii_size.py, test_paper_pair_of_one_micron_misses_the_input_range:
        an L = 1 um pair fails the check at ss_1v62_m40C. ``make size``
-       predicts input_top_v at every corner. The dc bench prints the tail's
-       V_SD at both ends of the sweep in every sign-off run.
+       predicts input_top_v at every corner. The bias bench prints the tail's
+       V_SD at both ends of the sweep, on the schematic (finding 8.3).
      - covered now; the paper variant's rows stay open in signoff/pending
    * - 2.2
      - The paper's diode stacks carry nanoamperes at 1.8 V, so the 4·IBIAS
@@ -54,8 +54,9 @@ number in that record.
        three 10/1 diodes across the supply carry under 1 % of IBIAS at
        ss_1v62_m40C and at tt_1v80_27C. The sizing derives every bias from
        IBIAS and predicts supply_ua by named branch. The dc bench prints
-       idd_ua, the sink current and the cascode margins at every corner in
-       sign-off; the wide schematic meets supply_current at all nine. In the
+       idd_ua at every corner in sign-off, and the bias bench the sink
+       current and the cascode margins on the schematic (finding 8.3); the
+       wide schematic meets supply_current at all nine. In the
        wide sign-off run of reports/moccii-wide.md the sink carries 101.8 uA at
        ss_1v62_m40C and 102.5 uA at ff_1v98_125C. The sink is sized for
        4·IBIAS plus the 3.125 uA of the VC diode, which returns into node S,
@@ -154,8 +155,8 @@ number in that record.
        all four 1.62 V corners. tests/test_moccii_size.py,
        test_vb_stack_against_an_operating_point and
        test_node_s_rises_less_than_mn3_falls_from_cold_to_hot cover the VB
-       stack. The dc bench prints the margins of MN1, MC1, MNB1 and MNB2
-       at the sweep bottom in every sign-off run. In the wide sign-off run
+       stack. The bias bench prints the margins of MN1, MC1, MNB1 and MNB2
+       at the sweep bottom on the schematic (finding 8.3). In the wide sign-off run
        of reports/moccii-wide.md they are 73 mV, 59 mV, 52 mV and 34 mV at
        ss_1v62_125C, 65 mV, 85 mV, 53 mV and 19 mV at ff_1v62_125C, 68 mV,
        193 mV, 26 mV and 49 mV at ss_1v62_m40C, and 60 mV, 215 mV, 28 mV
@@ -434,10 +435,10 @@ listed below by their number in that record.
        half plane failing by name; the full loop model's f_u and margin at
        tt within 20 % of the loop bench on the wide schematic, and a CCOMP
        twice as large outside it. At Y = VDD/2 that test's loop bench
-       gives 56.5° at 3.28 MHz on the committed netlist, whose CCOMP is
-       29 um a side, against 55.5° at 3.39 MHz by the corrected model of
-       revision 6.
-       ``make predict`` prints oa_pole_ratio at every corner and Y: 1.80 at
+       gives 70.2° at 1.67 MHz on the committed netlist, whose CCOMP is
+       40.5 um a side, against 69.6° at 1.73 MHz by the corrected model of
+       revision 6 without the extracted wiring, as the schematic has none.
+       ``make predict`` prints oa_pole_ratio at every corner and Y: 2.10 at
        worst for the committed wide sizing, a predicted miss.
      - covered now; the budget is missed
    * - 5.3
@@ -673,3 +674,52 @@ and signed off. The figures name the run that made them.
        runs of the paper variant on this change, before and after the
        fingers were merged.
      - open
+   * - 8.8
+     - The sizing carried 10 fF of wiring at X and none at G, so CCOMP of
+       29 um, sized for 50° on the schematic, left the extracted wide loop
+       25.4° to 41.5° of margin. The extraction put 409 fF on X and 759 fF
+       on G.
+     - high
+     - ``make wiring`` writes every capacitor between two nodes of the
+       extracted wide top cell into a wiring file, which the sizing takes
+       in place of the allowance at X, and the loop model solves those
+       capacitors with the devices. The grid of CCOMP's sides runs to 60 um
+       in place of 40 um, which the wiring asked for, and CCOMP grew to
+       40.5 um, which a sizing on the new layout's extraction kept. ``make wiring-check``
+       fails in CI where the committed file no longer matches the built
+       layout.
+     - tests/test_wiring.py: the pairs of a hand netlist, the circuit's
+       names of extracted nets, a garbled file, a capacitor just past the
+       rounding in both orders, the allowance beside the file, and the
+       check on a moved capacitor and a missing extraction.
+       tests/test_budgets.py: the model with the committed wiring against
+       the loop bench on the schematic with the same capacitors, 54.1°
+       against 54.7° at tt_1v80_27C, and the wiring taken twice outside
+       3°. The wide sign-off run of this change measures 50.3° to 60.7°
+       against 50.2° to 62.4° predicted.
+     - covered now
+   * - 8.9
+     - When one output never fell 3 dB, the ac bench's post exited with an
+       error, so sign-off took none of its figures, and bw_zp, which held,
+       failed with bw_zm1.
+     - medium
+     - The post leaves out the bandwidth of an output that never falls,
+       names it in a note and exits 0, so that sign-off fails that row
+       alone.
+     - tests/test_ac.py: an output that never falls leaves its bandwidth
+       and the spread unprinted and keeps the others, and a garbled sweep
+       still fails the bench. In the wide sign-off run of this change
+       bw_zp holds at all nine corners while bw_zm1 and bw_zm2 have no
+       figure at ff_1v62_m40C and ff_1v98_m40C.
+     - covered now
+   * - 8.10
+     - The response over Rx sets Rx by a parameter that both the ac deck
+       and ``signoff sim --at`` define. ngspice keeps the first, which is
+       signoff's, so a change of that order would run every Rx at
+       100 kOhm unseen.
+     - medium
+     - The report fails when an output's transconductance at 1 kHz lies a
+       factor of √2 or more from 1/Rx.
+     - tests/test_report.py: a factor just inside and just past √2 on
+       either side, and a run at twice 1/Rx, which fails.
+     - covered now

@@ -165,13 +165,14 @@ def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["bw_zp_mhz"] == pytest.approx(80 * SINGLE_POLE_DROP, rel=BANDWIDTH_TOLERANCE)
 
 
-def test_command_names_the_output_that_never_falls(tmp_path, monkeypatch, capsys):
+def test_command_names_the_output_that_never_falls_and_keeps_the_others(tmp_path, monkeypatch, capsys):
     write(tmp_path, vectors(single_pole(80e6), zm1=rising()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert ac.main([]) == 1
+    assert ac.main([]) == 0
     output = capsys.readouterr()
     assert "ZM1 never falls 3 dB" in output.err
     assert "bw_zm1_mhz" not in output.out and "bw_spread_pct" not in output.out
+    assert "bw_zp_mhz = " in output.out and "bw_zm2_mhz = " in output.out
 
 
 def test_missing_data_fails(tmp_path, monkeypatch, capsys):

@@ -90,12 +90,17 @@ def test_capacitance_at_x_just_past_its_budget_is_a_miss(total, holds):
     assert spreads["gm_half_spread"].value == pytest.approx(1.0)
 
 
-def typical_wide_points():
-    """The specification cut to tt, the committed wide sizing and its loop points at three values of Y."""
+def typical_wide_points(extracted=()):
+    """The specification cut to tt, the committed wide sizing and its loop points at three values of Y.
+
+    The benches of these tests run on the schematic, so the model takes
+    EXTRACTED wiring, none by default, in place of the sizing's.
+    """
     specification = spec.load(SPEC_PATH)
     specification = replace(specification, corners=(specification.typical(),))
     path = moccii.sizing_path(ROOT, "wide")
     conditions, choices = moccii_size.load_choices(path, "wide")
+    choices = replace(choices, extracted=tuple(extracted))
     sizing = moccii.load_sizing(path)
     points = moccii_loop.loop_points(sizing, specification, conditions, choices, gmid.Tables(TABLES))
     return specification, sizing, points
@@ -229,9 +234,9 @@ def test_swapped_sign_of_the_oa_leaves_the_table():
 # Second calculation: the full loop model against the loop bench at tt
 # ---------------------------------------------------------------------------
 
-def model_at_typical(ccomp_scale=1.0):
+def model_at_typical(ccomp_scale=1.0, extracted=()):
     """Unity-gain frequency and margin of the full model at tt, at the Y of the smallest margin."""
-    _, sizing, points = typical_wide_points()
+    _, sizing, points = typical_wide_points(extracted)
     placement = sizing.compensation["placement"]
     ccomp = kit.mim_capacitance(sizing.compensation["sides"][placement]) * ccomp_scale
     freqs = moccii_loop.frequencies()
@@ -266,6 +271,78 @@ def test_factor_of_two_in_ccomp_leaves_the_loop_bench(bench_at_typical):
 
 
 # ---------------------------------------------------------------------------
+# The model with the extracted wiring against the loop bench at tt
+# ---------------------------------------------------------------------------
+
+# The wiring's capacitors go into the schematic as C lines, in the top cell or,
+# for a drain of the central array, in that cell. A node of neither is left
+# out of both the bench and the model.
+ARRAY_NODES = {"X", "ZP", "ZM1", "ZM2", "G", "VB", "VC", "S", "0"}
+INNER_NODES = {"D1", "D2", "D3", "D4"}
+MARGIN_GAP  = 3.0       # degrees between the model and the bench
+
+
+def placed_wiring(scale=1.0):
+    """The committed wiring as top-cell and array-cell capacitors, each as (node, node, F)."""
+    _, choices = moccii_size.load_choices(moccii.sizing_path(ROOT, "wide"), "wide")
+    top, array = [], []
+    for first, second, value in choices.extracted:
+        inner = {first, second} & INNER_NODES
+        if not inner:
+            top.append((first, second, value * scale))
+        elif {first, second} <= ARRAY_NODES | INNER_NODES:
+            array.append((first, second, value * scale))
+    return top, array
+
+
+def with_wiring(text, top, array):
+    """The wide netlist with the wiring's C lines before the end of each cell."""
+    def node(name):
+        return "VSS" if name == "0" else name
+
+    def lines(capacitors, prefix):
+        return [f"C{prefix}{index} {node(first)} {node(second)} {value:.6e}"
+                for index, (first, second, value) in enumerate(capacitors)]
+
+    out, cell = [], None
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt"):
+            cell = line.split()[1].lower()
+        if line.lower().startswith(".ends") and cell in ("moccii", "moccii_mn_array"):
+            out += lines(top, "wtop") if cell == "moccii" else lines(array, "warray")
+            cell = None
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="module")
+def wired_bench_at_typical(header, tmp_path_factory):
+    if not (TABLES / gmid.SUMMARY_NAME).is_file():
+        pytest.fail("the loop model reads the full gm/ID tables; 'make check' builds them first")
+    folder = tmp_path_factory.mktemp("wired")
+    top, array = placed_wiring()
+    netlist = folder / "moccii.spice"
+    netlist.write_text(with_wiring(WIDE.read_text(), top, array))
+    lines = []
+    return loop.run_bench(folder, header, netlist, 1.8, lines.append), lines, top + array
+
+
+def test_model_with_wiring_matches_the_loop_bench_with_it(wired_bench_at_typical):
+    figures, lines, capacitors = wired_bench_at_typical
+    assert len(capacitors) > 100
+    margin, unity, label = model_at_typical(extracted=capacitors)
+    assert margin == pytest.approx(figures["pm_deg"], abs=MARGIN_GAP), (label, lines)
+    assert unity / 1e6 == pytest.approx(figures["ugf_mhz"], rel=0.10), (label, lines)
+
+
+def test_wiring_taken_twice_leaves_the_loop_bench(wired_bench_at_typical):
+    figures, _, _ = wired_bench_at_typical
+    top, array = placed_wiring(scale=2.0)
+    margin, _, _ = model_at_typical(extracted=top + array)
+    assert abs(margin - figures["pm_deg"]) > MARGIN_GAP
+
+
+# ---------------------------------------------------------------------------
 # Comparison of architecture 2.6: the model against the ac bench at tt
 # ---------------------------------------------------------------------------
 
@@ -296,13 +373,6 @@ def model_outputs_at_typical(freqs, ccomp_scale=1.0):
     return moccii_loop.outputs(moccii_loop.with_ccomp(point.model, ccomp, placement), freqs)
 
 
-def first_fall(freqs, magnitude, name):
-    try:
-        return ac.bandwidth(freqs, magnitude, name)
-    except ac.PostError:
-        return None
-
-
 def level_gaps(freqs, bench, model):
     """Largest gap in dB below BELOW_HZ between the two responses, each against its 1 kHz value."""
     below = freqs < BELOW_HZ
@@ -318,7 +388,7 @@ def test_model_agrees_with_the_ac_bench_at_tt(ac_at_typical):
     model = model_outputs_at_typical(freqs)
     for (name, _), measured, predicted in zip(ac.OUTPUTS, bench, model):
         assert level_gaps(freqs, measured, predicted) <= AGREE_DB, name
-        simulated, found = first_fall(freqs, measured, name), first_fall(freqs, np.abs(predicted), name)
+        simulated, found = ac.first_fall(freqs, measured, name), ac.first_fall(freqs, np.abs(predicted), name)
         if simulated is None or found is None:
             assert simulated is None and found is None, (name, simulated, found)
         else:

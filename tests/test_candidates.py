@@ -11,7 +11,7 @@ import pytest
 
 import direct
 from macro_conveyor import gmid, spec
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size, moccii_wiring
 from macro_conveyor.blocks.moccii import DeviceSize, SizingError
 from macro_conveyor.blocks.moccii_loop import Capacitor, LoopModel, LoopPoint, Network, SmallSignal
 from macro_conveyor.blocks.moccii_predict import Figure, Limit, PredictError
@@ -141,6 +141,8 @@ def candidate(tmp_path, *edits):
         text = text.replace(old, new)
     path = tmp_path / "moccii-wide.toml"
     path.write_text(text)
+    wiring = moccii_wiring.wiring_path(ROOT, "wide")
+    (tmp_path / wiring.name).write_text(wiring.read_text())
     return path
 
 

@@ -14,7 +14,7 @@ from types import SimpleNamespace
 import pytest
 
 from macro_conveyor import gmid, spec
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_search, moccii_size
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_search, moccii_size, moccii_wiring
 from macro_conveyor.blocks.moccii import SizingError
 from macro_conveyor.blocks.moccii_predict import NO_LIMIT, Figure, Limit
 from macro_conveyor.blocks.moccii_search import Bound, Result, Search
@@ -340,6 +340,8 @@ def project_copy(tmp_path):
     for variant in moccii.VARIANTS:
         path = moccii.sizing_path(ROOT, variant)
         (tmp_path / "sizing" / path.name).write_text(path.read_text())
+    wiring = moccii_wiring.wiring_path(ROOT, "wide")
+    (tmp_path / "sizing" / wiring.name).write_text(wiring.read_text())
     return tmp_path
 
 

@@ -5,6 +5,7 @@
 import dataclasses
 import math
 import re
+import shutil
 import statistics
 import tomllib
 from pathlib import Path
@@ -13,7 +14,7 @@ import pytest
 
 import direct
 from macro_conveyor import gmid, kit, loop, spec, spice
-from macro_conveyor.blocks import moccii, moccii_predict, moccii_search, moccii_size
+from macro_conveyor.blocks import moccii, moccii_predict, moccii_search, moccii_size, moccii_wiring
 from macro_conveyor.blocks.moccii import DeviceSize, SizingError
 from macro_conveyor.blocks.moccii_predict import Figure, Limit
 
@@ -79,7 +80,15 @@ def edited(tmp_path, variant, old, new):
     assert old in text
     path = tmp_path / f"moccii-{variant}.toml"
     path.write_text(text.replace(old, new, 1))
+    with_wiring(tmp_path, variant)
     return path
+
+
+def with_wiring(folder, variant):
+    """The committed wiring file beside a copied sizing file that names one."""
+    source = moccii_wiring.wiring_path(ROOT, variant)
+    if source.is_file():
+        shutil.copy(source, folder / source.name)
 
 
 # ---------------------------------------------------------------------------

@@ -114,3 +114,41 @@ def test_netlist_still_being_written_raises(tmp_path):
 
     with pytest.raises(parasitics.UnreadableNetlist):
         parasitics.net_capacitance(path, "X")
+
+
+# ---------------------------------------------------------------------------
+# Capacitance between each two nets
+# ---------------------------------------------------------------------------
+
+def test_pairs_of_the_hand_netlist_are_those_counted_by_hand():
+    pairs = parasitics.pair_capacitances(HAND)
+
+    # Cw7 puts 9 fF from Y to VSS, which hand.spice leaves out of X's count.
+    assert pairs == {(parasitics.GROUND, "X"): pytest.approx(HAND_GROUND),
+                     ("X", "Y"):               pytest.approx(HAND_Y),
+                     ("X", "ZP"):              pytest.approx(HAND_ZP),
+                     (parasitics.GROUND, "Y"): pytest.approx(9.0)}
+
+
+def test_pairs_agree_with_the_capacitance_of_their_net():
+    pairs = parasitics.pair_capacitances(HAND)
+    on_x = sum(value for ends, value in pairs.items() if "X" in ends)
+    assert on_x == pytest.approx(parasitics.net_capacitance(HAND, "X").total_ff)
+
+
+@pytest.mark.parametrize("path, cell, error", [
+    (CASES / "absent.spice",   "moccii",         parasitics.MissingNetlist),
+    (HAND,                     "moccii_oa_pair", parasitics.MissingCell),
+    (CASES / "garbled.spice",  "moccii",         parasitics.UnreadableNetlist),
+    (CASES / "not_flat.spice", "moccii",         parasitics.UnreadableNetlist),
+], ids=["no file", "no subcircuit", "garbled value", "not flat"])
+def test_netlist_that_gives_no_pairs_raises(path, cell, error):
+    with pytest.raises(error):
+        parasitics.pair_capacitances(path, cell)
+
+
+def test_netlist_without_capacitors_gives_no_pairs(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text("\n".join(line for line in HAND.read_text().splitlines() if not line.startswith("Cw")) + "\n")
+    with pytest.raises(parasitics.MissingNet, match="no capacitor"):
+        parasitics.pair_capacitances(path)

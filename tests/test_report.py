@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -40,7 +42,31 @@ def project(tmp_path, variant="wide", layout=False):
             shutil.copy(CASES / name, spec / "ac" / corner / name)
     (spec / "dc" / "tt_1v80_27C").mkdir(parents=True)
     shutil.copy(CASES / "dc.txt", spec / "dc" / "tt_1v80_27C" / "dc.txt")
+    rx_run(tmp_path, variant)
     return tmp_path
+
+
+# Poles in MHz of ZP, ZM1 and ZM2 in the run over Rx; None rises and never falls.
+RX_POLES = {"50k": (40.0, None, None), "200k": (80.0, 80.0, 80.0)}
+RX_SWEEP = np.logspace(3, 10, 141)
+
+
+def rx_run(root, variant, poles=RX_POLES, scale=1.0):
+    """Single-pole responses of the run over Rx, each carrying SCALE/Rx at 1 kHz."""
+    for rx, outputs in poles.items():
+        folder = root / "build" / "signoff" / report.RX_RUN.format(variant=variant) / "spec" / "ac" / \
+            report.RX_FOLDER.format(rx=rx)
+        folder.mkdir(parents=True, exist_ok=True)
+        columns = []
+        for pole in outputs:
+            low = scale / report.ohms(rx)
+            if pole is None:
+                columns.append(low * (1 + (RX_SWEEP / 1e8) ** 2) ** 0.25)
+            else:
+                columns.append(low / np.sqrt(1 + (RX_SWEEP / (pole * 1e6)) ** 2))
+        lines = ["frequency gm_zp gm_zm1 gm_zm2"]
+        lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(RX_SWEEP, *columns)]
+        (folder / "ac.txt").write_text("\n".join(lines) + "\n")
 
 
 def limits():
@@ -272,7 +298,7 @@ def test_report_gives_the_capacitance_of_x_and_g_counted_by_hand(tmp_path):
     assert "build/signoff/moccii-wide/netlists/moccii.spice" in text
     assert "| X | 15.8 | 5 | G 4, Y 2.5, ZP 2, VDD 1.2, ZM1 0.8 |" in text
     assert "| G | 11 | 6 | X 4, VDD 1 |" in text
-    assert "ZM2" not in text.split("## 7")[1]
+    assert "ZM2" not in text.split("## 7")[1].split("## 8")[0]
 
 
 def test_report_without_layout_needs_no_schematic_run_or_netlist(tmp_path):
@@ -316,3 +342,63 @@ def test_item_of_a_row_on_an_unknown_netlist_fails():
     spec_check = {"items": [{"name": "gm_zp/configured", "status": "fail", "text": "10.6 uS"}]}
     with pytest.raises(report.ReportError, match="gm_zp/configured is on no netlist"):
         report.signoff_misses(spec_check, limits(), on_layout=True)
+
+
+# ---------------------------------------------------------------------------
+# Response over Rx
+# ---------------------------------------------------------------------------
+
+def test_response_over_rx_by_hand(tmp_path):
+    responses = report.rx_responses(project(tmp_path), "wide")
+    assert list(responses) == ["50k", "100k", "200k"]
+
+    # A single pole at p falls 3 dB at p times the root of 10^0.3 - 1.
+    fifty = responses["50k"][1]["outputs"]
+    assert fifty[0]["gm_us"] == pytest.approx(20.0)
+    assert fifty[0]["bw_mhz"] == pytest.approx(40.0 * math.sqrt(10 ** 0.3 - 1), rel=0.005)
+    assert fifty[0]["peak_db"] == 0
+    assert fifty[1]["bw_mhz"] is None
+    assert fifty[1]["peak_db"] == pytest.approx(20.0, abs=0.01)
+    assert responses["200k"][1]["outputs"][2]["gm_us"] == pytest.approx(5.0)
+    assert responses["200k"][1]["outputs"][2]["bw_mhz"] == pytest.approx(79.82, rel=0.005)
+
+
+def test_report_gives_the_response_over_rx(tmp_path):
+    text = report.write("wide", project(tmp_path, layout=True), tmp_path / "reports").read_text()
+    section = text.split("## 8 Response over Rx")[1]
+    assert "`signoff sim signoff/moccii.toml ac --corner tt_1v80_27C --at rx=50k,200k -D variant=wide`" in section
+    assert "| 50k | ZM1 | 20 | none up to 10 GHz | 20 |" in section
+    assert "| 200k | ZP | 5 | 79.79 | 0 |" in section
+    assert section.index("| 50k |") < section.index("| 100k |") < section.index("| 200k |")
+    assert (tmp_path / "reports" / "moccii-wide-rx.svg").read_text().lstrip().startswith("<?xml")
+
+
+@pytest.mark.parametrize("scale, holds", [(1.41, True), (1.42, False), (0.71, True), (0.70, False), (2.0, False)],
+                         ids=["inside_high", "past_high", "inside_low", "past_low", "rx_not_taken"])
+def test_transconductance_off_one_over_rx_fails(tmp_path, scale, holds):
+    root = project(tmp_path)
+    rx_run(root, "wide", {"50k": RX_POLES["50k"]}, scale=scale)
+    if holds:
+        report.rx_responses(root, "wide")
+    else:
+        with pytest.raises(report.ReportError, match="so the run is not at Rx = 50k"):
+            report.rx_responses(root, "wide")
+
+
+def test_missing_run_over_rx_fails(tmp_path):
+    root = project(tmp_path)
+    shutil.rmtree(root / "build" / "signoff" / report.RX_RUN.format(variant="wide"))
+    with pytest.raises(report.ReportError, match="does not exist"):
+        report.write("wide", root, tmp_path / "reports")
+
+
+def test_garbled_resistance_fails():
+    with pytest.raises(report.ReportError, match="'fifty' is not a resistance"):
+        report.ohms("fifty")
+    assert report.ohms("200k") == 200e3
+
+
+def test_report_recipe_runs_the_command_that_the_report_names():
+    recipe = (ROOT / "Makefile").read_text()
+    command = report.RX_COMMAND.format(variant="$$variant")
+    assert re.search(r"^\t\t" + re.escape(command) + ";", recipe, re.MULTILINE), command

@@ -42,11 +42,15 @@ let tail_vsd_bottom_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
 let tailn_vds_bottom_v = @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[vds]
 print margin_mn1_mv margin_mc1_mv margin_mnb1_mv margin_mnb2_mv tail_vsd_bottom_v tailn_vds_bottom_v
 
-* Tails at the top of the sweep
+* Tails and cascodes at the top of the sweep
+* S and X sit highest here, so the cascodes of the S sink and the X source
+* have their least room, which a narrower MNB5 or a shorter MPB2 takes first.
 alter Vy dc = $high
 op
 let tail_vsd_top_v = abs(@m.xdut.xmoa5.msky130_fd_pr__pfet_01v8[vds])
 let tailn_vds_top_v = @m.xdut.xmoa8.msky130_fd_pr__nfet_01v8[vds]
-print tail_vsd_top_v tailn_vds_top_v
+let margin_mnb2_top_mv = (@m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+let margin_mpb2_top_mv = (abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+print tail_vsd_top_v tailn_vds_top_v margin_mnb2_top_mv margin_mpb2_top_mv
 .endc
 .end

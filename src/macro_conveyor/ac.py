@@ -51,8 +51,8 @@ def _levels(frequency, magnitude, name):
         return frequency, 20 * np.log10(magnitude / magnitude[0])
 
 
-def bandwidth(frequency, magnitude, name):
-    """Lowest frequency at which the response has fallen 3 dB below its 1 kHz value.
+def first_fall(frequency, magnitude, name):
+    """Lowest frequency at which the response has fallen 3 dB below its 1 kHz value, None if it never does.
 
     The level is held to the 1 kHz value, never to a peak, so a peaked
     response ends its band where it first falls 3 dB under the low-frequency
@@ -62,8 +62,7 @@ def bandwidth(frequency, magnitude, name):
     frequency, level = _levels(frequency, magnitude, name)
     below = np.nonzero(level <= -DROP_DB)[0]
     if not below.size:
-        raise PostError(f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
-                        f"up to {frequency[-1] / 1e6:g} MHz")
+        return None
     after = int(below[0])
     before = after - 1
 
@@ -71,6 +70,15 @@ def bandwidth(frequency, magnitude, name):
     fraction = (level[before] + DROP_DB) / (level[before] - level[after])
     step = math.log(frequency[after] / frequency[before])
     return float(frequency[before] * math.exp(fraction * step))
+
+
+def bandwidth(frequency, magnitude, name):
+    """The first fall of 3 dB below the 1 kHz value; a response that never falls fails."""
+    found = first_fall(frequency, magnitude, name)
+    if found is None:
+        raise PostError(f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
+                        f"up to {np.asarray(frequency, dtype=float)[-1] / 1e6:g} MHz")
+    return found
 
 
 def peaking(frequency, magnitude, name):
@@ -115,8 +123,12 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # Figures that exist are printed even when another output has failed.
-    return print_figures(figures, failures)
+    # An output that never falls is a measured miss, not a failed run: its
+    # bandwidth is left unprinted, so that sign-off fails that row alone and
+    # keeps the bandwidths of the other outputs.
+    for failure in failures:
+        print(f"note: {failure}, so its bandwidth is not printed", file=sys.stderr)
+    return print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from macro_conveyor import fingers, gmid, gmid_report, kit, netlist, rc_check, report, spec, xschem
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_search, moccii_size, moccii_wiring
 from macro_conveyor.layout import assemble, check, devices, top
 
 
@@ -193,6 +193,34 @@ def run_merge_fingers(arguments):
     return 0
 
 
+def run_wiring(arguments):
+    root = Path(arguments.root)
+    source = moccii_wiring.EXTRACTED.format(variant=arguments.variant)
+    features = moccii.features_of(_sizing(arguments).devices)
+    pairs = moccii_wiring.extracted_pairs(root / source, arguments.variant, features)
+    path = moccii_wiring.wiring_path(root, arguments.variant)
+    if arguments.check:
+        committed = {(first, second): value * 1e15 for first, second, value
+                     in moccii_wiring.load_wiring(path, arguments.variant, features)}
+        found = moccii_wiring.differences(committed, pairs)
+        for (first, second), old, new in found[:WIRING_SHOWN]:
+            print(f"FAIL {first} to {second}: {old:.4f} fF in {path.name}, {new:.4f} fF extracted")
+        if found:
+            print(f"FAIL wiring ({arguments.variant}): {len(found)} capacitors differ from the extraction of the "
+                  f"layout; run 'make wiring size cells' until CCOMP's side holds")
+            return 1
+        print(f"PASS wiring ({arguments.variant}): {path.name} matches the extraction, {len(pairs)} capacitors")
+        return 0
+    generator = f"macro-conveyor wiring moccii --variant {arguments.variant}"
+    path = moccii_wiring.write_wiring(path, arguments.variant, pairs, source, generator)
+    print(f"wrote {path}: {len(pairs)} capacitors, {sum(pairs.values()):.1f} fF in all")
+    return 0
+
+
+# Differing capacitors that the wiring check names before its count
+WIRING_SHOWN = 5
+
+
 def run_rc_check(arguments):
     root = Path(arguments.root)
     folder = root / "build" / arguments.variant / "extracted"
@@ -285,12 +313,16 @@ def parser():
                                 ("merge-fingers", run_merge_fingers,
                                  "merges the parallel fingers of the top cell's extraction"),
                                 ("rc-check", run_rc_check, "compares the top cell's R and C extraction with its C one"),
+                                ("wiring", run_wiring, "writes the extracted wiring that the loop model takes"),
                                 ("report", run_report, "writes predicted beside simulated figures")):
         stage = stages.add_parser(name, help=text)
         stage.add_argument("block", choices=["moccii"])
         stage.add_argument("--variant", required=True, choices=moccii.VARIANTS)
         stage.add_argument("--root", default=".", help="project folder")
         stage.set_defaults(handler=handler)
+        if name == "wiring":
+            stage.add_argument("--check", action="store_true",
+                               help="fails where the committed wiring differs from the extraction, writing nothing")
         if name == "check-layout":
             stage.add_argument("--cell", choices=moccii.CELLS + (moccii.TOP,), help="one cell only")
             stage.add_argument("--gds", help="GDS to check in place of the built one; needs --cell")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# parasitics.py  wiring capacitance of one net in an extracted netlist
+# parasitics.py  wiring capacitance of nets in an extracted netlist
 # ---------------------------------------------------------------------------
 
 import re
@@ -108,6 +108,54 @@ def _cell(path, cell):
     return found
 
 
+def _capacitor(path, cell, line):
+    """Name, the two nodes and the value in fF of a capacitor line."""
+    words = line.split()
+    if len(words) != 4:
+        raise UnreadableNetlist(f"{path}: {words[0]} in {cell} is not 'name node node value'")
+    name, first, second, value = words
+    try:
+        return name, first, second, femtofarads(value)
+    except UnreadableNetlist as error:
+        raise UnreadableNetlist(f"{path}: {name} in {cell}: {error}") from None
+
+
+def pair_capacitances(path, cell=loop.CELL, grounds=GROUNDS):
+    """Capacitance in fF between each two nets of CELL in the extracted netlist at PATH.
+
+    A net's pieces join under the name before their suffix, and every
+    ground pools as GROUND. Each pair is keyed by its two names in sorted
+    order. The netlist must be flat, since a subcircuit's own capacitors
+    would be missed.
+    """
+    body = _cell(path, cell).body
+    grounded = [loop._family(ground) for ground in grounds]
+    names, pairs = {}, {}
+
+    def net(node):
+        if any(ground(node) for ground in grounded):
+            return GROUND
+        name = node.partition("__")[0]
+        return names.setdefault(name.lower(), name)
+
+    for line in filter(loop._is_element, body):
+        element = loop._element(line)
+        letter = element.name[0].lower()
+        if letter == "x" and not element.model.lower().startswith(loop.KIT_PREFIX):
+            raise UnreadableNetlist(f"{path}: {element.name} in {cell} places subcircuit {element.model}, "
+                                    "whose capacitance is not counted, so the netlist must be flat")
+        if letter != "c":
+            continue
+        _, first, second, capacitance = _capacitor(path, cell, line)
+        ends = tuple(sorted((net(first), net(second)), key=str.lower))
+        if ends[0] == ends[1]:
+            continue
+        pairs[ends] = pairs.get(ends, 0.0) + capacitance
+    if not pairs:
+        raise MissingNet(f"{path}: no capacitor of {cell} joins two nets")
+    return pairs
+
+
 def net_capacitance(path, net, cell=loop.CELL, grounds=GROUNDS):
     """The capacitance of NET in CELL of the extracted netlist at PATH.
 
@@ -132,14 +180,7 @@ def net_capacitance(path, net, cell=loop.CELL, grounds=GROUNDS):
             continue
 
         # Every value is read, on the net or not, so that no garbled line passes.
-        words = line.split()
-        if len(words) != 4:
-            raise UnreadableNetlist(f"{path}: {words[0]} in {cell} is not 'name node node value'")
-        name, first, second, value = words
-        try:
-            capacitance = femtofarads(value)
-        except UnreadableNetlist as error:
-            raise UnreadableNetlist(f"{path}: {name} in {cell}: {error}") from None
+        _, first, second, capacitance = _capacitor(path, cell, line)
 
         # Capacitors that leave the net
         if on(first) == on(second):

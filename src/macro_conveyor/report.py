@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from macro_conveyor import parasitics, spec, spice
+from macro_conveyor import ac, parasitics, spec, spice
 from macro_conveyor.blocks.moccii_predict import Limit
+from macro_conveyor.post import PostError
 
 REPORT_NAME = "moccii-{variant}.md"
 PLOT_NAME   = "moccii-{variant}-{kind}.svg"
@@ -35,6 +36,16 @@ COUPLINGS   = 5
 
 # A prediction and a simulation this far apart are named in the report.
 DIFFERENCE_NOTED = 0.2
+
+# Response at the typical corner with Rx of the specification and on either
+# side (architecture, section 2.7), on the sign-off run's netlist
+RX_NOMINAL   = "100k"
+RX_OTHERS    = ("50k", "200k")
+RX_RUN       = "moccii-{variant}.sim.ac"
+RX_COMMAND   = ("signoff sim signoff/moccii.toml ac --corner " + TYPICAL + " --at rx=" + ",".join(RX_OTHERS)
+                + " -D variant={variant}")
+RX_FOLDER    = TYPICAL + "_rx_{rx}"
+RX_FACTOR    = math.sqrt(2)     # |I/V(Y)| at 1 kHz times Rx, off one by this factor or more, fails
 
 # Data files of the benches that the plots read
 AC_FILES   = (("ac.txt", ("gm_zp", "gm_zm1", "gm_zm2")), ("ac_phase.txt", ("ph_zp", "ph_zm1", "ph_zm2")))
@@ -274,6 +285,51 @@ def predicted_misses(path):
     return misses
 
 
+def ohms(text):
+    """Rx as the deck's parameter gives it, in ohms."""
+    value = parasitics.number(text)
+    if value is None:
+        raise ReportError(f"Rx {text!r} is not a resistance")
+    return value
+
+
+def rx_response(folder, rx):
+    """Transconductance at 1 kHz, first fall and peaking of each output with Rx of RX.
+
+    The 1 kHz transconductance must lie within RX_FACTOR of 1/Rx, since a run
+    whose Rx did not take would look like a plausible response. The factor
+    is halfway, on a log scale, to the next value of Rx, because g_ds of the
+    paper variant's MN1 puts ZP 27 % over 1/Rx at 200 kOhm.
+    """
+    frequency, vectors = _columns(folder, *AC_FILES[0])
+    response = {"rx": rx, "outputs": [], "end_mhz": float(np.asarray(frequency)[-1]) / 1e6}
+    try:
+        for output, vector in zip(OUTPUTS, AC_FILES[0][1]):
+            magnitude = np.abs(np.asarray(vectors[vector], dtype=float))
+            if not 1 / RX_FACTOR < magnitude[0] * ohms(rx) < RX_FACTOR:
+                raise ReportError(f"{folder}: {output} carries {magnitude[0] * 1e6:.4g} uS at 1 kHz, "
+                                  f"not 1/Rx = {1e6 / ohms(rx):.4g} uS, so the run is not at Rx = {rx}")
+            response["outputs"].append({"output": output, "gm_us": magnitude[0] * 1e6,
+                                        "bw_mhz": _megahertz(ac.first_fall(frequency, magnitude, output)),
+                                        "peak_db": ac.peaking(frequency, magnitude, output)})
+    except PostError as error:
+        raise ReportError(f"{folder}: {error}") from error
+    return response
+
+
+def rx_responses(root, variant):
+    """The typical corner's response at each Rx, from the sign-off run and the run over Rx."""
+    root = Path(root)
+    folders = {RX_NOMINAL: root / "build" / "signoff" / f"moccii-{variant}" / "spec" / "ac" / TYPICAL}
+    for rx in RX_OTHERS:
+        folders[rx] = root / "build" / "signoff" / RX_RUN.format(variant=variant) / "spec" / "ac" / RX_FOLDER.format(rx=rx)
+    return {rx: (folder, rx_response(folder, rx)) for rx, folder in sorted(folders.items(), key=lambda item: ohms(item[0]))}
+
+
+def _megahertz(hertz):
+    return None if hertz is None else hertz / 1e6
+
+
 def wiring(netlist, nets=WIRING_NETS):
     """The extracted capacitance of each of NETS in the top cell of NETLIST."""
     try:
@@ -324,6 +380,26 @@ def plot_ac(folder, corners, path):
     upper.legend(fontsize=6, ncol=2)
     upper.grid(True, which="both", linewidth=0.3)
     lower.grid(True, which="both", linewidth=0.3)
+    _save(figure, path)
+
+
+def plot_rx(responses, path):
+    """Magnitude from Y to ZP and ZM1 at the typical corner, against its 1 kHz value, at each Rx."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 3))
+    for rx, (folder, _) in responses.items():
+        frequency, magnitudes = _columns(folder, *AC_FILES[0])
+        for output, style in (("ZP", "-"), ("ZM1", "--")):
+            magnitude = np.abs(np.asarray(magnitudes[AC_FILES[0][1][OUTPUTS.index(output)]]))
+            axes.semilogx(frequency, 20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[0]), style,
+                          label=f"{output}, Rx {rx}")
+    axes.set_xlabel("frequency, Hz")
+    axes.set_ylabel("|I/V(Y)|, dB re 1 kHz")
+    axes.legend(fontsize=6, ncol=3)
+    axes.grid(True, which="both", linewidth=0.3)
     _save(figure, path)
 
 
@@ -532,6 +608,36 @@ def write(variant, root, out):
     else:
         lines.append(f"The last sign-off run ran every row on the schematic, so the top cell was not extracted and "
                      f"no capacitance of {' or '.join(WIRING_NETS)} is given.")
+
+    # Response over Rx
+    responses = rx_responses(root, variant)
+    rx_plot = out / PLOT_NAME.format(variant=variant, kind="rx")
+    plot_rx(responses, rx_plot)
+    others = " and ".join(RX_OTHERS)
+    lines += [
+        "",
+        "## 8 Response over Rx",
+        "",
+        f"The response at {TYPICAL} is given below with Rx at {others} beside the specification's "
+        f"{RX_NOMINAL} (architecture, section 2.7), so that the range of Rx over which the bandwidth holds can be "
+        f"read. It is no row and gates nothing. The response at {RX_NOMINAL} is that of the sign-off run, and the "
+        f"others are those of the last `{RX_COMMAND.format(variant=variant)}`, read from "
+        f"build/signoff/{RX_RUN.format(variant=variant)}/spec/ac, both on the {run_netlist}. Each output is given "
+        "with its transconductance at 1 kHz, its first fall of 3 dB under that value and its largest rise above it.",
+        "",
+        "| Rx | output | at 1 kHz, uS | first fall of 3 dB, MHz | peaking, dB |",
+        "|---|---|---|---|---|",
+    ]
+    for rx, (_, response) in responses.items():
+        for each in response["outputs"]:
+            fall = f"none up to {response['end_mhz'] / 1e3:g} GHz" if each["bw_mhz"] is None else _text(each["bw_mhz"])
+            lines.append(f"| {rx} | {each['output']} | {_text(each['gm_us'])} | {fall} | {_text(each['peak_db'])} |")
+    lines += [
+        "",
+        f"The magnitude from Y to ZP and ZM1 at each Rx, against its 1 kHz value, at {TYPICAL}.",
+        "",
+        f"![rx]({rx_plot.name})",
+    ]
 
     path = out / REPORT_NAME.format(variant=variant)
     path.write_text("\n".join(lines) + "\n")

@@ -567,12 +567,13 @@ def charge_matrix(point, width, fingers=1):
     return tuple(tuple(float(value) for value in row) for row in matrix)
 
 
-def complete_network(points, devices, variant, wiring, decoupling=None):
+def complete_network(points, devices, variant, wiring, decoupling=None, extracted=()):
     """Every device of the conveyor as devices and capacitances between named nodes.
 
     Only the supplies are held. The outputs are held as the ac bench holds
     them, and the OA's input gates are split from X for the loop probe. A
     pair that does not conduct at this Y is left out with its tail device.
+    EXTRACTED adds the wiring of the top cell as (node, node, F).
     """
     elements = []
     capacitors = [Capacitor("X", "0", wiring)]
@@ -603,6 +604,14 @@ def complete_network(points, devices, variant, wiring, decoupling=None):
         for node in (element.drain, element.gate, element.source, element.body):
             if node not in ("0", "X", "Y", "G", "S", OA_INPUT, *OUTPUT_NODES) and node not in nodes:
                 nodes.append(node)
+
+    # Wiring to a node that this point leaves out, such as the tail of a
+    # pair that does not conduct or the latch guard's node, goes to ground.
+    present = {"0", "X", "Y", "G", "S", *OUTPUT_NODES, *nodes}
+    for first, second, value in extracted:
+        first, second = (end if end in present else "0" for end in (first, second))
+        if first != second:
+            capacitors.append(Capacitor(first, second, value))
     return Network(tuple(nodes), tuple(elements), tuple(capacitors))
 
 
@@ -612,7 +621,7 @@ def decoupling_capacitors(choices, corner):
             for node, side in getattr(choices, "decoupling", {}).items()}
 
 
-def build_model(op, signal, sizing, variant, rx, wiring, decoupling=None):
+def build_model(op, signal, sizing, variant, rx, wiring, decoupling=None, extracted=()):
     """Loop model from the table points of one operating point."""
     devices, points, oa = sizing.devices, op["points"], op["oa"]
 
@@ -642,7 +651,8 @@ def build_model(op, signal, sizing, variant, rx, wiring, decoupling=None):
         # pair gates at X and the OA's drains at G.
         pair_drain = pair_tail = c_gx = 0.0
         drain = cap("MC1", "cdd_w")
-        solved = complete_network(points, devices, variant, wiring, decoupling)
+        solved = complete_network(points, devices, variant, wiring, decoupling, extracted)
+        wiring += sum(value for first, second, value in extracted if "X" in (first, second))
         gm3 = mn3["gm"]
 
         # MN1 and MN2 take their gate capacitance other than to the drain
@@ -694,8 +704,10 @@ def hand_figures(model, load):
 # Every corner and every Y
 # ---------------------------------------------------------------------------
 
-# Sides of a square cap_mim_m3_1 that the sizing may pick, in um.
-CAP_SIDES = tuple(round(2.0 + 0.5 * step, 1) for step in range(77))
+# Sides of a square cap_mim_m3_1 that the sizing may pick, in um. The grid
+# runs to 60 um, since the extracted wiring of the wide top cell asks for
+# more than 40 um.
+CAP_SIDES = tuple(round(2.0 + 0.5 * step, 1) for step in range(117))
 
 Y_POINTS = ("bottom", "middle", "top")
 
@@ -758,7 +770,7 @@ def loop_points(sizing, specification, conditions, choices, tables):
                 op["points"].update(_bias_points(model, op, mirrored, corner.vdd))
             signal = moccii_predict.small_signal(op, variant, rx)
             model_point = build_model(op, signal, sizing, variant, rx, choices.wiring,
-                                      decoupling_capacitors(choices, corner))
+                                      decoupling_capacitors(choices, corner), choices.extracted)
             points.append(LoopPoint(corner, label, model_point, signal["load"], signal["gm_loop"]))
     return points
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from macro_conveyor import gmid, kit
-from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict
+from macro_conveyor.blocks import moccii, moccii_loop, moccii_predict, moccii_wiring
 from macro_conveyor.blocks.moccii import DeviceSize, Placement, SizingError
 from macro_conveyor.kit import FINGER_WIDTHS, SHORTEST_LENGTH
 
@@ -90,6 +90,8 @@ class Choices:
     nulling: bool = False   # a triode resistor in series with a Miller CCOMP (wide)
     decoupling: dict = field(default_factory=dict)     # bias node to the side of its cap_mim_m3_1, um
     stage: str = "folded"   # the wide OA: "folded" cascode or two "complementary" five-transistor stages
+    wiring_file: str = ""   # extracted wiring of the top cell, beside the sizing file (wide)
+    extracted: tuple = ()   # its capacitors as (node, node, F)
 
     @property
     def features(self):
@@ -208,6 +210,18 @@ def load_choices(path, variant):
         raise SizingError(f"{where}: oa_stage = {stage!r} is not one of {', '.join(STAGES)} of the wide variant")
     choices = replace(choices, nulling=nulling, decoupling={node: float(side) for node, side in decoupling.items()},
                       stage=stage)
+
+    # Extracted wiring replaces the allowance at X, which would count X twice.
+    wiring_file = table.get("extracted_wiring", "")
+    if not isinstance(wiring_file, str):
+        raise SizingError(f"{where}: extracted_wiring = {wiring_file!r} is not a file name")
+    if wiring_file:
+        if not wide:
+            raise SizingError(f"{where}: extracted_wiring needs the wide variant, whose loop model solves every node")
+        if choices.wiring:
+            raise SizingError(f"{where}: x_wiring_ff must be 0 with extracted_wiring, or X counts its wiring twice")
+        extracted = moccii_wiring.load_wiring(Path(path).parent / wiring_file, variant, choices.features)
+        choices = replace(choices, wiring_file=wiring_file, extracted=extracted)
     check_bias_fraction(choices.bias_fraction, f"{where}: bias_fraction = {choices.bias_fraction}")
     if wide and choices.stage == "folded" and choices.fold_current <= choices.tail_current:
         raise SizingError(f"{where}: fold_current_ua must exceed the tail current, or a folded cascode "
@@ -552,6 +566,7 @@ CHOICE_NOTES = {
     "phase_margin_deg": "aimed for at every corner and Y when CCOMP is sized",
     "ccomp_placement": "miller (G to X), ground (G to VSS) or either",
     "x_wiring_ff":     "wiring allowance at X, until extraction replaces it",
+    "extracted_wiring": "extracted wiring of the top cell, in place of x_wiring_ff",
     "supply_margin_ua": "kept under the supply row at the highest VDD",
 }
 
@@ -602,6 +617,10 @@ def sizing_text(path, variant, conditions, choices, design, generator, search_li
         _line("phase_margin_deg", choices.phase_margin, CHOICE_NOTES["phase_margin_deg"]),
         _line("ccomp_placement", choices.placement, CHOICE_NOTES["ccomp_placement"]),
         _line("x_wiring_ff", round(choices.wiring * 1e15, 6), CHOICE_NOTES["x_wiring_ff"]),
+    ]
+    if choices.wiring_file:
+        lines.append(_line("extracted_wiring", choices.wiring_file, CHOICE_NOTES["extracted_wiring"]))
+    lines += [
         _line("supply_margin_ua", round(choices.supply_margin * 1e6, 6), CHOICE_NOTES["supply_margin_ua"]),
     ]
     if choices.nulling:

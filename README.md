@@ -40,7 +40,7 @@ Two commands set up and run everything on a fresh machine.
 
 | command | does |
 |---|---|
-| `make` | the main job: gm/ID tables, sizing and predictions, schematics, netlists and layouts of both variants, the own layout check, the own check of wire resistance, sign-off of both variants, and the report of predicted beside schematic and extracted figures |
+| `make` | the main job: gm/ID tables, sizing and predictions, schematics, netlists and layouts of both variants, the check of the extracted wiring, the own layout check, the own check of wire resistance, sign-off of both variants, and the report of predicted beside schematic and extracted figures |
 | `make check` | the tests; it builds the gm/ID tables first when build/gmid holds none |
 
 The commands below are parts of the main job, run alone while working.
@@ -52,15 +52,17 @@ The commands below are parts of the main job, run alone while working.
 | `make predict` | predicts the same figures for the committed sizing files without rewriting them, and prints the wide variant's budget figures of the architecture at every corner and Y |
 | `make search SETS=N` | evaluates the wide variant's prediction at its committed choices and at N sets drawn inside the bounds of its [search] table, writes every set with its figures into build/wide/search.csv, and rewrites the sizing file only with a set that keeps every row the committed choices hold and ranks above them, first by fewer open rows without a figure, then by the smallest normalised margin of the others |
 | `make candidates SETS=N` | runs the same search on each candidate of the bandwidth study in sizing/candidates, drawing the sets on the candidate's choices and bounds and ranking the candidate's own choices as set N+1, while the rows held by the committed wide sizing stay hard constraints, and writes build/wide/search-moccii-wide-CANDIDATE.csv with each set's CCOMP; no sizing file is rewritten, and a candidate that no set can keep fails the target after every candidate has run |
-| `make report` | runs the benches of each variant on its schematic with `signoff sim ... --schematic`, then writes reports/moccii-VARIANT.md, the predictions beside the schematic figures and the extracted figures of the last sign-off, with the extracted capacitance of X and G |
+| `make report` | runs the benches of each variant on its schematic with `signoff sim ... --schematic` and the ac bench at tt_1v80_27C with Rx at 50 kOhm and 200 kOhm, then writes reports/moccii-VARIANT.md, the predictions beside the schematic figures and the extracted figures of the last sign-off, with the extracted capacitance of X and G and the response over Rx |
 | `make tables-cut` | writes the slices of the built tables that the tests read into tests/cases/gmid |
 | `make venv` | makes the Python environment under build/venv, when it is missing or older than requirements.txt |
 | `make cells` | rebuilds the xschem schematics, the netlists, the layouts of both variants, the top cell moccii with its two central cells, and their extractions, from the committed sizing files, and nothing else |
 | `make check-layout` | checks dummies, common-centroid order and guard rings of both variants, in the central cells and in the top cell |
 | `make extracted` | extracts each top cell with C only through `signoff extract` and merges its parallel fingers into build/VARIANT/extracted/moccii.spice, the netlist that sign-off simulates; `make cells` runs it |
+| `make wiring` | writes sizing/moccii-wide.wiring.toml, every capacitor between two circuit nodes of the extracted wide top cell, which `make size` sizes CCOMP with; after a change of the layout, run `make wiring size cells` until CCOMP's side holds |
+| `make wiring-check` | fails where sizing/moccii-wide.wiring.toml differs from the extraction that `make cells` left, or where there is none; CI runs it |
 | `make rc-check` | extracts the paper top cell twice with `signoff extract`, with C only and with R and C, runs the dc and ac benches at tt_1v80_27C on both and fails where wire resistance moves a figure past its tolerance, other than the misses listed in signoff/rc-check.misses; it stands in for the benches on the R and C extraction (signoff/pending) |
 | `make study-mismatch` | runs the mirror mismatch study of the design review table |
-| `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending and signs off both variants |
+| `.ci/run` | installs what CI uses, runs `make check`, prints signoff/pending, builds the cells, checks the wiring and the wire resistance, and signs off both variants |
 
 The package installs the command `macro-conveyor` into the environment with
 `build/venv/bin/python -m pip install -e .`. Without installing,
@@ -99,7 +101,7 @@ for it, as the row brief:extraction:moccii of signoff/pending says.
 | path | holds |
 |---|---|
 | src/macro_conveyor/ | the package: kit, specification, ngspice runs, gm/ID tables, blocks with their sizing, predictions and search over the choices, netlist writer, layout generator and own layout check |
-| sizing/ | committed sizing files, one a variant, written by `make size` from their [choices] |
+| sizing/ | committed sizing files, one a variant, written by `make size` from their [choices], and the wide variant's extracted wiring, written by `make wiring` |
 | sizing/candidates/ | choices and search bounds of each candidate of the bandwidth study, written by hand and only predicted |
 | cells/VARIANT/ | committed netlists, written from the sizing: the central cells by the flow, moccii.spice by xschem |
 | xschem/VARIANT/ | committed xschem schematics of the MOCCII and its central cells, with their symbols, written from the sizing |

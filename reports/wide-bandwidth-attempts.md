@@ -588,3 +588,223 @@ steered tails lower the spread of f_u. Attempt 6 needs a plan change that
 first lowers the CCOMP that 45° needs, by inner OA poles at 8 times the
 crossing with an offset row that still holds, or by compensation that does
 not sit on X, with its own review.
+
+## 10 Attempt 5, drawn and signed off
+
+### 10.1 What was drawn
+
+No candidate of section 9.3 predicts 50 MHz on any output, so none is
+drawn, as architecture section 2.7 asks of a candidate that the corrected
+model predicts to miss. The wide variant keeps the OA and the compensation
+of attempt 1, the folded cascode with both pairs and a Miller CCOMP from G
+to X. No device, node or planted fault changes, so the schematic writer,
+the layout generator's list of devices and the fault list stay as they
+were.
+
+CCOMP changes. The first extraction of the top cell put 409 fF of wiring on
+X and 759 fF on G, while the sizing carried 10 fF at X alone, and the
+extracted loop kept 25.4° to 41.5° of margin against 50.5° to 62.9° on the
+schematic. The sizing now takes the wiring of the extracted top cell, every
+capacitor between two nodes of the circuit, from the wiring file that
+`make wiring` writes, in place of the 10 fF at X. The loop model solves
+those capacitors with the devices, and a node that a point leaves out, such
+as the tail of a pair that does not conduct, takes its capacitors to
+ground.
+
+With that wiring, CCOMP for 50° reached the end of the sizing's grid of
+sides at 40 um, where the model gave 49.5°, so the grid now runs to 60 um.
+Sizing, layout and extraction were repeated until the side held, at
+40.5 um, 3307 fF at tt against 1701 fF before. The larger CCOMP raised the wiring from G to X from
+75.3 fF to 144.1 fF, and the sizing on the extraction of the 40.5 um layout
+keeps 40.5 um. `make wiring-check` in CI fails where the committed wiring
+no longer matches the built layout.
+
+### 10.2 Runs
+
+The table below names the runs that the figures of this section come
+from. All ran on the change that adds this section unless the table says
+otherwise.
+
+| run | command | figures |
+|---|---|---|
+| extracted | `signoff run signoff/moccii.toml -D variant=wide`, spec check 175 s | every extracted figure |
+| schematic | `signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=wide`, run by `make report` | every schematic figure |
+| predicted with the wiring | `macro-conveyor predict moccii --variant wide`, into build/wide/predicted.csv | the predicted figures |
+| predicted without the wiring | the loop model of the same sizing with the wiring left out, evaluated for this record | the margins and crossings beside the schematic |
+| CCOMP trials | `signoff sim signoff/moccii.toml ac loop -D variant=wide` on copies of the project at the extraction of the 29 um layout, with CCOMP edited to 35 um and 41 um in both the schematic and the extracted netlist | section 10.3 |
+| response over Rx | `signoff sim signoff/moccii.toml ac --corner tt_1v80_27C --at rx=50k,200k -D variant=wide`, run by `make report` | section 10.6 |
+
+The ac bench runs at Y = VDD/2, so each predicted bandwidth below is the
+prediction at that Y. The loop bench gives the smallest margin over three
+values of Y, and so does the prediction.
+
+### 10.3 Loop margin with the extracted wiring
+
+The table below gives the loop's smallest margin at each corner with CCOMP
+of 40.5 um, predicted with the wiring beside the extracted bench, and
+predicted without it beside the schematic.
+
+| corner | predicted, with wiring | extracted | predicted, without wiring | schematic |
+|---|---|---|---|---|
+| tt_1v80_27C | 54.1° | 54.7° | 69.6° | 70.2° |
+| ss_1v62_m40C | 62.4° | 60.7° | 75.2° | 73.7° |
+| ss_1v62_125C | 57.8° | 58.4° | 70.7° | 71.4° |
+| ss_1v98_m40C | 55.4° | 57.0° | 69.7° | 71.0° |
+| ss_1v98_125C | 56.8° | 57.3° | 71.3° | 71.7° |
+| ff_1v62_m40C | 59.0° | 52.7° | 73.8° | 69.0° |
+| ff_1v62_125C | 52.9° | 51.8° | 68.8° | 68.4° |
+| ff_1v98_m40C | 50.2° | 50.3° | 67.0° | 67.2° |
+| ff_1v98_125C | 51.6° | 51.3° | 68.6° | 68.4° |
+
+The wiring costs 13° to 17° of margin at every corner. The model follows
+the bench within 1.7° at eight corners. It runs 6.3° high at ff_1v62_m40C,
+where a pair whose tail has left saturation still conducts and the
+operating point takes it as off (Design review record, finding 2.5).
+
+Before CCOMP was resized, the model with the wiring of the 29 um layout was
+set against the bench at three sides of CCOMP. The table below gives the
+worst corner of each, which is ff_1v98_m40C throughout.
+
+| CCOMP side | predicted | extracted bench |
+|---|---|---|
+| 29 um, as drawn then | 25.2° | 25.4° |
+| 35 um, a trial | 40.0° | 40.2° |
+| 41 um, a trial | 50.4° | 50.5° |
+
+A test holds the model with the committed wiring to the loop bench on the
+schematic with the same capacitors added, at tt_1v80_27C. They give 54.1°
+and 54.7°, 1.58 MHz and 1.53 MHz, and the model with the wiring taken twice
+gives 43.0°, outside the 3° that the test allows.
+
+### 10.4 Outputs per corner
+
+The table below gives the first fall of 3 dB of each output, predicted at
+Y = VDD/2 with the wiring, on the schematic and on the extracted netlist.
+ZM1 and ZM2 are equal on the schematic.
+
+| corner | ZP, predicted | ZP, schematic | ZP, extracted | ZM1, predicted | ZM1 and ZM2, schematic | ZM1, extracted | ZM2, predicted | ZM2, extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 179 MHz | none | 126.5 MHz | 61.1 MHz | none | 57.4 MHz | 56.4 MHz | 52.9 MHz |
+| ss_1v62_m40C | 32.1 MHz | none | 167.5 MHz | 20.5 MHz | none | 83.2 MHz | 20.2 MHz | 70.2 MHz |
+| ss_1v62_125C | 74.7 MHz | none | 67.1 MHz | 34.6 MHz | 124.2 MHz | 31.8 MHz | 32.4 MHz | 29.6 MHz |
+| ss_1v98_m40C | none | none | 300.2 MHz | none | none | 94.9 MHz | none | 80.9 MHz |
+| ss_1v98_125C | 77.0 MHz | none | 69.2 MHz | 36.7 MHz | 133.3 MHz | 33.8 MHz | 34.5 MHz | 31.6 MHz |
+| ff_1v62_m40C | 33.9 MHz | none | 279.9 MHz | 20.5 MHz | none | none | 20.3 MHz | none |
+| ff_1v62_125C | 83.4 MHz | none | 73.9 MHz | 37.8 MHz | 169.1 MHz | 35.5 MHz | 35.1 MHz | 33.1 MHz |
+| ff_1v98_m40C | none | none | 470.4 MHz | none | none | none | none | none |
+| ff_1v98_125C | 85.8 MHz | none | 75.9 MHz | 39.8 MHz | 198.0 MHz | 37.5 MHz | 37.2 MHz | 35.1 MHz |
+
+"None" means no fall of 3 dB up to 10 GHz. The largest peak of the three
+outputs is 33.9 dB to 34.5 dB on the extracted netlist and 30.3 dB to
+32.1 dB on the schematic. On the extracted netlist ZP holds its row at
+every corner, 67.1 MHz at worst, and ZM1 and ZM2 miss it at six corners,
+29.6 MHz at worst. Before CCOMP was resized the sign-off run gave 60.1 MHz,
+28.3 MHz and 26.7 MHz (MOCCII, wide variant: predicted beside simulated,
+section 2, at the change before this section).
+
+### 10.5 Model against the bench at the worst corner
+
+The worst corner of the bandwidth rows is ss_1v62_125C and that of the
+margin is ff_1v98_m40C, on the extracted netlist and in the prediction
+alike. The table below gives the model's error there.
+
+| figure | predicted | extracted | error of the model |
+|---|---|---|---|
+| margin, ff_1v98_m40C | 50.2° | 50.3° | -0.1° |
+| crossing f_u, ff_1v98_m40C, Y = VDD/2 | 2.07 MHz | 2.04 MHz | +1.3 % |
+| ZP fall, ss_1v62_125C | 74.7 MHz | 67.1 MHz | +11.2 % |
+| ZM1 fall, ss_1v62_125C | 34.6 MHz | 31.8 MHz | +8.9 % |
+| ZM2 fall, ss_1v62_125C | 32.4 MHz | 29.6 MHz | +9.3 % |
+
+At the two -40 °C corners at 1.62 V the model is far from the bench. It
+predicts ZP and ZM to fall at 20 MHz to 34 MHz, and the extracted outputs
+fall at 70.2 MHz to 279.9 MHz or not at all. At both 1.98 V -40 °C corners
+it predicts no fall where the extracted ZP falls at 300.2 MHz and
+470.4 MHz. These are falls after a peak of about 28 dB to 34 dB, so a small
+error in the peak's shape moves them far. The cause was not traced.
+
+The table below gives the spread of the loop's crossing over the nine
+corners and three values of Y.
+
+| netlist | predicted | simulated |
+|---|---|---|
+| extracted, with the wiring | 0.441 MHz to 2.07 MHz, spread 4.69 | 0.730 MHz to 2.04 MHz, spread 2.79 |
+| schematic, without the wiring | 0.459 MHz to 2.29 MHz, spread 4.99 | 0.761 MHz to 2.26 MHz, spread 2.97 |
+
+The predicted spread is the larger because of its low end, at
+ss_1v62_m40C with Y at the bottom of the sweep. There the model takes the
+nMOS pair as off and gives gm_a 13.7 uS, against 29.1 uS at VDD/2, while
+the bench crosses 1.66 times faster, so part of the nMOS pair still
+conducts. Either spread stays more than twice the budget of 1.3.
+
+### 10.6 Response over Rx
+
+The table below gives the extracted response at tt_1v80_27C with Rx of the
+specification and on either side (MOCCII, wide variant: predicted beside
+simulated, section 8).
+
+| Rx | ZP fall | ZM1 fall | ZM2 fall | peaking |
+|---|---|---|---|---|
+| 50 kOhm | 37.9 MHz | 8.22 MHz | 8.08 MHz | 28.1 dB |
+| 100 kOhm | 126.5 MHz | 57.4 MHz | 52.9 MHz | 34.1 dB |
+| 200 kOhm | 1000 MHz | none | none | 40.1 dB |
+
+Halving Rx brings the first fall of ZM1 and ZM2 down to 8.1 MHz to
+8.2 MHz, and doubling it leaves them without a fall up to 10 GHz. No value of Rx in this range gives 50 MHz on every output.
+
+### 10.7 Rows held
+
+Every row that held before this attempt still holds on the extracted
+netlist. The table below sets the rows nearest their limits and the rows
+that CCOMP moves beside their extracted figures before CCOMP was resized,
+from the wide report at the change before this section.
+
+| row | limit | CCOMP 29 um | CCOMP 40.5 um |
+|---|---|---|---|
+| supply_current | 160 uA or less | 153.1 uA, ff_1v98_m40C | 153.1 uA, ff_1v98_m40C |
+| phase_margin | 45° or more | 25.4°, missed | 50.3° |
+| bw_zp | 50 MHz or more | 60.1 MHz | 67.1 MHz |
+| startup | 10 us or less | 2.64 us to 3.24 us | 2.50 us to 3.25 us |
+| nonlin_zp | 0.5 % or less | 0.408 % | 0.408 % |
+| gm_zm1_mc | -10.5 uS to -9.5 uS | -9.852 uS at worst | -9.902 uS at worst |
+| gm_zm2_mc | -10.5 uS to -9.5 uS | -9.866 uS at worst | -9.867 uS at worst |
+| offset, 3 sigma | 6 mV or less | 5.14 mV | 4.08 mV |
+
+The row phase_margin now holds on the extracted netlist and leaves
+signoff/pending. The supply at its worst corner, ff_1v98_m40C, is
+153.1 uA on both netlists, against 154.0 uA predicted for the schematic at
+the prediction's worst corner, ss_1v98_m40C.
+
+CCOMP does not enter the offset and the mismatch rows, yet their extracted
+figures moved, by a different amount with each layout of this attempt.
+Their schematic figures are the same in every run, 4.11 mV and -9.843 uS,
+so the change comes from the extracted netlist. Its devices are numbered
+anew when the layout changes, and a fixed seed then most likely gives each
+device another draw. This was not traced further.
+
+### 10.8 Analysis
+
+C_out binds. The outputs copy the current into X, (1/Rx + s·C_out)·V(Y),
+and C_out now holds the 3307 fF of CCOMP, 62 % of the 5311 fF that the
+model gives at worst. The extracted wiring raised the CCOMP that 50° needs
+by 94 %. The 29 um layout put 759 fF of wiring on G and 409 fF on X, 75 fF
+of it between the two, and coupled G to the OA's fold node FN2 by 136 fF.
+Resizing CCOMP for the extracted margin raised the worst output bandwidths
+by 11 % to 12 %, but it cannot move C_out under the 60 fF budget.
+
+Attempt 6 of architecture section 2.7 is needed. As section 9.5 found, the
+two changes that it lists do not reach the Miller CCOMP on X. Its plan
+change must first lower the CCOMP that 45° needs, by inner OA poles at 8
+times the crossing with the offset row still held, or by compensation that
+does not sit on X. It must also count the wiring of the layout among its
+budgets, since the wiring alone costs 13° to 17° of margin at this CCOMP.
+
+### 10.9 What was not run
+
+No candidate of section 9.3 was drawn. The ac bench runs at Y = VDD/2
+alone, so the falls that the model predicts at the top of the sweep at
+125 °C, 4.7 MHz on ZM1 at ss_1v62_125C, were not measured. The wire
+resistance is not simulated in sign-off (signoff/pending, row
+brief:extraction:moccii). The paper variant's CCOMP was not resized with
+its wiring, since its loop model lumps the OA and holds no node for the
+wiring, and its rows stand out of reach by their own record.
