@@ -327,6 +327,16 @@ def wired_bench_at_typical(header, tmp_path_factory):
     return loop.run_bench(folder, header, netlist, 1.8, lines.append), lines, top + array
 
 
+def test_wiring_to_a_node_the_model_leaves_out_goes_to_ground():
+    if not (TABLES / gmid.SUMMARY_NAME).is_file():
+        pytest.fail("the loop model reads the full gm/ID tables; 'make check' builds them first")
+    _, _, points = typical_wide_points([("K", "G", 1e-15), ("G", "X", 2e-15)])
+    capacitors = points[0].model.network.capacitors
+    assert "K" not in points[0].model.network.nodes
+    assert Capacitor("0", "G", 1e-15) in capacitors and Capacitor("G", "X", 2e-15) in capacitors
+    assert points[0].model.c_out == pytest.approx(typical_wide_points()[2][0].model.c_out + 2e-15)
+
+
 def test_model_with_wiring_matches_the_loop_bench_with_it(wired_bench_at_typical):
     figures, lines, capacitors = wired_bench_at_typical
     assert len(capacitors) > 100

@@ -145,7 +145,7 @@ def test_extracted_wiring_of_the_paper_variant_fails(tmp_path):
 def test_missing_wiring_file_fails(tmp_path):
     path = sizing_copy(tmp_path)
     (tmp_path / moccii_wiring.WIRING_NAME.format(variant="wide")).unlink()
-    with pytest.raises(SizingError, match="does not exist"):
+    with pytest.raises(SizingError, match="wiring file does not exist"):
         moccii_size.load_choices(path, "wide")
 
 

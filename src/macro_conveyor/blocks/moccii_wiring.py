@@ -118,6 +118,8 @@ def write_wiring(path, variant, pairs, netlist, generator):
 
 def load_wiring(path, variant, features=()):
     """Capacitors of a wiring file as (node, node, F); a missing or garbled entry fails."""
+    if not Path(path).is_file():
+        raise SizingError(f"{path}: wiring file does not exist")
     data = moccii.read_toml(path)
     if data.get("block", {}).get("variant") != variant:
         raise SizingError(f"{path}: [block] variant is not {variant}")

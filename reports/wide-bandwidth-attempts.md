@@ -614,9 +614,9 @@ ground.
 With that wiring, CCOMP for 50° reached the end of the sizing's grid of
 sides at 40 um, where the model gave 49.5°, so the grid now runs to 60 um.
 Sizing, layout and extraction were repeated until the side held, at
-40.5 um, 3307 fF at tt against 1701 fF before. The larger CCOMP raised the wiring from G to X from
-75.3 fF to 144.1 fF, and the sizing on the extraction of the 40.5 um layout
-keeps 40.5 um. `make wiring-check` in CI fails where the committed wiring
+40.5 um, 3307 fF at tt against 1701 fF before. The larger CCOMP raised the
+wiring from G to X from 75.3 fF to 144.1 fF, and the sizing on the
+extraction of the 40.5 um layout keeps 40.5 um. `make wiring-check` in CI fails where the committed wiring
 no longer matches the built layout.
 
 ### 10.2 Runs
@@ -631,7 +631,8 @@ otherwise.
 | schematic | `signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=wide`, run by `make report` | every schematic figure |
 | predicted with the wiring | `macro-conveyor predict moccii --variant wide`, into build/wide/predicted.csv | the predicted figures |
 | predicted without the wiring | the loop model of the same sizing with the wiring left out, evaluated for this record | the margins and crossings beside the schematic |
-| CCOMP trials | `signoff sim signoff/moccii.toml ac loop -D variant=wide` on copies of the project at the extraction of the 29 um layout, with CCOMP edited to 35 um and 41 um in both the schematic and the extracted netlist | section 10.3 |
+| CCOMP trials | `signoff sim signoff/moccii.toml ac loop -D variant=wide` on a copy of the project at the extraction of the 29 um layout, with CCOMP edited to 35 um and then to 41 um in both the schematic and the extracted netlist | section 10.3 |
+| CCOMP trials, predicted | the loop model of the sizing with the wiring of the 29 um layout, at the same sides, evaluated for this record | section 10.3 |
 | response over Rx | `signoff sim signoff/moccii.toml ac --corner tt_1v80_27C --at rx=50k,200k -D variant=wide`, run by `make report` | section 10.6 |
 
 The ac bench runs at Y = VDD/2, so each predicted bandwidth below is the
