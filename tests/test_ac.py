@@ -190,6 +190,16 @@ def test_garbled_data_fails(tmp_path, monkeypatch, capsys):
     assert "not a number" in output.err and output.out == ""
 
 
+def test_output_without_current_fails_the_bench_beside_one_that_never_falls(tmp_path, monkeypatch, capsys):
+    columns = vectors(single_pole(80e6), zm1=rising())
+    columns["gm_zp"][0] = 0.0
+    write(tmp_path, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ac.main([]) == 1
+    output = capsys.readouterr()
+    assert "ZP carries no current" in output.err and "note:" not in output.err and output.out == ""
+
+
 # ---------------------------------------------------------------------------
 # Noise bench
 # ---------------------------------------------------------------------------

@@ -84,6 +84,15 @@ def test_written_file_reads_back_in_farads(tmp_path):
     assert [value for _, _, value in capacitors] == pytest.approx([value * 1e-15 for value in HAND.values()])
 
 
+def test_pair_under_the_last_decimal_is_left_out_and_the_file_still_reads(tmp_path):
+    path = written(tmp_path, {**HAND, ("D2", "G"): 0.00004, ("D3", "G"): 0.00006})
+    capacitors = moccii_wiring.load_wiring(path, "wide")
+    assert [(first, second) for first, second, _ in capacitors] == [*HAND, ("D3", "G")]
+    fresh = {**HAND, ("D2", "G"): 0.00004, ("D3", "G"): 0.00006}
+    committed = {(first, second): value * 1e15 for first, second, value in capacitors}
+    assert moccii_wiring.differences(committed, fresh) == []
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('["D1",', '["Q9",', "Q9 is no node"),
     ('["D1",', '["G",', "joins G to itself"),

@@ -72,12 +72,16 @@ def first_fall(frequency, magnitude, name):
     return float(frequency[before] * math.exp(fraction * step))
 
 
+def never_falls(frequency, name):
+    return (f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
+            f"up to {np.asarray(frequency, dtype=float)[-1] / 1e6:g} MHz")
+
+
 def bandwidth(frequency, magnitude, name):
     """The first fall of 3 dB below the 1 kHz value; a response that never falls fails."""
     found = first_fall(frequency, magnitude, name)
     if found is None:
-        raise PostError(f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
-                        f"up to {np.asarray(frequency, dtype=float)[-1] / 1e6:g} MHz")
+        raise PostError(never_falls(frequency, name))
     return found
 
 
@@ -88,15 +92,20 @@ def peaking(frequency, magnitude, name):
 
 
 def ac_figures(frequency, vectors):
-    """Figures of the ac bench, and a message for each output without a bandwidth."""
+    """Figures of the ac bench, and a message for each output that never falls.
+
+    A garbled response raises, so that only a measured absence of a fall is
+    left to the messages.
+    """
     _check_sweep(frequency)
     figures = {}
     failures = []
     for name, vector in OUTPUTS:
-        try:
-            figures[f"bw_{name}_mhz"] = bandwidth(frequency, vectors[vector], name) / 1e6
-        except PostError as error:
-            failures.append(str(error))
+        found = first_fall(frequency, vectors[vector], name)
+        if found is None:
+            failures.append(never_falls(frequency, name))
+        else:
+            figures[f"bw_{name}_mhz"] = found / 1e6
 
     # The spread needs every bandwidth.
     if not failures:

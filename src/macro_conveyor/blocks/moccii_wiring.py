@@ -61,7 +61,8 @@ def extracted_pairs(netlist, variant, features=()):
 
 # The file keeps four decimals of a femtofarad, so a fresh extraction of the
 # same layout lies within this of it.
-SAME_FF = 0.001
+DECIMALS = 4
+SAME_FF  = 0.001
 
 
 def differences(committed, fresh, tolerance=SAME_FF):
@@ -100,8 +101,11 @@ def wiring_text(path, variant, pairs, netlist, generator):
         "[wiring]",
         "capacitors = [",
     ]
+    # A pair under half the last decimal would read back as 0 fF, which the
+    # loader refuses, so it is left out; the check allows far more than it.
     for (first, second), value in pairs.items():
-        lines.append(f"    [{_quoted(first):<9} {_quoted(second):<9} {value:10.4f}],")
+        if round(value, DECIMALS) > 0:
+            lines.append(f"    [{_quoted(first):<9} {_quoted(second):<9} {value:10.{DECIMALS}f}],")
     lines.append("]")
     return "\n".join(lines) + "\n"
 
