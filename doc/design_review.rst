@@ -341,8 +341,8 @@ listed below by their number in that record.
      - status
    * - 4.1
      - The smallest input pairs that the offset allows put 61 fF to 81 fF
-       on X, and gm_a·gm1 spreads by 2.36, so one CCOMP at G gives 24 MHz at
-       ss_1v62_125C.
+       on X, and gm_a·gm1 spreads by 2.36, so one CCOMP at G gives a first
+       fall of 24 MHz at ss_1v62_125C.
      - high
      - C_loop and C_out from the tables, both placements predicted over the
        whole spread.
@@ -706,11 +706,12 @@ and signed off. The figures name the run that made them.
      - The post leaves out the bandwidth of an output that never falls,
        names it in a note and exits 0, so that sign-off fails that row
        alone.
-     - tests/test_ac.py: an output that never falls leaves its bandwidth
-       and the spread unprinted and keeps the others, and a garbled sweep
-       still fails the bench. In the wide sign-off run of this change
-       bw_zp holds at all nine corners while bw_zm1 and bw_zm2 have no
-       figure at ff_1v62_m40C and ff_1v98_m40C.
+     - tests/test_ac.py: an output that never leaves its 3 dB band leaves
+       its bandwidth and the spread unprinted and keeps the others, and a
+       garbled sweep still fails the bench. In the wide sign-off run of
+       that change bw_zp, read then as the first fall, held at all nine
+       corners while bw_zm1 and bw_zm2 had no figure at ff_1v62_m40C and
+       ff_1v98_m40C.
      - covered now
    * - 8.10
      - The response over Rx sets Rx by a parameter that both the ac deck
@@ -723,3 +724,27 @@ and signed off. The figures name the run that made them.
      - tests/test_report.py: a factor just inside and just past √2 on
        either side, and a run at twice 1/Rx, which fails.
      - covered now
+
+9 Findings of the passband reading
+==================================
+
+The finding below changed how the bench reads the bandwidth rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 24 12
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 9.1
+     - The ac post read bandwidth as the first 3 dB fall, so wide outputs
+       up 34 dB from 0.35 MHz held bw_zp.
+     - high
+     - The post reads the passband's end.
+     - tests/test_ac.py, rises of 3.01 and 2.99 dB. Wide sign-off,
+       0.348 MHz.
+     - covered, rows open

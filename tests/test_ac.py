@@ -23,7 +23,7 @@ BANDWIDTH_TOLERANCE = 5e-3
 PEAK_TOLERANCE      = 0.02
 
 # The -3 dB point of a single pole, as a fraction of the pole.
-SINGLE_POLE_DROP = math.sqrt(10 ** (ac.DROP_DB / 10) - 1)
+SINGLE_POLE_DROP = math.sqrt(10 ** (ac.BAND_DB / 10) - 1)
 
 BOLTZMANN = 1.380649e-23
 
@@ -37,9 +37,24 @@ def second_order(natural, quality):
     return np.abs(1 / (1 + s / quality + s * s))
 
 
-def rising():
-    """A zero at 100 MHz and no pole, so the response never falls."""
-    return np.abs(1 + 1j * FREQUENCY / 100e6)
+def flat():
+    """A response that never leaves its band."""
+    return np.ones(len(FREQUENCY))
+
+
+def rising(zero=100e6):
+    """A zero and no pole, so the response rises out of its band and never falls."""
+    return np.abs(1 + 1j * FREQUENCY / zero)
+
+
+def rise_then_fall(rise_db):
+    """Flat to 1 MHz, up by RISE_DB at 10 MHz, down to -10 dB at 100 MHz.
+
+    Straight in dB over log frequency between knots on the sweep's points.
+    """
+    knots_hz = [1e3, 1e6, 10e6, 100e6, 10e9]
+    knots_db = [0.0, 0.0, rise_db, -10.0, -60.0]
+    return 10 ** (np.interp(np.log10(FREQUENCY), np.log10(knots_hz), knots_db) / 20)
 
 
 def vectors(zp, zm1=None, zm2=None):
@@ -73,7 +88,7 @@ def test_second_order_with_q_of_one_gives_its_peak_and_band_by_hand():
     natural, quality = 40e6, 1.0
     peak = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
     middle = 2 - 1 / quality ** 2
-    x = (middle + math.sqrt(middle ** 2 - 4 * (1 - 10 ** (ac.DROP_DB / 10)))) / 2
+    x = (middle + math.sqrt(middle ** 2 - 4 * (1 - 10 ** (ac.BAND_DB / 10)))) / 2
     response = second_order(natural, quality)
     assert peak == pytest.approx(1.2494, abs=1e-4)
     assert ac.peaking(FREQUENCY, response, "zp") == pytest.approx(peak, abs=PEAK_TOLERANCE)
@@ -134,12 +149,49 @@ def test_peaking_is_the_largest_of_the_outputs(peaked):
     assert figures["peak_db"] == pytest.approx(peak, abs=PEAK_TOLERANCE)
 
 
-def test_response_that_never_falls_fails_by_name():
-    with pytest.raises(PostError, match="ZM1 never falls 3 dB"):
-        ac.bandwidth(FREQUENCY, rising(), "zm1")
-    figures, failures = ac.ac_figures(FREQUENCY, vectors(single_pole(80e6), zm1=rising()))
+def test_response_that_never_leaves_its_band_fails_by_name():
+    with pytest.raises(PostError, match="ZM1 never leaves 3 dB"):
+        ac.bandwidth(FREQUENCY, flat(), "zm1")
+    figures, failures = ac.ac_figures(FREQUENCY, vectors(single_pole(80e6), zm1=flat()))
     assert len(failures) == 1 and "ZM1" in failures[0]
     assert "bw_zm1_mhz" not in figures and "bw_spread_pct" not in figures
+
+
+# ---------------------------------------------------------------------------
+# Passband against first fall
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise_db, ends_at_rise", [(3.01, True), (2.99, False)], ids=["just_past", "just_under"])
+def test_rise_just_past_3_db_ends_the_passband_and_just_under_does_not(rise_db, ends_at_rise):
+    # The rise reaches 3 dB at 10^(6 + 3/rise_db) Hz, and the fall from
+    # rise_db at 10 MHz to -10 dB at 100 MHz reaches -3 dB at
+    # 10^(7 + (rise_db + 3)/(rise_db + 10)) Hz, both exact on these knots.
+    response = rise_then_fall(rise_db)
+    at_rise = 10 ** (6 + 3 / rise_db)
+    at_fall = 10 ** (7 + (rise_db + 3) / (rise_db + 10))
+    expected = at_rise if ends_at_rise else at_fall
+    assert ac.bandwidth(FREQUENCY, response, "zp") == pytest.approx(expected, rel=1e-9)
+    assert ac.first_fall(FREQUENCY, response, "zp") == pytest.approx(at_fall, rel=1e-9)
+
+
+def test_zero_ends_the_passband_where_the_response_is_3_db_up():
+    # |1 + jf/f0| reaches 3 dB at f0·sqrt(10^0.3 - 1), close to f0.
+    zero = 1e6
+    expected = zero * SINGLE_POLE_DROP
+    assert ac.bandwidth(FREQUENCY, rising(zero), "zp") == pytest.approx(expected, rel=BANDWIDTH_TOLERANCE)
+    assert ac.first_fall(FREQUENCY, rising(zero), "zp") is None
+
+
+def test_bench_prints_the_first_fall_beside_the_passband():
+    columns = vectors(rise_then_fall(6.0), zm1=single_pole(80e6), zm2=rising(1e6))
+    figures, failures = ac.ac_figures(FREQUENCY, columns)
+    assert not failures
+    assert figures["bw_zp_mhz"] == pytest.approx(10 ** (6 + 3 / 6.0) / 1e6, rel=1e-9)
+    assert figures["fall_zp_mhz"] == pytest.approx(10 ** (7 + 9 / 16) / 1e6, rel=1e-9)
+    assert figures["fall_zm1_mhz"] == pytest.approx(figures["bw_zm1_mhz"], rel=1e-12)
+    assert "fall_zm2_mhz" not in figures
+    bands = [figures["bw_zp_mhz"], figures["bw_zm1_mhz"], figures["bw_zm2_mhz"]]
+    assert figures["bw_spread_pct"] == pytest.approx((max(bands) - min(bands)) / min(bands) * 100, rel=1e-12)
 
 
 @pytest.mark.parametrize("frequency, message", [
@@ -161,16 +213,17 @@ def test_command_prints_every_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ac.main([]) == 0
     printed = spice.parse_values(capsys.readouterr().out)
-    assert sorted(printed) == ["bw_spread_pct", "bw_zm1_mhz", "bw_zm2_mhz", "bw_zp_mhz", "peak_db"]
+    assert sorted(printed) == ["bw_spread_pct", "bw_zm1_mhz", "bw_zm2_mhz", "bw_zp_mhz",
+                               "fall_zm1_mhz", "fall_zm2_mhz", "fall_zp_mhz", "peak_db"]
     assert printed["bw_zp_mhz"] == pytest.approx(80 * SINGLE_POLE_DROP, rel=BANDWIDTH_TOLERANCE)
 
 
-def test_command_names_the_output_that_never_falls_and_keeps_the_others(tmp_path, monkeypatch, capsys):
-    write(tmp_path, vectors(single_pole(80e6), zm1=rising()))
+def test_command_names_the_output_that_never_leaves_its_band_and_keeps_the_others(tmp_path, monkeypatch, capsys):
+    write(tmp_path, vectors(single_pole(80e6), zm1=flat()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ac.main([]) == 0
     output = capsys.readouterr()
-    assert "ZM1 never falls 3 dB" in output.err
+    assert "ZM1 never leaves 3 dB" in output.err
     assert "bw_zm1_mhz" not in output.out and "bw_spread_pct" not in output.out
     assert "bw_zp_mhz = " in output.out and "bw_zm2_mhz = " in output.out
 
@@ -190,8 +243,9 @@ def test_garbled_data_fails(tmp_path, monkeypatch, capsys):
     assert "not a number" in output.err and output.out == ""
 
 
-def test_output_without_current_fails_the_bench_beside_one_that_never_falls(tmp_path, monkeypatch, capsys):
-    columns = vectors(single_pole(80e6), zm1=rising())
+def test_output_without_current_fails_the_bench_beside_one_that_never_leaves_its_band(tmp_path, monkeypatch,
+                                                                                      capsys):
+    columns = vectors(single_pole(80e6), zm1=flat())
     columns["gm_zp"][0] = 0.0
     write(tmp_path, columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -398,7 +398,7 @@ def test_model_agrees_with_the_ac_bench_at_tt(ac_at_typical):
     model = model_outputs_at_typical(freqs)
     for (name, _), measured, predicted in zip(ac.OUTPUTS, bench, model):
         assert level_gaps(freqs, measured, predicted) <= AGREE_DB, name
-        simulated, found = ac.first_fall(freqs, measured, name), ac.first_fall(freqs, np.abs(predicted), name)
+        simulated, found = ac.passband(freqs, measured, name), ac.passband(freqs, np.abs(predicted), name)
         if simulated is None or found is None:
             assert simulated is None and found is None, (name, simulated, found)
         else:

@@ -78,7 +78,7 @@ def test_miller_capacitor_of_100_ff_peaks_more_than_3_db():
     assert figures["peak"] > 3
 
 
-@pytest.mark.parametrize("ratio, expected", [(1.0, 1.8), (1 / 2.4, 0.73)], ids=["unity_at_p2", "unity_at_p2_over_2.4"])
+@pytest.mark.parametrize("ratio, expected", [(1.0, 0.70), (1 / 2.4, 0.73)], ids=["unity_at_p2", "unity_at_p2_over_2.4"])
 def test_ground_placement_bandwidth_against_the_second_pole(ratio, expected):
     model = architecture_model()
     load = 1 / model.g_x
@@ -97,26 +97,30 @@ def single_pole(corner):
     return freqs, 1 / (1 + 1j * freqs / corner)
 
 
-@pytest.mark.parametrize("corner, holds", [(50.5e6, True), (49.5e6, False)], ids=["just_over", "just_under"])
-def test_bandwidth_just_past_and_just_under_50_mhz(corner, holds):
-    freqs, response = single_pole(corner)
+@pytest.mark.parametrize("end, holds", [(50.5e6, True), (49.5e6, False)], ids=["just_over", "just_under"])
+def test_bandwidth_just_past_and_just_under_50_mhz(end, holds):
+    # A single pole lies 3 dB down at sqrt(10^0.3 - 1) times its frequency.
+    freqs, response = single_pole(end / math.sqrt(10 ** 0.3 - 1))
     found, peaking = moccii_loop.bandwidth(freqs, response)
-    assert found == pytest.approx(corner, rel=0.002)
+    assert found == pytest.approx(end, rel=0.002)
     assert peaking == pytest.approx(0.0, abs=1e-6)
     assert Limit(50, None).holds(found / 1e6) is holds
 
 
-def test_bandwidth_is_taken_after_the_peak():
+def test_rise_of_3_db_ends_the_passband_before_the_fall():
+    # A zero at 2 MHz under a pole pair at 200 MHz: the response reaches
+    # 3 dB over its 1 kHz value at 2 MHz·sqrt(10^0.3 - 1) and falls far later.
     freqs = moccii_loop.frequencies()
-    second_order = 1 / (1 - (freqs / 20e6) ** 2 + 1j * freqs / 20e6 / 5)
-    found, peaking = moccii_loop.bandwidth(freqs, second_order)
-    assert peaking > 10
-    assert found > 20e6
+    s = 1j * freqs
+    response = (1 + s / 2e6) / (1 + s / 200e6) ** 2
+    found, peaking = moccii_loop.bandwidth(freqs, response)
+    assert found == pytest.approx(2e6 * math.sqrt(10 ** 0.3 - 1), rel=0.002)
+    assert peaking > 30
 
 
-def test_response_that_never_falls_3_db_fails_by_name():
+def test_response_that_never_leaves_its_band_fails_by_name():
     freqs = moccii_loop.frequencies()
-    with pytest.raises(PredictError, match="the ZP transconductance never falls 3 dB"):
+    with pytest.raises(PredictError, match="the ZP transconductance never leaves 3 dB"):
         moccii_loop.bandwidth(freqs, np.ones(len(freqs)), "the ZP transconductance")
 
 
@@ -292,7 +296,7 @@ def test_model_against_an_ac_run_of_linear_elements(wide_model, tmp_path, placem
     assert found["pm"] == pytest.approx(phase, abs=2)
     assert found["ugf"] == pytest.approx(unity, rel=0.05)
 
-    # A response that never falls 3 dB, as CCOMP on X makes it, is NaN in the model.
+    # A response that never leaves its 3 dB band is NaN in the model.
     freqs, zp, zm = simulate_closed(model, tmp_path / "closed")
     for key, response in (("bw_zp", zp), ("bw_zm1", zm)):
         try:

@@ -86,7 +86,7 @@ PEAK = Limit(None, 3)
 
 
 def without_bandwidth(index, peak):
-    """A set whose output never falls 3 dB at either corner, peaking by PEAK."""
+    """A set whose output never leaves its 3 dB band at either corner, peaking by PEAK."""
     found = figures(155, math.nan) + [Figure("peak_db", corner, peak, PEAK) for corner in CORNERS]
     return Result(index, {}, figures=found)
 

@@ -352,12 +352,14 @@ def test_response_over_rx_by_hand(tmp_path):
     responses = report.rx_responses(project(tmp_path), "wide")
     assert list(responses) == ["50k", "100k", "200k"]
 
-    # A single pole at p falls 3 dB at p times the root of 10^0.3 - 1.
+    # A single pole at p falls 3 dB at p times the root of 10^0.3 - 1, and
+    # the rise as the fourth root of 1 + (f/100 MHz)² reaches 3 dB at
+    # 100 MHz times the root of 10^0.6 - 1.
     fifty = responses["50k"][1]["outputs"]
     assert fifty[0]["gm_us"] == pytest.approx(20.0)
     assert fifty[0]["bw_mhz"] == pytest.approx(40.0 * math.sqrt(10 ** 0.3 - 1), rel=0.005)
     assert fifty[0]["peak_db"] == 0
-    assert fifty[1]["bw_mhz"] is None
+    assert fifty[1]["bw_mhz"] == pytest.approx(100.0 * math.sqrt(10 ** 0.6 - 1), rel=0.005)
     assert fifty[1]["peak_db"] == pytest.approx(20.0, abs=0.01)
     assert responses["200k"][1]["outputs"][2]["gm_us"] == pytest.approx(5.0)
     assert responses["200k"][1]["outputs"][2]["bw_mhz"] == pytest.approx(79.82, rel=0.005)
@@ -367,7 +369,7 @@ def test_report_gives_the_response_over_rx(tmp_path):
     text = report.write("wide", project(tmp_path, layout=True), tmp_path / "reports").read_text()
     section = text.split("## 8 Response over Rx")[1]
     assert "`signoff sim signoff/moccii.toml ac --corner tt_1v80_27C --at rx=50k,200k -D variant=wide`" in section
-    assert "| 50k | ZM1 | 20 | none up to 10 GHz | 20 |" in section
+    assert "| 50k | ZM1 | 20 | 172.5 | 20 |" in section
     assert "| 200k | ZP | 5 | 79.79 | 0 |" in section
     assert section.index("| 50k |") < section.index("| 100k |") < section.index("| 200k |")
     assert (tmp_path / "reports" / "moccii-wide-rx.svg").read_text().lstrip().startswith("<?xml")

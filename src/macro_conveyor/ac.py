@@ -16,9 +16,9 @@ AC_FILE    = "ac.txt"
 AC_VECTORS = ("gm_zp", "gm_zm1", "gm_zm2")
 OUTPUTS    = (("zp", "gm_zp"), ("zm1", "gm_zm1"), ("zm2", "gm_zm2"))
 
-# The reference point of every response and the fall that ends its band.
+# The reference point of every response and the band around it.
 REFERENCE_HZ = 1e3
-DROP_DB      = 3.0
+BAND_DB      = 3.0
 
 
 # ---------------------------------------------------------------------------
@@ -51,37 +51,56 @@ def _levels(frequency, magnitude, name):
         return frequency, 20 * np.log10(magnitude / magnitude[0])
 
 
-def first_fall(frequency, magnitude, name):
-    """Lowest frequency at which the response has fallen 3 dB below its 1 kHz value, None if it never does.
+def _crossing(frequency, level, after, edge):
+    """Frequency at which the level reaches EDGE between point AFTER and the one before it.
 
-    The level is held to the 1 kHz value, never to a peak, so a peaked
-    response ends its band where it first falls 3 dB under the low-frequency
-    value. A rise above the band, from capacitive feedthrough, comes later
-    and does not move the edge.
+    Straight in dB over log frequency between the two points.
     """
-    frequency, level = _levels(frequency, magnitude, name)
-    below = np.nonzero(level <= -DROP_DB)[0]
-    if not below.size:
-        return None
-    after = int(below[0])
     before = after - 1
-
-    # The crossing, straight in dB over log frequency between the two points
-    fraction = (level[before] + DROP_DB) / (level[before] - level[after])
+    fraction = (edge - level[before]) / (level[after] - level[before])
     step = math.log(frequency[after] / frequency[before])
     return float(frequency[before] * math.exp(fraction * step))
 
 
-def never_falls(frequency, name):
-    return (f"{name.upper()} never falls {DROP_DB:g} dB below its {REFERENCE_HZ:g} Hz value "
+def passband(frequency, magnitude, name):
+    """End of the 3 dB passband, None when the response never leaves it.
+
+    The end is the lowest frequency at which the response leaves the band
+    from 3 dB under to 3 dB over its 1 kHz value, whichever edge it meets
+    first, as the bandwidth rows of the specification read it.
+    """
+    frequency, level = _levels(frequency, magnitude, name)
+    outside = np.nonzero(np.abs(level) >= BAND_DB)[0]
+    if not outside.size:
+        return None
+    after = int(outside[0])
+    edge = BAND_DB if level[after] > 0 else -BAND_DB
+    return _crossing(frequency, level, after, edge)
+
+
+def first_fall(frequency, magnitude, name):
+    """Lowest frequency at which the response lies 3 dB under its 1 kHz value, None if it never does.
+
+    A rise before the fall does not end it, so this is not the passband. It
+    is printed beside the passband and gates nothing.
+    """
+    frequency, level = _levels(frequency, magnitude, name)
+    below = np.nonzero(level <= -BAND_DB)[0]
+    if not below.size:
+        return None
+    return _crossing(frequency, level, int(below[0]), -BAND_DB)
+
+
+def never_leaves(frequency, name):
+    return (f"{name.upper()} never leaves {BAND_DB:g} dB of its {REFERENCE_HZ:g} Hz value "
             f"up to {np.asarray(frequency, dtype=float)[-1] / 1e6:g} MHz")
 
 
 def bandwidth(frequency, magnitude, name):
-    """The first fall of 3 dB below the 1 kHz value; a response that never falls fails."""
-    found = first_fall(frequency, magnitude, name)
+    """The end of the 3 dB passband; a response that never leaves the band fails."""
+    found = passband(frequency, magnitude, name)
     if found is None:
-        raise PostError(never_falls(frequency, name))
+        raise PostError(never_leaves(frequency, name))
     return found
 
 
@@ -92,22 +111,26 @@ def peaking(frequency, magnitude, name):
 
 
 def ac_figures(frequency, vectors):
-    """Figures of the ac bench, and a message for each output that never falls.
+    """Figures of the ac bench, and a message for each output that never leaves its band.
 
-    A garbled response raises, so that only a measured absence of a fall is
-    left to the messages.
+    A garbled response raises, so that only a measured absence of an end is
+    left to the messages. The first fall of each output is printed as
+    fall_*_mhz where it exists, and gates nothing.
     """
     _check_sweep(frequency)
     figures = {}
     failures = []
     for name, vector in OUTPUTS:
-        found = first_fall(frequency, vectors[vector], name)
+        found = passband(frequency, vectors[vector], name)
         if found is None:
-            failures.append(never_falls(frequency, name))
+            failures.append(never_leaves(frequency, name))
         else:
             figures[f"bw_{name}_mhz"] = found / 1e6
+        fall = first_fall(frequency, vectors[vector], name)
+        if fall is not None:
+            figures[f"fall_{name}_mhz"] = fall / 1e6
 
-    # The spread needs every bandwidth.
+    # The spread needs every passband.
     if not failures:
         bandwidths = [figures[f"bw_{name}_mhz"] for name, _ in OUTPUTS]
         figures["bw_spread_pct"] = (max(bandwidths) - min(bandwidths)) / min(bandwidths) * 100
@@ -132,9 +155,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # An output that never falls is a measured miss, not a failed run: its
-    # bandwidth is left unprinted, so that sign-off fails that row alone and
-    # keeps the bandwidths of the other outputs.
+    # An output that never leaves its band is a measured miss, not a failed
+    # run: its bandwidth is left unprinted, so that sign-off fails that row
+    # alone and keeps the bandwidths of the other outputs.
     for failure in failures:
         print(f"note: {failure}, so its bandwidth is not printed", file=sys.stderr)
     return print_figures(figures)

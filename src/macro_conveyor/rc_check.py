@@ -146,7 +146,7 @@ def figures(netlist, benches, folder):
                 found.update(post.dc_figures(sweep, vectors))
             else:
                 frequency, vectors = spice.read_columns(run / ac.AC_FILE, ac.AC_VECTORS)
-                # An output that never falls 3 dB has no bandwidth on either netlist.
+                # An output that never leaves its band has no bandwidth on either netlist.
                 values, _ = ac.ac_figures(frequency, vectors)
                 found.update({name: math.nan for name in BANDWIDTHS})
                 found.update(values)

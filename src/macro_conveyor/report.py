@@ -294,7 +294,7 @@ def ohms(text):
 
 
 def rx_response(folder, rx):
-    """Transconductance at 1 kHz, first fall and peaking of each output with Rx of RX.
+    """Transconductance at 1 kHz, end of the 3 dB passband and peaking of each output with Rx of RX.
 
     The 1 kHz transconductance must lie within RX_FACTOR of 1/Rx, since a run
     whose Rx did not take would look like a plausible response. The factor
@@ -310,7 +310,7 @@ def rx_response(folder, rx):
                 raise ReportError(f"{folder}: {output} carries {magnitude[0] * 1e6:.4g} uS at 1 kHz, "
                                   f"not 1/Rx = {1e6 / ohms(rx):.4g} uS, so the run is not at Rx = {rx}")
             response["outputs"].append({"output": output, "gm_us": magnitude[0] * 1e6,
-                                        "bw_mhz": _megahertz(ac.first_fall(frequency, magnitude, output)),
+                                        "bw_mhz": _megahertz(ac.passband(frequency, magnitude, output)),
                                         "peak_db": ac.peaking(frequency, magnitude, output)})
     except PostError as error:
         raise ReportError(f"{folder}: {error}") from error
@@ -623,15 +623,16 @@ def write(variant, root, out):
         f"read. It is no row and gates nothing. The response at {RX_NOMINAL} is that of the sign-off run, and the "
         f"others are those of the last `{RX_COMMAND.format(variant=variant)}`, read from "
         f"build/signoff/{RX_RUN.format(variant=variant)}/spec/ac, both on the {run_netlist}. Each output is given "
-        "with its transconductance at 1 kHz, its first fall of 3 dB under that value and its largest rise above it.",
+        "with its transconductance at 1 kHz, the end of its 3 dB passband about that value and its largest rise "
+        "above it.",
         "",
-        "| Rx | output | at 1 kHz, uS | first fall of 3 dB, MHz | peaking, dB |",
+        "| Rx | output | at 1 kHz, uS | end of the 3 dB passband, MHz | peaking, dB |",
         "|---|---|---|---|---|",
     ]
     for rx, (_, response) in responses.items():
         for each in response["outputs"]:
-            fall = f"none up to {response['end_mhz'] / 1e3:g} GHz" if each["bw_mhz"] is None else _text(each["bw_mhz"])
-            lines.append(f"| {rx} | {each['output']} | {_text(each['gm_us'])} | {fall} | {_text(each['peak_db'])} |")
+            end = f"none up to {response['end_mhz'] / 1e3:g} GHz" if each["bw_mhz"] is None else _text(each["bw_mhz"])
+            lines.append(f"| {rx} | {each['output']} | {_text(each['gm_us'])} | {end} | {_text(each['peak_db'])} |")
     lines += [
         "",
         f"The magnitude from Y to ZP and ZM1 at each Rx, against its 1 kHz value, at {TYPICAL}.",

@@ -8,9 +8,10 @@ from dataclasses import dataclass, replace
 import numpy as np
 import scipy.linalg
 
-from macro_conveyor import kit, loop as probe
+from macro_conveyor import ac, kit, loop as probe
 from macro_conveyor.blocks import moccii, moccii_predict
 from macro_conveyor.blocks.moccii_predict import NO_LIMIT, Figure, Limit, PredictError
+from macro_conveyor.post import PostError
 
 TWO_PI = 2 * math.pi
 
@@ -474,27 +475,20 @@ def margin(freqs, gain):
 
 
 def bandwidth(freqs, response, name="response"):
-    """The first frequency at which |response| falls 3 dB under its 1 kHz value.
+    """End of the 3 dB passband of a response, and its peaking in dB over the 1 kHz value.
 
-    This is the first fall that the bandwidth rows read (architecture,
-    section 2.6), so a peak before it does not move it. Returns the
-    bandwidth and the peaking in dB above the 1 kHz value over the range.
+    The passband is read as the ac bench reads it (architecture, section 3),
+    so a rise of 3 dB before any fall ends it.
     """
-    magnitude = np.abs(response)
-    reference = float(np.interp(math.log10(START_HZ), np.log10(freqs), magnitude))
-    if not reference > 0:
-        raise PredictError(f"{name} has no magnitude at 1 kHz")
-    peak_index = int(np.argmax(magnitude))
-    peaking = 20 * math.log10(magnitude[peak_index] / reference)
-    threshold = reference / math.sqrt(2)
-    after = np.nonzero(magnitude < threshold)[0]
-    if not after.size:
-        raise PredictError(f"{name} never falls 3 dB below its 1 kHz value inside "
+    try:
+        end = ac.passband(freqs, np.abs(response), name)
+        peaking = ac.peaking(freqs, np.abs(response), name)
+    except PostError as error:
+        raise PredictError(str(error)) from error
+    if end is None:
+        raise PredictError(f"{name} never leaves {ac.BAND_DB:g} dB of its 1 kHz value inside "
                            f"{freqs[0]:.3g} Hz to {freqs[-1]:.3g} Hz")
-    index = int(after[0])
-    fraction = (magnitude[index - 1] - threshold) / (magnitude[index - 1] - magnitude[index])
-    corner = math.exp(math.log(freqs[index - 1]) + fraction * (math.log(freqs[index]) - math.log(freqs[index - 1])))
-    return corner, max(peaking, 0.0)
+    return end, peaking
 
 
 def response_figures(model, freqs=None):

@@ -480,8 +480,9 @@ def _columns(figures):
 def figureless(figures):
     """Each row that lacks a figure somewhere: its worst figure among the others and the count without.
 
-    A bandwidth whose output never falls 3 dB has no figure at that corner,
-    and the row's worst is then NaN, which hides the corners that do fall.
+    A bandwidth whose output never leaves its 3 dB band has no figure at
+    that corner, and the row's worst is then NaN, which hides the corners
+    that do leave it.
     """
     found = {}
     for figure in figures:

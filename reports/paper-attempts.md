@@ -8,6 +8,11 @@ miss rows. This record keeps each attempt on those misses, with its choices,
 its predicted figures and the analysis, until three attempts show a row out
 of reach or a row is met.
 
+Sections 2 to 5 read each bandwidth row as the first fall of 3 dB under the
+output's 1 kHz value, the ac bench's reading at the time, so their bandwidth
+figures are first falls. Section 6 gives the passbands that the
+specification reads.
+
 ## 2 Attempt 1: the first sizing from the tables
 
 ### 2.1 Choices
@@ -526,3 +531,21 @@ measured. The shortest bench was not run at the crossings of the ranges.
 The predictions named above as predicted only were not simulated.
 The report "MOCCII, paper variant: predicted beside simulated" shows
 attempt 1, the sizing left in place.
+
+## 6 Passband reading
+
+The specification reads each bandwidth row as the end of the 3 dB passband,
+the lowest frequency at which the output leaves the band from 3 dB under to
+3 dB over its 1 kHz value. The table below gives the sizing left in place
+under that reading, from `signoff run signoff/moccii.toml -D variant=paper`
+on the extracted netlist, with the first fall beside each passband.
+
+| output | passband at worst | passband at best | first fall at worst |
+|---|---|---|---|
+| ZP | 0.792 MHz at ss_1v62_m40C | 5.08 MHz at ff_1v98_m40C | 3.28 MHz at ss_1v62_m40C |
+| ZM1 | 0.775 MHz at ss_1v62_m40C | 2.93 MHz at ff_1v98_125C | 3.30 MHz at ss_1v62_m40C |
+| ZM2 | 0.775 MHz at ss_1v62_m40C | 2.93 MHz at ff_1v98_125C | 3.30 MHz at ss_1v62_m40C |
+
+Every output rises 3 dB above its 1 kHz value before it falls, at every
+corner, and peaks by 26.6 dB to 28.9 dB. The three rows stay out of reach
+of the paper circuit by the analysis of section 5.2.

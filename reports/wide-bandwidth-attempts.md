@@ -13,6 +13,13 @@ Every attempt starts from the sizing of commit 7595a90. An attempt changes
 only the [choices] named in its section. `make size` then sizes every device
 and CCOMP from the gm/ID tables, and `make cells` rebuilds the netlists.
 
+Sections 3 to 10 read each bandwidth row as the first fall of 3 dB under
+the output's 1 kHz value, which was the ac bench's reading at the time, so
+every bandwidth figure there is a first fall. The specification reads the
+rows as the end of the 3 dB passband. Section 11 gives the drawn design under
+that reading, and sections 12 to 15 record three attempts on the passband,
+whose edits are made by hand on copies of the project.
+
 ## 2 Runs
 
 The figures below come from four sign-off runs of
@@ -809,3 +816,331 @@ resistance is not simulated in sign-off (signoff/pending, row
 brief:extraction:moccii). The paper variant's CCOMP was not resized with
 its wiring, since its loop model lumps the OA and holds no node for the
 wiring, and its rows stand out of reach by their own record.
+
+## 11 The drawn design under the passband reading
+
+### 11.1 Reading
+
+The specification reads each bandwidth row as the end of the 3 dB
+passband. The end is the lowest frequency at which the output leaves the
+band from 3 dB under to 3 dB over its 1 kHz value, so an output that rises
+3 dB before it falls ends its passband at the rise. The ac post reads the
+rows that way from this change on. It prints the first fall of 3 dB under
+the 1 kHz value beside each passband as fall_zp_mhz, fall_zm1_mhz and
+fall_zm2_mhz, figures that no row reads.
+
+### 11.2 Runs
+
+The table below names the runs that the figures of this section come from.
+
+| run | command | figures |
+|---|---|---|
+| extracted | `signoff run signoff/moccii.toml -D variant=wide` on the change that adds this section, spec check 148 s | passbands and first falls on the extracted netlist |
+| schematic | `signoff sim signoff/moccii.toml dc offset startup ac zout noise loop --schematic -D variant=wide`, run by `make report` | passbands on the schematic |
+| predicted | `macro-conveyor predict moccii --variant wide` | passbands of the loop model |
+
+### 11.3 Outputs per corner
+
+The table below gives each output's passband on the extracted netlist, its
+first fall beside it, and the passband of ZP on the schematic. "None" means
+no fall of 3 dB up to 10 GHz.
+
+| corner | ZP passband | ZM1 passband | ZM2 passband | ZP first fall | ZM1 first fall | ZM2 first fall | ZP passband, schematic |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 0.389 MHz | 0.395 MHz | 0.395 MHz | 126.5 MHz | 57.4 MHz | 52.8 MHz | 0.453 MHz |
+| ss_1v62_m40C | 0.348 MHz | 0.347 MHz | 0.348 MHz | 167.5 MHz | 83.2 MHz | 70.2 MHz | 0.403 MHz |
+| ss_1v62_125C | 0.354 MHz | 0.359 MHz | 0.359 MHz | 67.1 MHz | 31.8 MHz | 29.6 MHz | 0.416 MHz |
+| ss_1v98_m40C | 0.357 MHz | 0.360 MHz | 0.360 MHz | 300.2 MHz | 94.9 MHz | 80.9 MHz | 0.406 MHz |
+| ss_1v98_125C | 0.356 MHz | 0.360 MHz | 0.360 MHz | 69.2 MHz | 33.8 MHz | 31.6 MHz | 0.417 MHz |
+| ff_1v62_m40C | 0.419 MHz | 0.419 MHz | 0.420 MHz | 279.9 MHz | none | none | 0.494 MHz |
+| ff_1v62_125C | 0.423 MHz | 0.431 MHz | 0.431 MHz | 73.9 MHz | 35.5 MHz | 33.1 MHz | 0.510 MHz |
+| ff_1v98_m40C | 0.430 MHz | 0.437 MHz | 0.438 MHz | 470.4 MHz | none | none | 0.503 MHz |
+| ff_1v98_125C | 0.425 MHz | 0.433 MHz | 0.434 MHz | 75.9 MHz | 37.5 MHz | 35.1 MHz | 0.511 MHz |
+
+Every passband ends where its output rises 3 dB, and the outputs peak by
+33.9 dB to 34.5 dB on the extracted netlist. The spread of the three
+passbands is 0.15 % to 2.02 %, so the stretch row bw_spread holds. The loop
+model predicts each passband at Y = VDD/2 within 5.7 % of the extracted
+bench (MOCCII, wide variant: predicted beside simulated, section 2).
+
+### 11.4 Analysis
+
+CCOMP of 3307 fF from X to G holds G nearly still, so it loads X as a
+capacitor to ground, and C_out is 3.7 pF to 5.3 pF in the model. The
+outputs copy the current into X, (1/Rx + s·C_out)·V(Y), and leave the band
+near 1/(2π·Rx·C_out), 0.30 MHz to 0.44 MHz, however late they fall. The
+rows are missed by a factor of 116 to 144.
+
+## 12 Attempt 6: CCOMP from G to VSS
+
+### 12.1 What was tried
+
+Architecture section 2.7 moves CCOMP from G to VSS and draws X at the floor
+of the input pairs. The attempt was first predicted by the loop model in two
+sets and then run on the schematic with hand edits of the committed netlist.
+
+| set | what changes | where |
+|---|---|---|
+| model A | the committed choices with ccomp_placement "ground" | the ground/ figures of `macro-conveyor predict moccii --variant wide`, with the extracted wiring |
+| model B | ccomp_placement "ground", bias_fraction 0.0625, tail_current_ua 3, fold_current_ua 3.5, gm/ID 18 on pair_p, 20 on pair_n and 15 on oa_sink at L = 0.5 um, oa_source at L = 1 um, x_wiring_ff 10 in place of the extracted wiring | `macro-conveyor size moccii --variant wide` on a copy of the project |
+| schematic | the devices of the table of 12.2 edited in cells/wide/moccii.spice | `signoff sim signoff/moccii.toml dc offset startup ac loop --schematic -D variant=wide` on a copy of the project |
+
+### 12.2 Schematic set
+
+The table below gives the edits of the schematic set. Every other device
+keeps its committed size.
+
+| device | committed | attempt 6 |
+|---|---|---|
+| MOA1, MOA2 | 280/0.3, 56 fingers | 60/0.3, 12 fingers |
+| MOA6, MOA7 | 60/0.5, 12 fingers | 12/0.5, 6 fingers |
+| MC1 | 400/2, 80 fingers | 40/0.5, 8 fingers |
+| MPB2 | 24/0.5, 48 fingers | 24/0.5, 12 fingers |
+| CCOMP | 40.5 um from X to G | 90 um from G to VSS, about 16 pF |
+
+An ngspice run at tt_1v80_27C with the gates of MN1 and MN2 held at the
+level that puts X at 0.9 V, and an AC current into X, gives 91.3 fF at X at
+10 MHz, so p_X lies at 17.4 MHz. Narrowing one group at a time, the pairs
+to 1 um and MPB2 to 2 um, gives the shares of the pMOS pair (31.9 fF), the
+nMOS pair (19.7 fF) and MPB2 (11.2 fF). At tt_1v80_27C the loop margin rises with CCOMP as the table
+below gives.
+
+| CCOMP side | margin | crossing | ZP passband |
+|---|---|---|---|
+| 10 um | -16.8° | 18.0 MHz | 6.22 MHz |
+| 20 um | -5.6° | 14.9 MHz | 5.52 MHz |
+| 30 um | 6.6° | 11.9 MHz | 4.81 MHz |
+| 50 um | 22.4° | 5.84 MHz | 3.78 MHz |
+| 70 um | 33.3° | 4.09 MHz | 3.21 MHz |
+| 90 um | 42.4° | 3.03 MHz | 3.16 MHz |
+
+### 12.3 Figures
+
+The table below gives the 90 um set at every corner on the schematic.
+
+| corner | ZP passband | ZM1 and ZM2 passband | margin |
+|---|---|---|---|
+| tt_1v80_27C | 3.16 MHz | 6.54 MHz | 42.4° |
+| ss_1v62_m40C | 2.96 MHz | 5.97 MHz | 44.6° |
+| ss_1v62_125C | 4.52 MHz | 4.15 MHz | 50.7° |
+| ss_1v98_m40C | 3.28 MHz | 3.55 MHz | 40.8° |
+| ss_1v98_125C | 4.75 MHz | 4.35 MHz | 48.3° |
+| ff_1v62_m40C | 2.83 MHz | 2.96 MHz | 38.8° |
+| ff_1v62_125C | 5.35 MHz | 4.85 MHz | 44.5° |
+| ff_1v98_m40C | 3.41 MHz | 3.74 MHz | 34.8° |
+| ff_1v98_125C | 5.67 MHz | 5.12 MHz | 42.2° |
+
+The set loses rows that hold today. The margin is under 45° at 7 corners.
+MC1 at 40/0.5 holds MN1's drain too loosely, so gm_zp reads 13.6 uS to
+17.7 uS, gm_zm1 and gm_zm2 -11.8 uS to -13.8 uS, nonlin_zp 3.8 % to 9.9 %
+and nonlin_zm1 and nonlin_zm2 2.1 % to 6.3 %, and every mismatch sample
+misses its _mc row. The offset reads 6.11 mV at 3 sigma. The supply, the
+gain and the start-up rows hold, the start-up at 4.5 us to 8.1 us.
+
+The two model sets agree. Model A, the committed circuit with CCOMP at G,
+predicts -36.2° at tt and -40.2° at worst with CCOMP at the grid's end of
+60 um, and passbands of 0.69 MHz at worst and 1.39 MHz at tt. Model B, with
+the pairs at 1.5 uA a device and gm/ID of 18 and 20, and the OA at 10.4 uA
+sped up toward the plan's pole budget, predicts 4.6° at tt and 1.5° at worst
+at the same 60 um, 1.14 MHz at worst, and 11.8 mV of offset at tt against
+6 mV.
+
+### 12.4 Analysis
+
+With CCOMP at G the loop crosses near gm_a·(gm1/2)·Rx/(2π·C_G), and
+(gm1/2)·Rx is about 27, so each microsiemens of gm_a asks for 0.43 pF at G
+for a crossing of 10 MHz. The committed OA of about 30 uS then needs about
+13 pF, and the grid ends at 7.2 pF. At the floor of the pairs p_X reaches
+17.4 MHz, but the cascode at X that the gm and linearity rows need is
+400/2, and the OA's loads that the offset row allows keep the OA's own
+poles at 0.85 to 4.1 times the crossing (oa_pole_ratio of models A and
+B). Attempt 6 keeps neither the margin nor the held rows.
+
+## 13 Attempt 7: Miller capacitor kept, the OA's transconductance on the output zero
+
+### 13.1 What was tried
+
+The Miller capacitor that the requirements name for the conveyor stays
+from G to X. With CCOMP from G to X the loop closes near gm_a/(2π·CCOMP),
+and the outputs carry (1/Rx + s·C_out)·V(Y) with C_out about CCOMP plus the
+rest of X. The two cancel where gm_a·Rx·C_out/CCOMP is 1, so the attempt
+lowers the currents of the OA's tails and folds to a quarter and CCOMP
+with it. The pairs and the
+OA's loads keep their areas, so the offset keeps its share of each.
+
+The table below gives the edits of the committed netlist.
+
+| device | committed | attempt 7 |
+|---|---|---|
+| MOA5, the pMOS tail | 2/1, 4 fingers | 0.5/1, 1 finger |
+| MOA8, the nMOS tail | 8/0.5, 4 fingers | 2/0.5, 1 finger |
+| MOA9, MOA10, the fold sources | 14/4, 14 fingers | 7/8, 7 fingers |
+| CCOMP, G to X | 40.5 um | 20 um on the schematic, 20 um to 34 um on the extracted netlist |
+
+The figures come from the runs below, each on a copy of the project.
+
+| run | command | figures |
+|---|---|---|
+| schematic | `signoff sim signoff/moccii.toml dc offset startup ac loop --schematic -D variant=wide` with the edits in cells/wide/moccii.spice | 13.2 |
+| extracted trials | `signoff sim signoff/moccii.toml ac loop -D variant=wide` with the same edits in both cells/wide/moccii.spice and the committed layout's extracted netlist, build/wide/extracted/moccii.spice | 13.3 |
+| search | `macro-conveyor size moccii --variant wide --search 48`, seed 1, from the committed choices at ccomp_placement "miller", phase_margin_deg 60, tail_current_ua 0.375, fold_current_ua 0.5, gm/ID 24.3 on pair_p, 26.8 on pair_n and 25.5 on oa_sink, oa_source at L = 8 um, inside tail currents of 0.25 uA to 0.6 uA, fold currents of 0.4 uA to 0.9 uA, margins of 45° to 70°, gm/ID of 23 to 25 on pair_p, 26 to 27 on pair_n and 24.5 to 26 on oa_sink at L = 1 um or 2 um | 13.3 |
+
+### 13.2 Schematic
+
+The table below gives the schematic at every corner with CCOMP of 20 um.
+
+| corner | ZP passband | ZM1 and ZM2 passband | margin |
+|---|---|---|---|
+| tt_1v80_27C | 1.27 MHz | 1.37 MHz | 59.8° |
+| ss_1v62_m40C | 1.14 MHz | 1.21 MHz | 61.7° |
+| ss_1v62_125C | 1.49 MHz | 1.69 MHz | 64.0° |
+| ss_1v98_m40C | 1.21 MHz | 1.29 MHz | 61.4° |
+| ss_1v98_125C | 1.51 MHz | 1.71 MHz | 66.0° |
+| ff_1v62_m40C | 1.23 MHz | 1.31 MHz | 51.6° |
+| ff_1v62_125C | 1.29 MHz | 1.41 MHz | 56.4° |
+| ff_1v98_m40C | 1.30 MHz | 1.40 MHz | 51.7° |
+| ff_1v98_125C | 1.32 MHz | 1.44 MHz | 58.1° |
+
+Every row that holds today holds on this schematic. The offset is 3.97 mV at
+3 sigma, the supply 145.9 uA to 148.3 uA, start-up 1.8 us to 5.0 us,
+nonlin_zp 0.41 % at worst, and every mismatch sample holds its _mc row.
+
+Over temperature the cancellation holds only near one end. With CCOMP of
+40.5 um and the same OA, the worst output reaches 9.1 MHz to 11.2 MHz at
+the 125 °C corners and 8.0 MHz at tt_1v80_27C, while ff_1v62_m40C and
+ff_1v98_m40C rise 3 dB at 0.87 MHz to 1.11 MHz. The loop's crossing, which
+follows the OA's transconductance that the outputs carry above it, falls
+by 1.37 to 1.47 from -40 °C to 125 °C at one process and supply and spreads
+by 2.19 over the nine corners (loop bench, CCOMP of 20 um), while 1/Rx and
+the zero 1/(2π·Rx·C_out) do not move.
+
+### 13.3 Extracted wiring
+
+The table below gives the extracted trials at their worst corner. The
+committed layout puts 409 fF of wiring on X and 759 fF on G.
+
+| CCOMP side | margin | worst passband |
+|---|---|---|
+| 20 um | 18.3° at ff_1v62_m40C | 0.574 MHz, ZP at ss_1v62_m40C |
+| 28 um | 38.4° at ff_1v62_m40C | 0.478 MHz, ZP at ss_1v62_m40C |
+| 34 um | 49.6° at ff_1v62_m40C | 0.454 MHz, ZM1 at ff_1v62_m40C |
+
+The search's 47 sets with a figure predict passbands of 0.069 MHz to
+0.50 MHz with the extracted wiring, the best at 46.5° with CCOMP of
+1027 fF. The wiring on G and between G and X raises the CCOMP that 45°
+needs from 20 um on the schematic to 34 um, and the passband that remains
+lies 1.3 times above the drawn design's.
+
+## 14 Attempt 8: the OA's output divided, its mirror filtered, VB held and the cascodes shortened
+
+### 14.1 What was tried
+
+Attempt 8 asks how wide the passband can get with the Miller capacitor kept,
+whatever it costs the other rows. It was run on the schematic alone, with
+the edits of the table below, and the loop model does not hold its devices.
+Three of the elements are ideal, which a signed-off block may not keep.
+
+| element | committed | attempt 8 | purpose |
+|---|---|---|---|
+| MOA14 | 7/0.5, 14 fingers | 2/0.5, 4 fingers | a quarter of FN2's current reaches G |
+| MOA16, new | none | nfet 6/0.5, 12 fingers, FN2 to VDD, gate VCN | takes the other three quarters |
+| MOA15, new | none | pfet 3/0.5, 6 fingers, FP2 to VSS, gate VCP | takes three quarters of FP2's current beside MOA12 |
+| MOA4's gate | MIRROR | node MG, an ideal 100 MOhm from MIRROR and an ideal 2 pF to VSS | the mirror acts below about 800 Hz alone, so its pole leaves the loop |
+| VB | bias node | an ideal 20 pF to VSS | holds the gates of MN3 and MN4 still |
+| MC1 to MC4 | 400/2, 80 fingers | 40/0.5, 8 fingers | less capacitance at X and at the cascodes' sources |
+| CCOMP, G to X | 40.5 um | 10 um | |
+
+The run is `signoff sim signoff/moccii.toml dc offset startup ac loop
+--schematic -D variant=wide` on a copy of the project.
+
+### 14.2 Figures
+
+The table below gives the set at every corner.
+
+| corner | ZP passband | ZM1 and ZM2 passband | margin |
+|---|---|---|---|
+| tt_1v80_27C | 1454 MHz | 1223 MHz | 76.6° |
+| ss_1v62_m40C | 569 MHz | 1379 MHz | 80.3° |
+| ss_1v62_125C | 2938 MHz | 30.5 MHz | 79.1° |
+| ss_1v98_m40C | 331 MHz | 698 MHz | 78.2° |
+| ss_1v98_125C | 2607 MHz | 36.8 MHz | 79.0° |
+| ff_1v62_m40C | 882 MHz | 1198 MHz | 76.4° |
+| ff_1v62_125C | 3787 MHz | 21.4 MHz | 75.7° |
+| ff_1v98_m40C | 555 MHz | 716 MHz | 73.3° |
+| ff_1v98_125C | 3388 MHz | 25.9 MHz | 75.5° |
+
+ZP holds its row at every corner, and ZM1 and ZM2 miss it at the four
+125 °C corners, 21.4 MHz at worst. The set loses nearly every other row.
+gain_yx reads 0.9942 at ss_1v62_m40C, gm_zp 10.56 uS to 11.33 uS at every
+corner, gm_zm1 and gm_zm2 -10.51 uS at ff_1v62_125C, nonlin_zp 1.9 % to
+4.8 %, nonlin_zm1 and nonlin_zm2 1.1 % to 2.7 %, the offset 16.1 mV at 3
+sigma, and V(X) settles within 5 mV of V(Y) at no corner. With MC1 and MC2
+at their committed 400/2, MC3 and MC4 at 40/0.5, VB on a cap_mim_m3_1 of
+70 um and MOA14 at 2 of 14 fingers, the changes give 2.26 MHz at worst,
+at ss_1v98_125C.
+
+### 14.3 Analysis
+
+The passband of attempt 8 comes mostly from the cascodes. MC1 at 40/0.5
+removes most of X's capacitance, but its gm·r_o cannot hold MN1's g_ds of
+about 18 uS at the drain voltage that the headroom leaves, so the gm and
+linearity rows fail, as in attempt 6. With MC1 kept, the same OA changes
+give 2.26 MHz. With all four cascodes at 400/2, the divided output, the
+filtered mirror and the capacitor on VB alone give gain_yx of 0.9943 at one
+corner and a systematic offset of up to -4.3 mV, so the OA's DC balance
+suffers as well. The cause of the offset of 16.1 mV at 3 sigma was not
+traced.
+
+## 15 Conclusion
+
+### 15.1 Rows over the three attempts
+
+The table below sets the three attempts on the passband beside the drawn
+design. Each figure is the worst of the nine corners.
+
+| figure | drawn, extracted | attempt 6, schematic | attempt 7, schematic | attempt 7, extracted trial at 34 um | attempt 8, schematic |
+|---|---|---|---|---|---|
+| ZP passband | 0.348 MHz | 2.83 MHz | 1.14 MHz | 0.455 MHz | 331 MHz |
+| ZM1 and ZM2 passband | 0.347 MHz | 2.96 MHz | 1.21 MHz | 0.454 MHz | 21.4 MHz |
+| margin | 50.3° | 34.8° | 51.6° | 49.6° | 73.3° |
+| held rows lost | none | margin, gm, linearity, offset, _mc | none | not run | gain, gm, linearity, offset, start-up, _mc |
+
+### 15.2 Why 50 MHz is out of reach
+
+Three facts of the circuit bind, each measured above.
+
+1. The cascode at X must be about 400/2 for the gm and linearity rows,
+   since MN1 runs about 65 mV above its V_DS,sat and its g_ds is about
+   18 uS. A
+   cascode of 40/0.5 moves gm_zp to 13.6 uS or more (attempt 6) and to
+   10.56 uS or more with its neighbours changed too (attempt 8).
+2. The offset row keeps the OA's loads large and slow, so CCOMP at G
+   cannot reach a margin of 45° inside the grid (attempt 6, models A and B).
+3. With the Miller capacitor, a flat passband needs the OA's
+   transconductance on 1/Rx, and the loop's crossing that follows it falls
+   by 1.37 to 1.47 from -40 °C to 125 °C while the zero at the output
+   stands still (attempt 7).
+   The extracted wiring of the committed layout then asks for CCOMP of
+   34 um, and the passband falls back to 0.45 MHz.
+
+The three rows therefore stand in signoff/pending as unmet. The drawn
+design ends its passband at 0.347 MHz at ss_1v62_m40C after extraction.
+The widest passband of an attempt that keeps every held row is 1.14 MHz at
+ss_1v62_m40C, attempt 7 on the schematic.
+
+### 15.3 Design left in place
+
+The drawn design stays that of attempt 5. Attempt 7, the one attempt that
+keeps every held row, was not drawn. On the committed layout's extracted
+wiring it moves the worst passband from 0.35 MHz to 0.45 MHz, still 110
+times short of the row, and it slows start-up at ss_1v62_m40C from 2.3 us
+to 5.0 us on the schematic.
+
+### 15.4 What was not run
+
+Attempts 6 and 8 were not run on an extracted netlist, and attempt 8 was not
+predicted, since the loop model holds neither its divided output nor its
+filtered mirror. No attempt was laid out. The ac bench runs at Y = VDD/2
+alone. Attempt 7's extracted trials edit device sizes in an extraction of
+the committed layout, so their wiring is that layout's and not one drawn for
+the edits.
