@@ -902,8 +902,8 @@ An ngspice run at tt_1v80_27C with the gates of MN1 and MN2 held at the
 level that puts X at 0.9 V, and an AC current into X, gives 91.3 fF at X at
 10 MHz, so p_X lies at 17.4 MHz. Narrowing one group at a time, the pairs
 to 1 um and MPB2 to 2 um, gives the shares of the pMOS pair (31.9 fF), the
-nMOS pair (19.7 fF) and MPB2 (11.2 fF). At tt_1v80_27C the loop margin rises with CCOMP as the table
-below gives.
+nMOS pair (19.7 fF) and MPB2 (11.2 fF). At tt_1v80_27C the loop margin
+rises with CCOMP as the table below gives.
 
 | CCOMP side | margin | crossing | ZP passband |
 |---|---|---|---|
@@ -937,13 +937,13 @@ and nonlin_zm1 and nonlin_zm2 2.1 % to 6.3 %, and every mismatch sample
 misses its _mc row. The offset reads 6.11 mV at 3 sigma. The supply, the
 gain and the start-up rows hold, the start-up at 4.5 us to 8.1 us.
 
-The two model sets agree. Model A, the committed circuit with CCOMP at G,
-predicts -36.2° at tt and -40.2° at worst with CCOMP at the grid's end of
-60 um, and passbands of 0.69 MHz at worst and 1.39 MHz at tt. Model B, with
-the pairs at 1.5 uA a device and gm/ID of 18 and 20, and the OA at 10.4 uA
-sped up toward the plan's pole budget, predicts 4.6° at tt and 1.5° at worst
-at the same 60 um, 1.14 MHz at worst, and 11.8 mV of offset at tt against
-6 mV.
+The two model sets lose the margin too. Model A, the committed circuit
+with CCOMP at G, predicts -36.2° at tt and -40.2° at worst with CCOMP at the
+grid's end of 60 um, and passbands of 0.69 MHz at worst and 1.39 MHz at tt.
+Model B, with the pairs at 1.5 uA a device and gm/ID of 18 and 20, and the
+OA at 10.4 uA sped up toward the plan's pole budget, predicts 4.6° at tt and
+1.5° at worst at the same 60 um, 1.14 MHz at worst, and 11.8 mV of offset at
+tt against 6 mV.
 
 ### 12.4 Analysis
 
@@ -965,8 +965,8 @@ from G to X. With CCOMP from G to X the loop closes near gm_a/(2π·CCOMP),
 and the outputs carry (1/Rx + s·C_out)·V(Y) with C_out about CCOMP plus the
 rest of X. The two cancel where gm_a·Rx·C_out/CCOMP is 1, so the attempt
 lowers the currents of the OA's tails and folds to a quarter and CCOMP
-with it. The pairs and the
-OA's loads keep their areas, so the offset keeps its share of each.
+with it. The pairs and the OA's loads keep their areas, so the offset keeps
+its share of each.
 
 The table below gives the edits of the committed netlist.
 
@@ -1001,8 +1001,8 @@ The table below gives the schematic at every corner with CCOMP of 20 um.
 | ff_1v98_m40C | 1.30 MHz | 1.40 MHz | 51.7° |
 | ff_1v98_125C | 1.32 MHz | 1.44 MHz | 58.1° |
 
-Every row that holds today holds on this schematic. The offset is 3.97 mV at
-3 sigma, the supply 145.9 uA to 148.3 uA, start-up 1.8 us to 5.0 us,
+Every binding and mismatch row that holds today holds on this schematic.
+The offset is 3.97 mV at 3 sigma, the supply 145.9 uA to 148.3 uA, start-up 1.8 us to 5.0 us,
 nonlin_zp 0.41 % at worst, and every mismatch sample holds its _mc row.
 
 Over temperature the cancellation holds only near one end. With CCOMP of
@@ -1017,7 +1017,9 @@ the zero 1/(2π·Rx·C_out) do not move.
 ### 13.3 Extracted wiring
 
 The table below gives the extracted trials at their worst corner. The
-committed layout puts 409 fF of wiring on X and 759 fF on G.
+committed layout's extraction holds 480.2 fF on X and 841.5 fF on G, 144.1 fF
+of it between the two (MOCCII, wide variant: predicted beside simulated,
+section 7).
 
 | CCOMP side | margin | worst passband |
 |---|---|---|
@@ -1111,17 +1113,15 @@ Three facts of the circuit bind, each measured above.
 
 1. The cascode at X must be about 400/2 for the gm and linearity rows,
    since MN1 runs about 65 mV above its V_DS,sat and its g_ds is about
-   18 uS. A
-   cascode of 40/0.5 moves gm_zp to 13.6 uS or more (attempt 6) and to
-   10.56 uS or more with its neighbours changed too (attempt 8).
+   18 uS. A cascode of 40/0.5 moves gm_zp to 13.6 uS or more (attempt 6)
+   and to 10.56 uS or more with its neighbours changed too (attempt 8).
 2. The offset row keeps the OA's loads large and slow, so CCOMP at G
    cannot reach a margin of 45° inside the grid (attempt 6, models A and B).
 3. With the Miller capacitor, a flat passband needs the OA's
    transconductance on 1/Rx, and the loop's crossing that follows it falls
    by 1.37 to 1.47 from -40 °C to 125 °C while the zero at the output
-   stands still (attempt 7).
-   The extracted wiring of the committed layout then asks for CCOMP of
-   34 um, and the passband falls back to 0.45 MHz.
+   stands still (attempt 7). The extracted wiring of the committed layout
+   then asks for CCOMP of 34 um, and the passband falls back to 0.45 MHz.
 
 The three rows therefore stand in signoff/pending as unmet. The drawn
 design ends its passband at 0.347 MHz at ss_1v62_m40C after extraction.
