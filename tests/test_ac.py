@@ -194,6 +194,17 @@ def test_bench_prints_the_first_fall_beside_the_passband():
     assert figures["bw_spread_pct"] == pytest.approx((max(bands) - min(bands)) / min(bands) * 100, rel=1e-12)
 
 
+@pytest.mark.parametrize("value", [np.nan, np.inf], ids=["nan", "infinite"])
+def test_response_with_a_value_that_is_not_finite_fails(value):
+    # Past its edge the passband would read a NaN as inside the band.
+    response = single_pole(80e6)
+    response[70] = value
+    with pytest.raises(PostError, match="ZM2 holds a value that is not a finite number"):
+        ac.passband(FREQUENCY, response, "zm2")
+    with pytest.raises(PostError, match="ZM2 holds a value that is not a finite number"):
+        ac.ac_figures(FREQUENCY, vectors(single_pole(80e6), zm2=response))
+
+
 @pytest.mark.parametrize("frequency, message", [
     (FREQUENCY[1:], "not at 1000 Hz"),
     (FREQUENCY[::-1], "not a rising sweep"),

@@ -46,7 +46,9 @@ def project(tmp_path, variant="wide", layout=False):
     return tmp_path
 
 
-# Poles in MHz of ZP, ZM1 and ZM2 in the run over Rx; None rises and never falls.
+# Poles in MHz of ZP, ZM1 and ZM2 in the run over Rx; None rises and never
+# falls, and FLAT never leaves its band.
+FLAT = "flat"
 RX_POLES = {"50k": (40.0, None, None), "200k": (80.0, 80.0, 80.0)}
 RX_SWEEP = np.logspace(3, 10, 141)
 
@@ -60,7 +62,9 @@ def rx_run(root, variant, poles=RX_POLES, scale=1.0):
         columns = []
         for pole in outputs:
             low = scale / report.ohms(rx)
-            if pole is None:
+            if pole == FLAT:
+                columns.append(low * np.ones(len(RX_SWEEP)))
+            elif pole is None:
                 columns.append(low * (1 + (RX_SWEEP / 1e8) ** 2) ** 0.25)
             else:
                 columns.append(low / np.sqrt(1 + (RX_SWEEP / (pole * 1e6)) ** 2))
@@ -373,6 +377,14 @@ def test_report_gives_the_response_over_rx(tmp_path):
     assert "| 200k | ZP | 5 | 79.79 | 0 |" in section
     assert section.index("| 50k |") < section.index("| 100k |") < section.index("| 200k |")
     assert (tmp_path / "reports" / "moccii-wide-rx.svg").read_text().lstrip().startswith("<?xml")
+
+
+def test_output_that_never_leaves_its_band_reads_none_in_the_report(tmp_path):
+    root = project(tmp_path, layout=True)
+    rx_run(root, "wide", {"50k": (40.0, FLAT, None)})
+    assert report.rx_responses(root, "wide")["50k"][1]["outputs"][1]["bw_mhz"] is None
+    section = report.write("wide", root, tmp_path / "reports").read_text().split("## 8 Response over Rx")[1]
+    assert "| 50k | ZM1 | 20 | none up to 10 GHz | 0 |" in section
 
 
 @pytest.mark.parametrize("scale, holds", [(1.41, True), (1.42, False), (0.71, True), (0.70, False), (2.0, False)],

@@ -43,6 +43,8 @@ def _levels(frequency, magnitude, name):
     magnitude = np.abs(np.asarray(magnitude, dtype=float))
     if len(magnitude) != len(frequency):
         raise PostError(f"{name.upper()} has {len(magnitude)} points on a sweep of {len(frequency)}")
+    if not np.isfinite(magnitude).all():
+        raise PostError(f"{name.upper()} holds a value that is not a finite number")
     if magnitude[0] == 0:
         raise PostError(f"{name.upper()} carries no current at {REFERENCE_HZ:g} Hz")
 
